@@ -1,8 +1,11 @@
 CELLS := fvf_buffer bias trim_dac ota ref_switch comparator dff clockgen
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists rtl channel trim test clean
+.PHONY: all netlists rtl channel trim test unit clean
 
 all: netlists rtl
 
@@ -13,6 +16,31 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+xschem/trim_dac.sch: scripts/make_trim_dac.py
+	python3 $< > $@
+
+rtl: build/rtl/sugrel_counter.vvp
+
+build/rtl/sugrel_counter.vvp: rtl/sugrel_counter_cosim.sv rtl/sugrel_counter.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+# CHANNEL AND TRIM
+channel: all
+	signoff sim signoff/sugrel.toml channel --corner tt
+
+trim: all
+	@for corner in $(CORNERS); do signoff sim signoff/sugrel.toml channel --corner $$corner || exit 1; done
+	python3 scripts/collect_trim.py build/signoff/sugrel.sim.channel/spec/channel doc/trim_codes.csv $(CORNERS)
+
+# TESTS
+unit:
+	python3 -m unittest discover -s tests
+
+test: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(MAKE) unit
 
 clean:
 	rm -rf build

@@ -1,0 +1,81 @@
+"""Runs ngspice decks for the command benches and reads back their figures."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+ERRORS = (
+    re.compile(r"^\s*error", re.IGNORECASE),
+    re.compile(r"\bfailed\b"),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"no convergence", re.IGNORECASE),
+    re.compile(r"unknown (subckt|model|parameter)", re.IGNORECASE),
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None or value == "":
+        raise SimulationError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def corner_parameter(name):
+    return float(environment("SIGNOFF_" + name.upper()))
+
+
+def run_folder():
+    folder = Path(environment("SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def models_and_cells():
+    return f".include {environment('SIGNOFF_HEADER')}\n.include {environment('SIGNOFF_NETLIST')}\n"
+
+
+def read_figures(text, expected):
+    """Returns the 'name = number' lines of a log for the names expected; any missing or garbled one fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in expected:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise SimulationError(f"garbled figure line: {line.strip()}") from error
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise SimulationError("missing from the log: " + ", ".join(missing))
+    return found
+
+
+def check_log(text):
+    for line in text.splitlines():
+        for pattern in ERRORS:
+            if pattern.search(line):
+                raise SimulationError(f"ngspice reported: {line.strip()}")
+
+
+def run(deck, name, expected, folder=None, timeout=3600):
+    """Writes deck as NAME.sp in the run folder, runs ngspice in batch and returns the figures expected."""
+    folder = Path(folder) if folder else run_folder()
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT, timeout=timeout
+        )
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode}; see {log}")
+    check_log(text)
+    return read_figures(text, expected)
