@@ -1,0 +1,86 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, by readers who had only the specification
+and the plan and who worked concrete cases through it. A second reading of the plan and the
+specification later added two cases (R8 and R9). Each fault is kept here with the run or test that
+covers it now, or the part it lands with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 100 MOhm shunt on each reference pin loses 12.5 nA at irefp and adds 6 nA at irefn. A trim
+       that nulls the buffer alone misses that asymmetry, and the zero count reaches -5.7% FS at
+       ss_cold against the 4% limit.
+     - high
+     - The bench's reference sources are 10 GOhm and 1 pF, each returned to its own rail. The trim
+       nulls the summing-node current averaged over the two held bit states.
+     - ``channel.zero_err_pct`` at every corner (``zero_error``); the averaging test
+       ``test_two_state_average_cancels_reference_asymmetry`` in ``tests/test_measure.py``
+   * - R2
+     - With a 63.5-unit sink a zero offset falls between two codes, leaving a 5-count residual, and the
+       typical count error reaches 3.5% FS against 3%.
+     - high
+     - The sink is 64 units and the typical offset is placed within 0.25 LSB of a code.
+     - ``channel.fs_err_pct`` at tt (``count_error_typical``); ``channel.residual_lsb`` printed;
+       ``zero_error_typical`` holds the zero count within the 2.2% FS typical budget
+   * - R3
+     - Fitting the buffer's line against strain charges the elements' own 1/R curve (0.33% FS) to the
+       buffer.
+     - medium
+     - ``buffer_dc`` fits the summing-node current against the measured difference of the two element
+       currents.
+     - ``buffer_dc.nl_pct``; the ``LineFit`` tests (an exact line gives zero, a known bend its value)
+   * - R4
+     - At the DC operating point the integrator rails, so a trim inside the closed loop cannot null, and
+       the first window carries up to 52 clocks of recovery.
+     - medium
+     - ``channel`` is a command bench: the trim runs on a DC deck with the summing node held, and the
+       transient runs 64 clocks before each window.
+     - ``channel`` at every corner, which fails when vint is outside its modulating range as a window
+       opens (``window_excursion_mv``)
+   * - R5
+     - Unequal drain levels in the B path alone give -200 to -550 nA of systematic offset, and the worst
+       of 40 seeds passes 80% of the trim range.
+     - high
+     - Each mirror pair's drains are matched within 0.1 V by cascodes.
+     - ``trim_dc.use_pct`` over 40 seeds at 1.4 V, 0 and 70 C (``trim_range_mismatch``);
+       ``trim_dc.offset_na`` at each corner (``untrimmed_offset``)
+   * - R6
+     - The NMOS pair of the OTA keeps only about 0.15 V of V_DS at ss, 0 C, 1.4 V, and the lost gain
+       brings back the integrator leak.
+     - medium
+     - The pair's margin is measured first, and the first stage is folded if the margin is under
+       0.1 V at ss_cold.
+     - ``ota_loop.pair_margin_v`` (``ota_pair_margin``), ``ota_loop.dc_gain_db`` (``ota_gain``) and
+       ``ota_loop.pm_deg`` (``integrator_phase_margin``) at every corner
+   * - R7
+     - A buffer sink short of headroom is only a gain change, which moves the model and the
+       transistors alike, so no model figure catches it.
+     - medium
+     - The planted model fault is an OTA output stage sized for a tenth of its current or swing, so the
+       integrator clips near 150 nA and ``model.inl_pct`` moves.
+     - lands with the model; listed in ``signoff/pending``
+   * - R8
+     - The DAC budget lets a step differ from 15.7 nA by 0.5 LSB, so a 1.5 LSB step at the 63 to 64
+       change leaves 11.8 nA (3.9% FS) untrimmed, and one count takes the zero error past 4%. All 127
+       units change over at that step, so its sigma is the unit's times 11.3, and no row measured it.
+     - high
+     - Every upward step is held to 1.2 LSB under mismatch.
+     - ``trim_dc.dac_step_max_lsb`` over the 40-seed run (``dac_step_mismatch``) and on nominal devices
+       at every corner (``dac_steps.step_max_lsb``)
+   * - R9
+     - The buffer's gain, nonlinearity and follower margin are binding on the extracted buffer, but the
+       only configuration judges the schematic, and the plan draws only the buffer core. Wiring on ina
+       and YA that costs phase margin would never reach a row.
+     - medium
+     - The whole ``fvf_buffer`` is drawn, and a configuration of kind analog holds these three rows on
+       its extracted netlist at every corner.
+     - lands with the buffer's layout; the three rows stand in ``signoff/pending`` until it runs
