@@ -17,8 +17,12 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-xschem/trim_dac.sch: scripts/make_trim_dac.py
-	python3 $< > $@
+# schematics typed out by a script
+xschem/fvf_buffer.sch: scripts/make_fvf_buffer.py scripts/schematic.py
+	python3 $< $@
+
+xschem/bias.sch: scripts/make_bias.py scripts/schematic.py
+	python3 $< $@
 
 rtl: build/rtl/sugrel_counter.vvp
 

@@ -35,7 +35,8 @@ def sweep(code):
         "let difference = i(vmeas_reference) - i(vmeas_active)",
         "let sum_current = i(vmeas_sum)",
         "wrdata sweep.txt difference sum_current",
-        'echo "sweep_points = $&length(difference)"',
+        "let sweep_points = length(difference)",
+        'echo "sweep_points = $&sweep_points"',
     ]
     deck = f"* buffer_dc sweep\n{trim.circuit()}\n.control\nset num_threads=1\nset wr_singlescale\n"
     deck += "\n".join(control) + "\n.endc\n.end\n"
