@@ -24,6 +24,9 @@ xschem/fvf_buffer.sch: scripts/make_fvf_buffer.py scripts/schematic.py
 xschem/bias.sch: scripts/make_bias.py scripts/schematic.py
 	python3 $< $@
 
+xschem/trim_dac.sch: scripts/make_trim_dac.py
+	python3 $<
+
 rtl: build/rtl/sugrel_counter.vvp
 
 build/rtl/sugrel_counter.vvp: rtl/sugrel_counter_cosim.sv rtl/sugrel_counter.sv

@@ -51,6 +51,12 @@ xflop vdd 0 decision phi1b bit bitb dff
 cbit bit 0 20f
 cbitb bitb 0 5f
 
+* The default charge tolerance (10 fC) is more than a logic node's whole swing, so the step
+* control strides over clock edges, and trapezoidal integration rings on the latches. With
+* the defaults the flip-flop ended some cycles in the wrong state. These options agree with
+* a 0.5 ns maximum step.
+.option method=gear chgtol=1e-16
+
 .control
 set num_threads=1
 
@@ -71,7 +77,7 @@ set supply_volts = "$&supply"
 set period_seconds = "$&period"
 
 * TRANSIENT
-save v(clk) v(phi1) v(phi2) v(inp) v(inn) v(bit) v(bitb) v(integrator) i(vsupply)
+save v(clk) v(phi1) v(phi2) v(inp) v(inn) v(bit) v(bitb) v(integrator) v(threshold) i(vsupply)
 let stop = 16.75*period
 let maxstep = period/500
 tran 1n $&stop 0 $&maxstep
@@ -81,7 +87,8 @@ let supply = $supply_volts
 let period = $period_seconds
 let cycles = 16
 let input_difference = v(inp) - v(inn)
-let kick = abs(v(inn) - v(integrator))
+let kick_inn = abs(v(inn) - v(integrator))
+let kick_inp = abs(v(inp) - v(threshold))
 
 let low = 0.1*supply
 let high = 0.9*supply
@@ -113,9 +120,17 @@ end
 
 * DECISIONS AND BIT DELAY
 * The expected bit comes from the simulated inputs 10 ns before each decision edge.
+* The bit before the first capture is whatever the operating point left, so the
+* first delay is timed only if the first capture changes it.
 let errors = 0
 let delay = 0
-let previous = -1
+let tstart = 0.75*period
+let level = -1
+meas tran level find v(bit) at=$&tstart
+if level = -1
+  let measure_failures = measure_failures + 1
+end
+let previous = level gt half
 let k = 0
 while k < cycles
   let tdecide = (k + 0.5)*period - 10n
@@ -130,8 +145,9 @@ while k < cycles
   if level = -1
     let measure_failures = measure_failures + 1
   end
-  let expected = difference > 0
-  let received = level > half
+  * In a let line, > is an output redirection, so the comparisons are written gt.
+  let expected = difference gt 0
+  let received = level gt half
   if abs(level - expected*supply) > 0.1*supply
     let errors = errors + 1
   end
@@ -142,12 +158,15 @@ while k < cycles
   if tfall = -1
     let measure_failures = measure_failures + 1
   end
+  * Start the search a little before the edge. A search from tfall itself can begin
+  * on the first time point past an edge that is already under way and miss it.
   if received ne previous
     let tsettle = -1
+    let tsearch = tfall - 0.1*period
     if received
-      meas tran tsettle when v(bit)=$&high rise=1 td=$&tfall
+      meas tran tsettle when v(bit)=$&high rise=1 td=$&tsearch
     else
-      meas tran tsettle when v(bit)=$&low fall=1 td=$&tfall
+      meas tran tsettle when v(bit)=$&low fall=1 td=$&tsearch
     end
     if tsettle = -1
       let measure_failures = measure_failures + 1
@@ -163,13 +182,33 @@ end
 * KICKBACK AND SUPPLY
 let tfirst = 0.5*period
 let tlast = (cycles + 0.5)*period
-let kickback = -1
-meas tran kickback max kick from=$&tfirst to=$&tlast
+* Each window opens at a decision and closes before the next input step, so the
+* settling of the input networks themselves is not counted.
+let kickback = 0
+let k = 0
+while k < cycles
+  let topen = (k + 0.5)*period
+  let tclose = (k + 1.15)*period
+  let peak_inn = -1
+  meas tran peak_inn max kick_inn from=$&topen to=$&tclose
+  let peak_inp = -1
+  meas tran peak_inp max kick_inp from=$&topen to=$&tclose
+  if peak_inn = -1
+    let measure_failures = measure_failures + 1
+  end
+  if peak_inp = -1
+    let measure_failures = measure_failures + 1
+  end
+  if peak_inn > kickback
+    let kickback = peak_inn
+  end
+  if peak_inp > kickback
+    let kickback = peak_inp
+  end
+  let k = k + 1
+end
 let supply_current = 1
 meas tran supply_current avg i(vsupply) from=$&tfirst to=$&tlast
-if kickback = -1
-  let measure_failures = measure_failures + 1
-end
 if supply_current = 1
   let measure_failures = measure_failures + 1
 end

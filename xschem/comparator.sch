@@ -104,9 +104,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l19 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l20 sig_type=std_logic lab=phi1}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l21 sig_type=std_logic lab=ftail}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {latch tail, on while phi1 is high} 1550 -70 0 0 0.2 0.2 {}
+T {latch tail switch, on while phi1 is high} 1550 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M5
 W=1
 L=0.15
@@ -415,3 +415,29 @@ C {devices/lab_pin.sym} 300 910 0 0 {name=l94 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 600 880 0 0 {name=C5 m=1 value=3f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} 600 850 0 0 {name=l95 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 600 910 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M4B
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l97 sig_type=std_logic lab=ftail}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l98 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {latch tail, 1 uA from vbn. With the 200 fF loads the regeneration time constant is several ns, so a transient at a 20 ns step still follows it. A faster latch stayed at its balance point in simulation and decided at random} 50 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1100 0 0 {name=C6 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1070 0 0 {name=l101 sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} 600 1130 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {latch loads, matched} 630 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1100 0 0 {name=C7 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1070 0 0 {name=l103 sig_type=std_logic lab=lb}
+C {devices/lab_pin.sym} 900 1130 0 0 {name=l104 sig_type=std_logic lab=vss}

@@ -98,10 +98,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=d}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=clkn}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=clknd}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {master transmission gate, open while clk is low} 1250 -70 0 0 0.2 0.2 {}
+T {master transmission gate, open while clk is low, on the delayed phases} 1250 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M4
 W=0.42
 L=0.15
@@ -117,7 +117,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=clkp}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=clkpd}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MN5
@@ -156,9 +156,10 @@ C {devices/lab_pin.sym} 320 190 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 220 0 0 {name=l30 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l31 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l32 sig_type=std_logic lab=vdd}
+T {weak feedback inverter, L=1. At the clock edge the keeper and the next transmission gate conduct together for an inverter delay, and with equal strengths the slave's old state could overwrite the master} 650 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 220 0 0 {name=MN6
 W=0.42
-L=0.15
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -176,7 +177,7 @@ C {devices/lab_pin.sym} 620 250 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 900 220 0 0 {name=MP6
 W=0.84
-L=0.15
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -207,7 +208,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 190 0 0 {name=l41 sig_type=std_logic lab=mf}
-C {devices/lab_pin.sym} 1180 220 0 0 {name=l42 sig_type=std_logic lab=clkp}
+C {devices/lab_pin.sym} 1180 220 0 0 {name=l42 sig_type=std_logic lab=clkpd}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l43 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {master keeper gate} 1250 150 0 0 0.2 0.2 {}
@@ -226,7 +227,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 190 0 0 {name=l45 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 1480 220 0 0 {name=l46 sig_type=std_logic lab=clkn}
+C {devices/lab_pin.sym} 1480 220 0 0 {name=l46 sig_type=std_logic lab=clknd}
 C {devices/lab_pin.sym} 1520 250 0 0 {name=l47 sig_type=std_logic lab=mf}
 C {devices/lab_pin.sym} 1520 220 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M9
@@ -302,9 +303,10 @@ C {devices/lab_pin.sym} 920 410 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 440 0 0 {name=l62 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 920 470 0 0 {name=l63 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 920 440 0 0 {name=l64 sig_type=std_logic lab=vdd}
+T {weak feedback inverter, L=1, as in the master} 1250 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 440 0 0 {name=MN12
 W=0.42
-L=0.15
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -322,7 +324,7 @@ C {devices/lab_pin.sym} 1220 470 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 440 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 440 0 0 {name=MP12
 W=0.84
-L=0.15
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -448,3 +450,76 @@ C {devices/lab_pin.sym} 1520 630 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 660 0 0 {name=l94 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1520 690 0 0 {name=l95 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1520 660 0 0 {name=l96 sig_type=std_logic lab=vdd}
+T {delayed phases for the master, L=0.5 for a slower stage. When clk falls, d still holds the latch's reset level, so the master must open only after the slave has closed} 50 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MN17
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 850 0 0 {name=l97 sig_type=std_logic lab=clknd}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l98 sig_type=std_logic lab=clkp}
+C {devices/lab_pin.sym} 20 910 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 880 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 880 0 0 {name=MP17
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 850 0 0 {name=l101 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 880 0 0 {name=l102 sig_type=std_logic lab=clkp}
+C {devices/lab_pin.sym} 320 910 0 0 {name=l103 sig_type=std_logic lab=clknd}
+C {devices/lab_pin.sym} 320 880 0 0 {name=l104 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 880 0 0 {name=MN18
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 850 0 0 {name=l105 sig_type=std_logic lab=clkpd}
+C {devices/lab_pin.sym} 580 880 0 0 {name=l106 sig_type=std_logic lab=clknd}
+C {devices/lab_pin.sym} 620 910 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 880 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 880 0 0 {name=MP18
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 850 0 0 {name=l109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 880 0 0 {name=l110 sig_type=std_logic lab=clknd}
+C {devices/lab_pin.sym} 920 910 0 0 {name=l111 sig_type=std_logic lab=clkpd}
+C {devices/lab_pin.sym} 920 880 0 0 {name=l112 sig_type=std_logic lab=vdd}
