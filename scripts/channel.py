@@ -37,18 +37,24 @@ def timeline(period):
     return events, (step + 1) * period
 
 
+def strain_points(events):
+    """Corners of the strain waveform: each window's strain, reached 1 us after its step and held to the next."""
+    points = [(0.0, events[0]["strain"])]
+    for event in events[1:]:
+        points += [(event["step"], points[-1][1]), (event["step"] + 1e-6, event["strain"])]
+    return points
+
+
 def deck(code, supply, period):
     events, stop = timeline(period)
     trims = " ".join(f"t{bit}" for bit in range(6, -1, -1))
     pins = "\n".join(
         f"vt{bit} t{bit}_source 0 {supply if code >> bit & 1 else 0}\nrt{bit} t{bit}_source t{bit} 1k" for bit in range(7)
     )
-    strain = ["0 0"]
+    strain = [f"{time} {value}" for time, value in strain_points(events)]
     start = ["0 0"]
     measures = []
     for event in events:
-        if event["step"]:
-            strain.append(f"{event['step']} {strain[-1].split()[1]} {event['step'] + 1e-6} {event['strain']}")
         start.append(f"{event['start']} 0 {event['start'] + 5e-9} {supply} {event['start'] + period} {supply} "
                      f"{event['start'] + period + 5e-9} 0")
         name, opening = event["name"], event["open"]

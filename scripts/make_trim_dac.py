@@ -7,7 +7,7 @@ REF_COUNT, REF_W = 16, 153.85   # diode for the 1 uA from vbp
 COPY_COUNT = 4                  # PMOS copy feeding the NMOS diode
 SINK_W, SINK_L = 4, 8
 SINK_COUNT = 4
-SINK_DIODE_W = 4.13
+SINK_DIODE_W = 4.11
 SWITCH_W, SWITCH_L = 0.5, 0.5    # per unit of the group
 BITS = 7
 
@@ -89,7 +89,8 @@ def build():
         sheet.fet("pfet", f"MC{index}", "nref", "vbp", "vdd", "vdd", REF_W, UNIT_L)
 
     sheet.new_group(f"sink diode W={SINK_DIODE_W} L={SINK_L} and sink of {SINK_COUNT} x W={SINK_W}, "
-                    "64 units from the 250 nA copy. The diode is 3% wide so that code 64 gives zero at tt. "
+                    "64 units from the 250 nA copy. The diode is 2.75% wide so that the summing node of the whole "
+                    "front end nulls at code 64 at tt, within 0.1 LSB. "
                     "Mismatch here is only offset, which the trim removes")
     sheet.fet("nfet", "MND", "nref", "nref", "vss", "vss", SINK_DIODE_W, SINK_L)
     for index in range(SINK_COUNT):

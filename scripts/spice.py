@@ -15,6 +15,12 @@ ERRORS = (
     re.compile(r"unknown (subckt|model|parameter)", re.IGNORECASE),
 )
 
+# d_cosim's Icarus shim reports a time reversal whenever ngspice rejects a step that Icarus had already run.
+# The counter's inputs change only at clock edges, half a period away from the edge that samples them, so a
+# reversal shorter than REVERSAL_LIMIT cannot move a count. A longer one still fails.
+REVERSAL = re.compile(r"^\s*Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!\s*$")
+REVERSAL_LIMIT = 100e-9
+
 
 class SimulationError(RuntimeError):
     pass
@@ -59,6 +65,9 @@ def read_figures(text, expected):
 
 def check_log(text):
     for line in text.splitlines():
+        reversal = REVERSAL.match(line)
+        if reversal and 0 <= float(reversal.group(1)) - float(reversal.group(2)) < REVERSAL_LIMIT:
+            continue
         for pattern in ERRORS:
             if pattern.search(line):
                 raise SimulationError(f"ngspice reported: {line.strip()}")

@@ -7,6 +7,7 @@ sys.path.insert(0, str(HERE.parent / "scripts"))
 
 import buffer_dc  # noqa: E402
 import channel  # noqa: E402
+import collect_trim  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 import trim  # noqa: E402
@@ -163,6 +164,22 @@ class CountAndWindow(unittest.TestCase):
             previous_read = event["read"]
         self.assertGreater(stop, previous_read)
 
+    def test_strain_held_through_each_window(self):
+        events, _ = channel.timeline(1e-5)
+        points = channel.strain_points(events)
+        times = [time for time, _ in points]
+        self.assertEqual(times, sorted(times))
+
+        def strain_at(moment):
+            for (t0, v0), (t1, v1) in zip(points, points[1:]):
+                if t0 <= moment <= t1:
+                    return v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
+            return points[-1][1]
+
+        for event in events:
+            for moment in [event["open"], 0.5 * (event["open"] + event["read"]), event["read"]]:
+                self.assertAlmostEqual(strain_at(moment), event["strain"], places=12)
+
 
 class Logs(unittest.TestCase):
     def test_figures_read(self):
@@ -180,6 +197,15 @@ class Logs(unittest.TestCase):
         with self.assertRaises(spice.SimulationError):
             spice.check_log((CASES / "log_error.txt").read_text())
 
+    def test_short_cosim_reversal_passes(self):
+        spice.check_log((CASES / "log_short_reversal.txt").read_text())
+
+    def test_long_or_garbled_cosim_reversal_fails(self):
+        # 500 ns back, and a "reversal" that goes forward
+        for name in ["log_long_reversal.txt", "log_forward_reversal.txt"]:
+            with self.assertRaises(spice.SimulationError):
+                spice.check_log((CASES / name).read_text())
+
     def test_sweep_table(self):
         rows = buffer_dc.read_table(CASES / "sweep_good.txt", 3)
         self.assertEqual(len(rows), 3)
@@ -196,3 +222,22 @@ class Logs(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TrimTable(unittest.TestCase):
+    RECORDS = CASES / "trim_records"
+
+    def test_corners_in_order(self):
+        header, rows = collect_trim.collect(self.RECORDS, ["ss_cold", "tt"])
+        self.assertEqual(header[:2], ["corner", "trim_code"])
+        self.assertEqual([row[0] for row in rows], ["ss_cold", "tt"])
+        self.assertEqual([row[1] for row in rows], ["62", "64"])
+
+    def test_missing_corner_fails(self):
+        with self.assertRaises(SystemExit):
+            collect_trim.collect(self.RECORDS, ["tt", "nocorner"])
+
+    def test_record_of_another_corner_fails(self):
+        # the ff_hot folder holds a tt record
+        with self.assertRaises(SystemExit):
+            collect_trim.collect(self.RECORDS, ["tt", "ff_hot"])

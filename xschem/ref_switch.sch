@@ -12,9 +12,9 @@ C {devices/iopin.sym} -400 -220 0 0 {name=p5 lab=bit}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=bitb}
 C {devices/iopin.sym} -400 -180 0 0 {name=p7 lab=sum}
 C {devices/iopin.sym} -400 -160 0 0 {name=p8 lab=dump}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MLK
-W=1
-L=95
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MLK1
+W=0.5
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,9 +28,28 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=leak}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {bias sink, 0.3 to 0.75 uA over corners. Fixed gate, so the bias has one state and needs no start-up. W=1 because the models bin L above 20 only from W=1} 30 -70 0 0 0.2 0.2 {}
+T {bias sink, 0.3 to 0.75 uA over corners. Fixed gate, so the bias has one state and needs no start-up. Two W=0.5, L=20 devices in series, because the models end at L=20 and give a negative pclm at W=0.42, L=20 in ss} 30 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -440 0 0 {name=MLK2
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -470 0 0 {name=l101 sig_type=std_logic lab=leak}
+C {devices/lab_pin.sym} -20 -440 0 0 {name=l102 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -410 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -440 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {lower half of the bias sink} 30 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPD
 W=0.8
 L=2
