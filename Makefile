@@ -37,9 +37,12 @@ build/rtl/sugrel_counter.vvp: rtl/sugrel_counter_cosim.sv rtl/sugrel_counter.sv
 channel: all
 	signoff sim signoff/sugrel.toml channel --corner tt
 
-trim: all
-	@for corner in $(CORNERS); do signoff sim signoff/sugrel.toml channel --corner $$corner || exit 1; done
-	python3 scripts/collect_trim.py build/signoff/sugrel.sim.channel/spec/channel doc/trim_codes.csv $(CORNERS)
+trim: $(CORNERS:%=trim-%)
+	python3 scripts/collect_trim.py build/trim doc/trim_codes.csv $(CORNERS)
+
+# each corner in its own folder, because signoff sim empties the folder it writes
+trim-%: all
+	signoff sim signoff/sugrel.toml channel --corner $* --samples 0 --out build/trim/$*
 
 # TESTS
 unit:

@@ -99,6 +99,10 @@ abridge [bit long start reset clk] [d_bit d_long d_start d_reset d_clk] to_digit
 acounter [d_bit d_long d_start d_reset d_clk] [{digital}] counter_model
 aoutput [{digital}] [{analog}] to_analog
 
+* Trapezoidal integration rings on the latch and flip-flop nodes, and with it the bit fell to the
+* latch's reset level in some clocks at ss_cold. Gear integration costs no time here.
+.option method=gear
+
 .control
 set num_threads=1
 save v(xchannel.vint) v(xchannel.vth) v(bit) i(vsupply) {analog}

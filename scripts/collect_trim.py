@@ -8,7 +8,7 @@ from pathlib import Path
 def collect(folder, corners):
     rows, header = [], None
     for corner in corners:
-        path = Path(folder) / corner / "trim.csv"
+        path = Path(folder) / corner / "spec" / "channel" / corner / "trim.csv"
         if not path.exists():
             raise SystemExit(f"no trim record for {corner}: {path}")
         with open(path, newline="") as source:

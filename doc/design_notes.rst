@@ -1,0 +1,88 @@
+Design notes
+============
+
+These notes keep each design failure met while the first cut of the channel was built, with its cause
+and the fix. Every figure here comes from the schematic with estimated wire loads, run with
+``signoff sim signoff/sugrel.toml BENCH --corner CORNER --samples 0`` unless a note says otherwise.
+
+Buffer and bias
+---------------
+
+PMOS threshold above the plan's estimate
+   The plan placed VG near 0.5 V. The first device bench gave a PMOS V_T of about 1.05 V at tt and
+   1.10 to 1.16 V at ss, 0 C, so with ina at VDD - 0.15 V the follower gates sit near 0.15 V at
+   ss_cold. A diode-connected replica left its own sink no headroom there. The replica M1R now drives
+   VG through an NMOS source follower (MFR) with a poly pull-down (RG), and M1A, M1B and M1R are wide
+   and short (W=96, L=1.5) so their V_SG stays as small as it can.
+
+Inner loops rang
+   The first cut of the replica loop and of the subtractor's level-shift loop oscillated in the
+   start-up transient, because each has a high-impedance node driving a large gate load. A series RC
+   zero on each node (RZR with CZR, RZP with CZP) fixed it. ``fvf_loop.pm_deg`` reads 69.7, 66.6
+   and 71.2 degrees at tt, ss_cold and ff_hot, and ``startup.settle_us`` 10.6 us at each.
+
+Hold offset from unit sinks
+   The follower sinks were first five W=1, L=2 units each. Their V_T spread took the hold offset
+   between ina and inb past its 1 mV (1 sigma) budget. One long device per side (W=12, L=8) brings the
+   20-seed hold offset to 0.76 mV rms at tt.
+
+B path drain levels
+   As the review predicted (R5), unequal drains in the B path gave a systematic offset of several
+   hundred nA. Cascodes at vcn = VDD - 0.3 V hold M2A, M3A, M2B and M3B at one drain level, and the
+   PMOS subtractor's output is held at its diode's level by the level-shift follower. The untrimmed
+   offset ``trim_dc.offset_na`` is now 4.7 nA at tt and 33.8 nA at ff_hot.
+
+Reference switch and trim DAC
+-----------------------------
+
+Device length past the models
+   The reference switch's cascode bias sink was drawn as one W=0.42, L=40 device. The kit's models
+   that the sign-off uses end at L=20, and ngspice stopped with "could not find a valid modelname".
+   Two W=0.42, L=20 devices in series then failed at ss, where that bin gives a negative pclm and
+   ngspice stops in its parameter check. The sink is now two W=0.5, L=20 devices in series.
+
+DAC bias level at ss_cold
+   A W=4, L=2 diode for the DAC's 1 uA reference left vbp at 0.237 V at ss_cold, and the bias block's
+   sink under it only 0.11 V of margin. The diode is now sixteen W=153.85, L=8 devices, as long as the
+   units, so the unit current follows the diode. vbp is now 0.485 V at ss_cold (operating point of
+   the bias block with the DAC).
+
+Clocked cells
+-------------
+
+Latch undecided in simulation
+   A fast latch (small tail, small loads) regenerated faster than the transient's 20 ns step could
+   follow, and it stayed at its balance point and decided at random. The latch tail is now 1 uA from
+   vbn with 200 fF loads, so the regeneration time constant is several ns. ``clocked_check`` gives no
+   wrong decision at any corner.
+
+Flip-flop state overwritten at the clock edge
+   With keepers as strong as the forward inverters, the slave's old state overwrote the master while
+   both transmission gates conducted for an inverter delay. The keepers are now L=1, and the
+   transmission gates run on delayed clock phases.
+
+Benches and tools
+-----------------
+
+Strain ramp through the +1% window
+   The first channel runs wrote the strain waveform with the wrong corner after each step, so the
+   strain fell linearly from +1% to zero through the +1% window, and the count read 194 against an
+   ideal 223 at tt. The waveform is now built by ``strain_points`` in ``scripts/channel.py`` and a
+   test checks that each window's strain holds from its opening to its reading.
+
+Flip-flop states lost to trapezoidal ringing
+   At ss_cold the first channel run never settled. The integrator left the operating point at the low
+   rail and took more than 60 clocks to come back, because in most clocks the bit fell to the latch's
+   reset level while phi1 was high and only half of the reference charge reached the summing node.
+   Trapezoidal integration rings on the latch and flip-flop nodes. Reruns of the first 700 us at
+   ss_cold with gear integration, with and without a 0.1 fF charge tolerance, showed no such clock
+   and settled within 15 clocks, and gear alone took no longer than the default. ``clocked_check``
+   already used gear integration, and the channel transient now does too.
+
+d_cosim port order
+   ``d_cosim`` takes each vector most significant bit first. The counter's inputs are listed in that
+   order in ``scripts/channel.py``.
+
+Vector length in a control block
+   ``echo`` of ``length()`` inside a control block gave an error in ngspice 45. ``buffer_dc`` reads the
+   sweep length through a vector.
