@@ -24,7 +24,7 @@ xschem/fvf_buffer.sch: scripts/make_fvf_buffer.py scripts/schematic.py
 xschem/bias.sch: scripts/make_bias.py scripts/schematic.py
 	python3 $< $@
 
-xschem/trim_dac.sch: scripts/make_trim_dac.py
+xschem/trim_dac.sch: scripts/make_trim_dac.py scripts/schematic.py
 	python3 $<
 
 rtl: build/rtl/sugrel_counter.vvp

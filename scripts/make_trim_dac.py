@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import pathlib
 
+from schematic import JUNCTIONS
+
 # SIZES
 UNIT_W, UNIT_L = 40, 8          # 15.7 nA unit source
 REF_COUNT, REF_W = 16, 153.85   # diode for the 1 uA from vbp
@@ -13,13 +15,6 @@ BITS = 7
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "xschem" / "trim_dac.sch"
 PORTS = ["vdd", "vss", "vbp", "t6", "t5", "t4", "t3", "t2", "t1", "t0", "out"]
-
-JUNCTIONS = """ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0"""
 
 COLUMNS = 16
 PITCH_X, PITCH_Y = 300, 220
