@@ -79,6 +79,15 @@ Flip-flop states lost to trapezoidal ringing
    and settled within 15 clocks, and gear alone took no longer than the default. ``clocked_check``
    already used gear integration, and the channel transient now does too.
 
+Window check narrower than the modulating range
+   The channel's window check first allowed vint from 0.15 V below vth to 0.32 V above it, read from
+   the plan's level table. At +1% a clock with bit = 0 ramps vint down by 175 mV, and the bit acts half
+   a period after the decision, so a loop that modulates normally reaches about 0.26 V below vth. The
+   tt run with gear integration read 0.158 V below vth in the four clocks before the +1% window, with
+   the counts in place (127, 221 and 30), and the check failed it. The lower bound is now 0.27 V below
+   vth, from the worst integrator swing found in the design review. A railed integrator sits near a
+   supply, so the check still fails a loop that has not recovered.
+
 d_cosim port order
    ``d_cosim`` takes each vector most significant bit first. The counter's inputs are listed in that
    order in ``scripts/channel.py``.

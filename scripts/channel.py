@@ -14,8 +14,10 @@ WINDOW_CLOCKS = 256
 WINDOWS = [("zero", 0.0), ("plus", 0.01), ("minus", -0.01)]
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 
-# vint must sit inside its modulating range (vth -0.1 V to +0.27 V) with this much slack when a window opens
-WINDOW_LOW = -0.15
+# vint must sit inside its modulating range when a window opens. At +1% a clock with bit = 0 ramps vint down by
+# (I_in + I_p) T / C_INT = 175 mV, and the bit acts half a period late, so the loop reaches 0.26 V below vth
+# while it modulates. A railed integrator sits near a supply, far outside these bounds.
+WINDOW_LOW = -0.27
 WINDOW_HIGH = 0.32
 
 
