@@ -58,7 +58,8 @@ covers it now, or the part it lands with.
        brings back the integrator leak.
      - medium
      - The pair's margin is measured first, and the first stage is folded if the margin is under
-       0.1 V at ss_cold.
+       0.1 V at ss_cold. The OTA was drawn folded from the start, because the PMOS threshold is near
+       1 V, and its pair keeps 0.36 V or more beyond V_dsat at every corner.
      - ``ota_loop.pair_margin_v`` (``ota_pair_margin``), ``ota_loop.dc_gain_db`` (``ota_gain``) and
        ``ota_loop.pm_deg`` (``integrator_phase_margin``) at every corner
    * - R7
