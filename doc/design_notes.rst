@@ -47,6 +47,12 @@ DAC bias level at ss_cold
    units, so the unit current follows the diode. vbp is now 0.485 V at ss_cold (operating point of
    the bias block with the DAC).
 
+Trim residual at tt above 0.25 LSB
+   With the DAC's sink diode 3% wide, the untrimmed offset at tt was 4.7 nA (``trim_dc.offset_na``),
+   and the trimmed residual at code 64 was 0.30 LSB (``buffer_dc.residual_lsb``), over the 0.25 LSB
+   that the typical budget allows. The diode is now 2.75% wide (W=4.11 against 4), which moves the
+   sink by about 5.6 nA, and the offset reads -0.9 nA at tt, or -0.06 LSB after trim.
+
 Clocked cells
 -------------
 
@@ -87,6 +93,20 @@ Window check narrower than the modulating range
    the counts in place (127, 221 and 30), and the check failed it. The lower bound is now 0.27 V below
    vth, from the worst integrator swing found in the design review. A railed integrator sits near a
    supply, so the check still fails a loop that has not recovered.
+
+d_cosim time reversal
+   The first tt channel run with the counter in the loop failed on the line "Error: time reversal
+   (0.008355002506->0.008355001596) in Icarus Shim VPI!". Icarus runs ahead of ngspice, and the shim
+   reports every step that ngspice rejects after Icarus has passed it. The counter's inputs change only
+   at clock edges, half a period from the edge that samples them, so a step back of 0.9 ns cannot move
+   a count. ``scripts/spice.py`` now passes such a line when the step back is under 100 ns and still
+   fails a longer one or one that goes forward, and tests cover each case.
+
+Trim records overwritten
+   ``make trim`` was first written to run ``signoff sim`` at each corner into one folder. ``signoff sim``
+   empties the folder it writes, so the earlier corners' records would have been gone before the table
+   was collected. This was found by reading the rule before it ran. Each corner now writes its own
+   folder under ``build/trim``.
 
 d_cosim port order
    ``d_cosim`` takes each vector most significant bit first. The counter's inputs are listed in that

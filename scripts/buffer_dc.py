@@ -1,7 +1,5 @@
 """buffer_dc: difference-current gain and nonlinearity after trim, against the measured element currents."""
 
-import sys
-
 import measure
 import spice
 import trim
@@ -59,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"buffer_dc: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("buffer_dc", main, (measure.MeasurementError,))

@@ -1,7 +1,6 @@
 """channel: the trim procedure, then one transient with the counter in the loop and a 256-clock window at each strain."""
 
 import csv
-import sys
 from pathlib import Path
 
 import measure
@@ -177,8 +176,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"channel: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("channel", main, (measure.MeasurementError,))

@@ -53,39 +53,6 @@ def two_state_average(bit_high, bit_low):
     return 0.5 * (bit_high + bit_low)
 
 
-def nearest_zero_code(evaluate, lowest=0, highest=127):
-    """Code whose current is nearest zero, for a current that rises with the code.
-
-    evaluate(code) returns the two-state average at that code. The search bisects for the last code below
-    zero and then compares it with the next one, so it calls evaluate about nine times. Returns the code and
-    its current; a null outside the code range returns the end code, whose current then shows the miss.
-    """
-    cache = {}
-
-    def current(code):
-        if code not in cache:
-            value = evaluate(code)
-            if not math.isfinite(value):
-                raise MeasurementError(f"current at code {code} is {value}")
-            cache[code] = value
-        return cache[code]
-
-    if current(lowest) >= 0:
-        return lowest, current(lowest)
-    if current(highest) <= 0:
-        return highest, current(highest)
-    below, above = lowest, highest
-    while above - below > 1:
-        middle = (below + above) // 2
-        if current(middle) < 0:
-            below = middle
-        else:
-            above = middle
-    if abs(current(below)) <= abs(current(above)):
-        return below, current(below)
-    return above, current(above)
-
-
 def interpolated_null(codes, currents):
     """Code, interpolated between the two codes around it, at which the current crosses zero."""
     codes = _finite(codes, "codes")

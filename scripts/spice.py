@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -88,3 +89,12 @@ def run(deck, name, expected, folder=None, timeout=3600):
         raise SimulationError(f"ngspice exited with {result.returncode}; see {log}")
     check_log(text)
     return read_figures(text, expected)
+
+
+def bench_main(name, main, errors=()):
+    """Runs a command bench's main; a failed simulation or measurement prints its reason and exits 1."""
+    try:
+        main()
+    except (SimulationError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

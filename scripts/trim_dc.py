@@ -1,7 +1,5 @@
 """trim_dc: untrimmed nulling code with the active element's baseline at +1%, the offset and the DAC steps."""
 
-import sys
-
 import measure
 import spice
 import trim
@@ -27,8 +25,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"trim_dc: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("trim_dc", main, (measure.MeasurementError,))

@@ -67,15 +67,10 @@ class TrimSearch(unittest.TestCase):
         above = {code: (code - 70.7) * lsb for code in range(128)}
         self.assertEqual(trim.nearest_code(below), 70)
         self.assertEqual(trim.nearest_code(above), 71)
-        self.assertEqual(measure.nearest_zero_code(lambda code: below[code])[0], 70)
-        self.assertEqual(measure.nearest_zero_code(lambda code: above[code])[0], 71)
 
     def test_null_outside_the_range_returns_the_end(self):
-        code, current = measure.nearest_zero_code(lambda code: (code + 5) * 15.7)
-        self.assertEqual(code, 0)
-        self.assertAlmostEqual(current, 5 * 15.7)
-        code, _ = measure.nearest_zero_code(lambda code: (code - 140) * 15.7)
-        self.assertEqual(code, 127)
+        self.assertEqual(trim.nearest_code({code: (code + 5) * 15.7 for code in range(128)}), 0)
+        self.assertEqual(trim.nearest_code({code: (code - 140) * 15.7 for code in range(128)}), 127)
 
     def test_interpolated_null(self):
         self.assertAlmostEqual(measure.interpolated_null([63, 64, 65], [-10, 30, 70]), 63.25)
