@@ -29,7 +29,7 @@ moved to SKY130 and a lower supply.
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads, in the `signoff run
-signoff/sugrel.toml` that `.ci/run` made on a clean clone of commit a4c0a8c. Corners are tt (1.5 V,
+signoff/sugrel.toml` that `.ci/run` made on a clean clone of commit 796211d. Corners are tt (1.5 V,
 27 C), ss_cold (ss, 1.4 V, 0 C) and ff_hot (ff, 1.6 V, 70 C). The worst corner is given where a row
 holds at every corner.
 
@@ -100,6 +100,7 @@ make channel    # the whole channel at typical: trim code, then the counts at ze
 make test       # signoff run on every configuration in signoff/, then the project's own tests
 ```
 
-`.ci/run` installs what is missing and calls `make test`. On a clean clone with an empty HOME, `make test`
-took 2245 s (37 min) on 8 cores, above the 30-minute aim. The four channel transients (three corners and
+`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit 796211d with a fresh HOME,
+`make test` took 2136 s (36 min) on 8 cores, above the 30-minute aim. An earlier run with an empty HOME
+passed as well. The four channel transients (three corners and
 the 1.3 V stretch row) run side by side and take most of it.
