@@ -5,57 +5,57 @@ vsupply vdd 0 {vdd}
 vperiod period 0 {1/fclk}
 
 * BIAS
-* The comparator's bias diode has its own supply so that supply_ua counts the cells alone.
+* The bias block has its own supply so that supply_ua counts the clocked cells alone.
 vbias_supply bias_top 0 {vdd}
-ibias bias_top vbn 1u
-xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+ibias_source bias_top ibias 2u
+rbias_source bias_top ibias 1G
+xbias bias_top 0 ibias vbn vbp vbn_ota vbn_cmp vsum vth vdump bias
 
 * CLOCK
 vclock clock_source 0 pulse(0 {vdd} {0.5/fclk} 5n 5n {0.5/fclk - 5n} {1/fclk})
 rclock clock_source clk 1k
 
 * INPUTS
-* inn - inp per clock, in volts. Each level is applied 0.3 clock periods before the decision edge.
-.param vcm=0.95 tstep={0.2/fclk} tedge=10n
-.param d0=1m d1=1m d2=-1m d3=-1m d4=3m d5=3m d6=-3m d7=-3m
-.param d8=0.27 d9=-1m d10=1m d11=-0.1 d12=1m d13=-1m d14=2m d15=-2m
-vthreshold threshold 0 {vcm}
-rthreshold threshold inp 100k
-cthreshold inp 0 1p
-vintegrator integrator 0 pwl(
-+ 0 {vcm+d0}
-+ {1/fclk+tstep} {vcm+d0} {1/fclk+tstep+tedge} {vcm+d1}
-+ {2/fclk+tstep} {vcm+d1} {2/fclk+tstep+tedge} {vcm+d2}
-+ {3/fclk+tstep} {vcm+d2} {3/fclk+tstep+tedge} {vcm+d3}
-+ {4/fclk+tstep} {vcm+d3} {4/fclk+tstep+tedge} {vcm+d4}
-+ {5/fclk+tstep} {vcm+d4} {5/fclk+tstep+tedge} {vcm+d5}
-+ {6/fclk+tstep} {vcm+d5} {6/fclk+tstep+tedge} {vcm+d6}
-+ {7/fclk+tstep} {vcm+d6} {7/fclk+tstep+tedge} {vcm+d7}
-+ {8/fclk+tstep} {vcm+d7} {8/fclk+tstep+tedge} {vcm+d8}
-+ {9/fclk+tstep} {vcm+d8} {9/fclk+tstep+tedge} {vcm+d9}
-+ {10/fclk+tstep} {vcm+d9} {10/fclk+tstep+tedge} {vcm+d10}
-+ {11/fclk+tstep} {vcm+d10} {11/fclk+tstep+tedge} {vcm+d11}
-+ {12/fclk+tstep} {vcm+d11} {12/fclk+tstep+tedge} {vcm+d12}
-+ {13/fclk+tstep} {vcm+d12} {13/fclk+tstep+tedge} {vcm+d13}
-+ {14/fclk+tstep} {vcm+d13} {14/fclk+tstep+tedge} {vcm+d14}
-+ {15/fclk+tstep} {vcm+d14} {15/fclk+tstep+tedge} {vcm+d15})
+* vint - vth per clock, in volts, each applied 0.3 clock periods before the decision edge. vth
+* comes from the bias block. Steps 8 and 11 reach the ends of vint's modulating range.
+.param tstep={0.2/fclk} tedge=10n
+.param d0=-1m d1=-1m d2=1m d3=1m d4=-3m d5=-3m d6=3m d7=3m
+.param d8=-0.3 d9=1m d10=-1m d11=0.32 d12=-1m d13=1m d14=-2m d15=2m
+vsteps steps 0 pwl(
++ 0 {d0}
++ {1/fclk+tstep} {d0} {1/fclk+tstep+tedge} {d1}
++ {2/fclk+tstep} {d1} {2/fclk+tstep+tedge} {d2}
++ {3/fclk+tstep} {d2} {3/fclk+tstep+tedge} {d3}
++ {4/fclk+tstep} {d3} {4/fclk+tstep+tedge} {d4}
++ {5/fclk+tstep} {d4} {5/fclk+tstep+tedge} {d5}
++ {6/fclk+tstep} {d5} {6/fclk+tstep+tedge} {d6}
++ {7/fclk+tstep} {d6} {7/fclk+tstep+tedge} {d7}
++ {8/fclk+tstep} {d7} {8/fclk+tstep+tedge} {d8}
++ {9/fclk+tstep} {d8} {9/fclk+tstep+tedge} {d9}
++ {10/fclk+tstep} {d9} {10/fclk+tstep+tedge} {d10}
++ {11/fclk+tstep} {d10} {11/fclk+tstep+tedge} {d11}
++ {12/fclk+tstep} {d11} {12/fclk+tstep+tedge} {d12}
++ {13/fclk+tstep} {d12} {13/fclk+tstep+tedge} {d13}
++ {14/fclk+tstep} {d13} {14/fclk+tstep+tedge} {d14}
++ {15/fclk+tstep} {d14} {15/fclk+tstep+tedge} {d15})
+bintegrator integrator 0 v=v(vth)+v(steps)
 rintegrator integrator inn 1k
 cintegrator inn 0 20p
 
 * CELLS
 xclock vdd 0 clk phi1 phi1b phi2 phi2b clockgen
-xcompare vdd 0 inp inn phi1 phi2 decision decisionb vbn comparator
+xcompare vdd 0 vth inn phi1 phi2 decision decisionb vbn_cmp comparator
 xflop vdd 0 decision phi1b bit bitb dff
 
 * LOADS
+* bit also reaches the pin, as in the channel bench
 cbit bit 0 20f
-cbitb bitb 0 5f
+cbit_pin bit 0 2p
+cbitb bitb 0 10f
 
-* The default charge tolerance (10 fC) is more than a logic node's whole swing, so the step
-* control strides over clock edges, and trapezoidal integration rings on the latches. With
-* the defaults the flip-flop ended some cycles in the wrong state. These options agree with
-* a 0.5 ns maximum step.
-.option method=gear chgtol=1e-16
+* Solver settings of the channel transient, with its 250 ns maximum step. Without XSPICE
+* devices ngspice keeps trtol at 7 here, which is harsher than the channel.
+.option method=gear klu
 
 .control
 set num_threads=1
@@ -64,6 +64,7 @@ set num_threads=1
 op
 let supply = v(vdd)
 let period = v(period)
+let threshold_op = v(vth)
 let op_ok = 0
 if abs(v(bit) - v(bitb)) > 0.9*supply
   if v(phi2) > 0.9*supply
@@ -73,22 +74,22 @@ if abs(v(bit) - v(bitb)) > 0.9*supply
   end
 end
 echo "op_ok = $&op_ok"
+echo "vth_v = $&threshold_op"
 set supply_volts = "$&supply"
 set period_seconds = "$&period"
 
 * TRANSIENT
-save v(clk) v(phi1) v(phi2) v(inp) v(inn) v(bit) v(bitb) v(integrator) v(threshold) i(vsupply)
+save v(clk) v(phi1) v(phi2) v(vth) v(inn) v(bit) v(bitb) v(integrator) v(decision) i(vsupply)
 let stop = 16.75*period
-let maxstep = period/500
+let maxstep = period/40
 tran 1n $&stop 0 $&maxstep
 
 * Vectors do not carry over from the operating point's plot.
 let supply = $supply_volts
 let period = $period_seconds
 let cycles = 16
-let input_difference = v(inp) - v(inn)
+let input_difference = v(vth) - v(inn)
 let kick_inn = abs(v(inn) - v(integrator))
-let kick_inp = abs(v(inp) - v(threshold))
 
 let low = 0.1*supply
 let high = 0.9*supply
@@ -175,6 +176,21 @@ while k < cycles
       let delay = tsettle - tfall
     end
   end
+
+  * bit must hold from 1 us after this capture to 1 us before the next one. A change
+  * in between is a decision lost, wherever it ends.
+  let tquiet = tfall + 1u
+  let tnext = tfall + 0.9*period
+  let bit_top = -1
+  let bit_bottom = -1
+  meas tran bit_top max v(bit) from=$&tquiet to=$&tnext
+  meas tran bit_bottom min v(bit) from=$&tquiet to=$&tnext
+  if bit_top = -1
+    let measure_failures = measure_failures + 1
+  end
+  if bit_top - bit_bottom > 0.1*supply
+    let errors = errors + 1
+  end
   let previous = received
   let k = k + 1
 end
@@ -183,7 +199,8 @@ end
 let tfirst = 0.5*period
 let tlast = (cycles + 0.5)*period
 * Each window opens at a decision and closes before the next input step, so the
-* settling of the input networks themselves is not counted.
+* settling of the input networks themselves is not counted. Kickback on vth is its
+* swing within the window, because the bias block sets its level.
 let kickback = 0
 let k = 0
 while k < cycles
@@ -191,19 +208,21 @@ while k < cycles
   let tclose = (k + 1.15)*period
   let peak_inn = -1
   meas tran peak_inn max kick_inn from=$&topen to=$&tclose
-  let peak_inp = -1
-  meas tran peak_inp max kick_inp from=$&topen to=$&tclose
+  let vth_top = -1
+  let vth_bottom = -1
+  meas tran vth_top max v(vth) from=$&topen to=$&tclose
+  meas tran vth_bottom min v(vth) from=$&topen to=$&tclose
   if peak_inn = -1
     let measure_failures = measure_failures + 1
   end
-  if peak_inp = -1
+  if vth_top = -1
     let measure_failures = measure_failures + 1
   end
   if peak_inn > kickback
     let kickback = peak_inn
   end
-  if peak_inp > kickback
-    let kickback = peak_inp
+  if vth_top - vth_bottom > kickback
+    let kickback = vth_top - vth_bottom
   end
   let k = k + 1
 end
@@ -214,6 +233,8 @@ if supply_current = 1
 end
 
 * FIGURES
+* A measurement that did not complete counts as a wrong decision, so the row cannot pass on it.
+let errors = errors + measure_failures
 let nonoverlap_ns = nonoverlap*1e9
 let bit_delay_ns = delay*1e9
 let kickback_uv = kickback*1e6

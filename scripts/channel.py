@@ -1,6 +1,8 @@
-"""channel: the trim procedure, then one transient with the counter in the loop and a 256-clock window at each strain."""
+"""channel: the trim procedure, then one transient for each strain window with the counter in the loop."""
 
 import csv
+import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import measure
@@ -8,10 +10,14 @@ import spice
 import trim
 
 ROOT = Path(__file__).resolve().parent.parent
-SETTLE_CLOCKS = 64
+STEP_CLOCKS = 24
+SETTLE_CLOCKS = 40
 WINDOW_CLOCKS = 256
 WINDOWS = [("zero", 0.0), ("plus", 0.01), ("minus", -0.01)]
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
+ACTIVE_BASELINE = 0.0
+BIT_LATE_LIMIT = 100e-9
+WAVES = ["v(clk)", "v(bit)", "v(xchannel.phi1)", "v(xchannel.vint)", "v(xchannel.vth)"]
 
 # vint must sit inside its modulating range when a window opens. At +1% a clock with bit = 0 ramps vint down by
 # (I_in + I_p) T / C_INT = 175 mV, and the bit acts half a period late, so the loop reaches 0.26 V below vth
@@ -21,63 +27,52 @@ WINDOW_HIGH = 0.32
 
 
 def timeline(period):
-    """Event times in seconds for each window: start pulse, opening, reading and the strain step before it.
+    """Event times in seconds of one window's transient: strain step, start pulse, opening, reading and stop.
 
-    Clock edges rise at (k + 0.5) periods. start rises half a period before the edge that samples it, and the
-    window opens on the edge after that, so every window follows at least SETTLE_CLOCKS clocks of settling.
+    Every run leaves its operating point with the integrator railed and recovers at zero strain, where the
+    reference current returns it fastest, before the strain steps to the window's value. clk rises at
+    (k + 0.5) periods. start rises a quarter period after a falling edge, away from the edges that the analog
+    cells act on, and the window's first counted edge is the one after the edge that samples start.
     """
-    events = []
-    step = 0.0
-    for name, strain in WINDOWS:
-        start = (step if step else 0.0) + SETTLE_CLOCKS - 1
-        opening = start + 1.5
-        reading = opening + WINDOW_CLOCKS + 1.5
-        events.append(dict(name=name, strain=strain, step=step * period, start=start * period,
-                           open=opening * period, read=reading * period))
-        step = reading
-    return events, (step + 1) * period
+    start = SETTLE_CLOCKS - 0.75
+    opening = SETTLE_CLOCKS + 0.5
+    reading = opening + WINDOW_CLOCKS - 0.25
+    events = dict(step=STEP_CLOCKS * period, start=start * period, open=opening * period, read=reading * period)
+    return events, (reading + 0.25) * period
 
 
-def strain_points(events):
-    """Corners of the strain waveform: each window's strain, reached 1 us after its step and held to the next."""
-    points = [(0.0, events[0]["strain"])]
-    for event in events[1:]:
-        points += [(event["step"], points[-1][1]), (event["step"] + 1e-6, event["strain"])]
-    return points
+def strain_points(events, strain):
+    """Corners of the strain waveform: zero up to the step, the window's strain 1 us later and from then on."""
+    return [(0.0, 0.0), (events["step"], 0.0), (events["step"] + 1e-6, strain)]
 
 
-def deck(code, supply, period):
+def deck(code, supply, period, name, strain):
     events, stop = timeline(period)
     trims = " ".join(f"t{bit}" for bit in range(6, -1, -1))
     pins = "\n".join(
         f"vt{bit} t{bit}_source 0 {supply if code >> bit & 1 else 0}\nrt{bit} t{bit}_source t{bit} 1k" for bit in range(7)
     )
-    strain = [f"{time} {value}" for time, value in strain_points(events)]
-    start = ["0 0"]
-    measures = []
-    for event in events:
-        start.append(f"{event['start']} 0 {event['start'] + 5e-9} {supply} {event['start'] + period} {supply} "
-                     f"{event['start'] + period + 5e-9} 0")
-        name, opening = event["name"], event["open"]
-        measures += [
-            f"meas tran vint_high_{name} max v(xchannel.vint) from={opening - 4 * period} to={opening}",
-            f"meas tran vint_low_{name} min v(xchannel.vint) from={opening - 4 * period} to={opening}",
-            f"meas tran vth_{name} avg v(xchannel.vth) from={opening - 4 * period} to={opening}",
-        ]
-        measures += [f"meas tran {bit}_{name} find v(a_{bit}) at={event['read']}" for bit in CODE_BITS + ["ready"]]
-    plus = next(event for event in events if event["name"] == "plus")
-    measures.append(f"meas tran supply_current avg i(vsupply) from={plus['open']} to={plus['read']}")
-    echo = [f'echo "{name} = $&{name}"' for name in figure_names()]
-    digital = " ".join(f"d_{name}" for name in ["ready"] + CODE_BITS)
-    analog = " ".join(f"a_{name}" for name in ["ready"] + CODE_BITS)
-    return f"""* channel transient
+    start, opening, reading = events["start"], events["open"], events["read"]
+    points = " ".join(f"{time} {value}" for time, value in strain_points(events, strain))
+    measures = [
+        f"meas tran vint_high max v(xchannel.vint) from={opening - 4 * period} to={opening}",
+        f"meas tran vint_low min v(xchannel.vint) from={opening - 4 * period} to={opening}",
+        f"meas tran vth avg v(xchannel.vth) from={opening - 4 * period} to={opening}",
+        f"meas tran supply_current avg i(vsupply) from={opening} to={reading}",
+    ]
+    measures += [f"meas tran {bit} find v(a_{bit}) at={reading}" for bit in CODE_BITS + ["ready"]]
+    echo = [f'echo "{figure} = $&{figure}"' for figure in figure_names()]
+    digital = " ".join(f"d_{bit}" for bit in ["ready"] + CODE_BITS)
+    analog = " ".join(f"a_{bit}" for bit in ["ready"] + CODE_BITS)
+    return f"""* channel transient, window {name}
 {spice.models_and_cells()}
 .include {ROOT}/spice/sugrel.spice
 .include {ROOT}/benches/supply.inc
 .include {ROOT}/benches/sensor.inc
+.param baseline_a={ACTIVE_BASELINE}
 
 * STRAIN
-vstrain strain 0 pwl({" ".join(strain)})
+vstrain strain 0 pwl({points})
 
 * CLOCK AND TRIM PINS
 vclock clock_source 0 pulse(0 {supply} {0.5 * period} 5n 5n {0.5 * period - 5e-9} {period})
@@ -89,10 +84,13 @@ xchannel vdd 0 ina inb vhold ibias irefp irefn clk {trims} bit sugrel
 cbit_pin bit 0 2p
 
 * COUNTER
-vreset reset 0 pwl(0 0 {2 * period} 0 {2 * period + 5e-9} {supply})
-vstart start 0 pwl({" ".join(start)})
+* reset and start change a quarter period from the clock edges
+vreset reset 0 pwl(0 0 {2.25 * period} 0 {2.25 * period + 5e-9} {supply})
+vstart start 0 pwl(0 0 {start} 0 {start + 5e-9} {supply} {start + period} {supply} {start + period + 5e-9} 0)
 vlong long 0 0
-.model to_digital adc_bridge(in_low={0.3 * supply} in_high={0.7 * supply})
+* One threshold, so that no edge reaches the counter through the unknown state. d_cosim cannot take
+* back an event that a rejected step sent to Icarus.
+.model to_digital adc_bridge(in_low={0.5 * supply} in_high={0.5 * supply})
 .model to_analog dac_bridge(out_low=0 out_high={supply})
 .model counter_model d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/sugrel_counter.vvp"]
 abridge [bit long start reset clk] [d_bit d_long d_start d_reset d_clk] to_digital
@@ -100,16 +98,17 @@ abridge [bit long start reset clk] [d_bit d_long d_start d_reset d_clk] to_digit
 acounter [d_bit d_long d_start d_reset d_clk] [{digital}] counter_model
 aoutput [{digital}] [{analog}] to_analog
 
-* Trapezoidal integration rings on the latch and flip-flop nodes, and with it the bit fell to the
-* latch's reset level in some clocks at ss_cold. Gear integration costs no time here.
-.option method=gear
+* Gear integration, because trapezoidal integration rings on the latch nodes. Device bypass is left
+* off because it changed a decision.
+.option method=gear klu
 
 .control
 set num_threads=1
-save v(xchannel.vint) v(xchannel.vth) v(bit) i(vsupply) {analog}
+save {" ".join(WAVES)} i(vsupply) {analog}
 tran 20n {stop} 0 {period / 40}
 {chr(10).join(measures)}
 let power_w = -supply_current * {supply}
+wrdata {name}.wave {" ".join(WAVES)}
 {chr(10).join(echo)}
 .endc
 .end
@@ -117,14 +116,37 @@ let power_w = -supply_current * {supply}
 
 
 def figure_names():
-    names = [f"{bit}_{name}" for name, _ in WINDOWS for bit in CODE_BITS + ["ready", "vint_high", "vint_low", "vth"]]
-    return names + ["power_w"]
+    return CODE_BITS + ["ready", "vint_high", "vint_low", "vth", "power_w"]
 
 
 def window_count(figures, window, supply):
-    if figures[f"ready_{window}"] < 0.8 * supply:
+    if figures["ready"] < 0.8 * supply:
         raise measure.MeasurementError(f"the counter is not ready at the end of window {window}")
-    return measure.read_code([figures[f"{name}_{window}"] for name in CODE_BITS], supply)
+    return measure.read_code([figures[name] for name in CODE_BITS], supply)
+
+
+def bitstream(path, period, supply):
+    """Ones of bit at the window's sampling edges, the largest distance of a change of bit from the nearest
+    fall of phi1, and the time of vint's last excursion from its modulating range before the strain step."""
+    events, _ = timeline(period)
+    times, (clock, bit, phi1, vint, threshold) = measure.read_waveforms(path, len(WAVES))
+    half = 0.5 * supply
+    edges = measure.window_edges(measure.crossings(times, clock, half, 1), events["open"], WINDOW_CLOCKS, period)
+    ones = measure.sampled_ones(times, bit, edges, supply)
+
+    falls = measure.crossings(times, phi1, half, -1)
+    changes = [change for change in measure.crossings(times, bit, half, 0) if falls and change > falls[0]]
+    late = measure.largest_offset(changes, falls)
+
+    offset = [value - level for value, level in zip(vint, threshold)]
+    excursion = measure.last_excursion(times, offset, WINDOW_LOW, WINDOW_HIGH, events["step"])
+    return ones, late, excursion
+
+
+def run_window(code, supply, period, name, strain):
+    figures = spice.run(deck(code, supply, period, name, strain), f"channel_{name}", figure_names())
+    ones, late, excursion = bitstream(spice.run_folder() / f"{name}.wave", period, supply)
+    return figures, ones, late, excursion
 
 
 def main():
@@ -139,28 +161,40 @@ def main():
     # TRIM
     code, residual, lsb = trim.procedure()
 
-    # TRANSIENT
-    figures = spice.run(deck(code, supply, period), "channel", figure_names())
-    counts, excursions = {}, {}
-    for name, strain in WINDOWS:
-        threshold = figures[f"vth_{name}"]
-        samples = [figures[f"vint_high_{name}"], figures[f"vint_low_{name}"]]
+    # TRANSIENTS
+    # one ngspice process for each window, each on one thread
+    with ThreadPoolExecutor(max_workers=len(WINDOWS)) as pool:
+        jobs = {name: pool.submit(run_window, code, supply, period, name, strain) for name, strain in WINDOWS}
+        results = {name: job.result() for name, job in jobs.items()}
+
+    counts, ones, late, recovery, excursions = {}, {}, {}, {}, {}
+    for name, _ in WINDOWS:
+        figures, ones[name], late[name], last_out = results[name]
+        threshold = figures["vth"]
+        samples = [figures["vint_high"], figures["vint_low"]]
         excursions[name] = measure.window_excursion(samples, threshold + WINDOW_LOW, threshold + WINDOW_HIGH)
         counts[name] = window_count(figures, name, supply)
+        recovery[name] = math.ceil(last_out / period)
     ideal = {
-        name: measure.ideal_count(strain, temperature, hold_drop, resistance, tc, reference) for name, strain in WINDOWS
+        name: measure.ideal_count(strain, temperature, hold_drop, resistance, tc, reference, ACTIVE_BASELINE)
+        for name, strain in WINDOWS
     }
+    mismatch = max(abs(counts[name] - ones[name]) for name, _ in WINDOWS)
 
     print(f"trim_code = {code}")
     print(f"residual_lsb = {residual:.4f}")
     print(f"lsb_na = {lsb:.4f}")
     for name, _ in WINDOWS:
         print(f"{name}_count = {counts[name]}")
+        print(f"{name}_ones = {ones[name]}")
     print(f"zero_err_pct = {measure.count_error_pct(counts['zero'], ideal['zero']):.4f}")
     print(f"fs_err_pct = {measure.count_error_pct(counts['plus'], ideal['plus']):.4f}")
     print(f"minus_err_pct = {measure.count_error_pct(counts['minus'], ideal['minus']):.4f}")
-    print(f"power_uw = {1e6 * figures['power_w']:.3f}")
+    print(f"power_uw = {1e6 * results['plus'][0]['power_w']:.3f}")
     print(f"window_excursion_mv = {1e3 * max(excursions.values()):.3f}")
+    print(f"count_mismatch = {mismatch}")
+    print(f"bit_late_ns = {1e9 * max(late.values()):.2f}")
+    print(f"recovery_clocks = {max(recovery.values())}")
 
     record = spice.run_folder() / "trim.csv"
     with open(record, "w", newline="") as output:
@@ -168,11 +202,19 @@ def main():
         writer.writerow(["corner", "trim_code", "residual_lsb"] + [f"{name}_count" for name, _ in WINDOWS])
         writer.writerow([spice.environment("SIGNOFF_CORNER"), code, f"{residual:.4f}"] + [counts[name] for name, _ in WINDOWS])
 
-    for window, excursion in excursions.items():
-        if excursion > 0:
-            raise measure.MeasurementError(
-                f"vint is {1e3 * excursion:.1f} mV outside its modulating range when window {window} opens"
-            )
+    # CHECKS
+    problems = []
+    for name, _ in WINDOWS:
+        if excursions[name] > 0:
+            problems.append(f"vint is {1e3 * excursions[name]:.1f} mV outside its modulating range when window {name} opens")
+        if counts[name] != ones[name]:
+            problems.append(f"window {name}: the counter read {counts[name]}, the bitstream holds {ones[name]} ones")
+        if late[name] > BIT_LATE_LIMIT:
+            problems.append(f"window {name}: bit changed {1e9 * late[name]:.0f} ns away from a fall of phi1")
+        if 2 * recovery[name] > STEP_CLOCKS:
+            problems.append(f"window {name}: vint took {recovery[name]} clocks to recover, more than half the clocks before the strain step")
+    if problems:
+        raise measure.MeasurementError("; ".join(problems))
 
 
 if __name__ == "__main__":

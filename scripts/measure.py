@@ -1,6 +1,8 @@
-"""Measurements of the Sugrel benches: line fit, trim search, DAC steps, count reading and window check."""
+"""Measurements of the Sugrel benches: line fit, trim search, DAC steps, counts, waveforms and window check."""
 
+import bisect
 import math
+from pathlib import Path
 
 FULL_SCALE_NA = 300.0
 COUNT_SPAN = 192.0
@@ -115,15 +117,121 @@ def window_excursion(samples, low, high):
     return max(0.0, max(samples) - high, low - min(samples))
 
 
+# WAVEFORMS
+def read_waveforms(path, count):
+    """Times and count signals from an ngspice wrdata file, which gives each signal its own time column."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * count:
+            raise MeasurementError(f"{path} line {number} has {len(fields)} fields, not {2 * count}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasurementError(f"{path} line {number} is garbled: {line.strip()}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path} line {number} holds a value that is not finite")
+        if any(values[2 * index] != values[0] for index in range(count)):
+            raise MeasurementError(f"{path} line {number} has unequal time columns")
+        if rows and values[0] < rows[-1][0]:
+            raise MeasurementError(f"{path} line {number} goes back in time")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path} holds fewer than two time points")
+    times = [row[0] for row in rows]
+    return times, [[row[2 * index + 1] for row in rows] for index in range(count)]
+
+
+def crossings(times, values, level, direction):
+    """Interpolated times at which values cross level: direction 1 rising, -1 falling, 0 either."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        rising = before < 0 <= after
+        falling = before >= 0 > after
+        if (rising and direction >= 0) or (falling and direction <= 0):
+            start, stop = times[index - 1], times[index]
+            found.append(start + (stop - start) * before / (before - after))
+    return found
+
+
+def value_at(times, values, moment):
+    """values at moment, interpolated linearly; a moment outside the record fails."""
+    if not times[0] <= moment <= times[-1]:
+        raise MeasurementError(f"{moment} s is outside the record ({times[0]} to {times[-1]} s)")
+    high = bisect.bisect_left(times, moment)
+    if times[high] == moment or high == 0:
+        return values[high]
+    low = high - 1
+    fraction = (moment - times[low]) / (times[high] - times[low])
+    return values[low] + fraction * (values[high] - values[low])
+
+
+def window_edges(edges, opening, clocks, period):
+    """The clocks edges from the one at opening on; fewer or extra edges in that span fail."""
+    chosen = [edge for edge in edges if opening - period / 4 <= edge <= opening + (clocks - 1) * period + period / 4]
+    if len(chosen) != clocks:
+        raise MeasurementError(f"{len(chosen)} clock edges in a window of {clocks} clocks")
+    return chosen
+
+
+def sampled_ones(times, bit, edges, supply, margin=0.2):
+    """Ones of bit at the edges given; a level between the rails at an edge fails."""
+    ones = 0
+    for edge in edges:
+        level = value_at(times, bit, edge)
+        if level > (1 - margin) * supply:
+            ones += 1
+        elif level >= margin * supply:
+            raise MeasurementError(f"bit is {level:.3f} V at the sampling edge at {edge} s")
+    return ones
+
+
+def largest_offset(changes, references):
+    """Largest distance from each change to its nearest reference time (0 without changes)."""
+    if not references:
+        raise MeasurementError("no reference edges")
+    ordered = sorted(references)
+    worst = 0.0
+    for change in changes:
+        index = bisect.bisect_left(ordered, change)
+        nearest = min(abs(change - ordered[near]) for near in (index - 1, index) if 0 <= near < len(ordered))
+        worst = max(worst, nearest)
+    return worst
+
+
+def last_excursion(times, values, low, high, until):
+    """Last time up to until at which values lie outside [low, high] (times[0] if they start inside and stay)."""
+    if low >= high:
+        raise MeasurementError(f"empty range {low} .. {high}")
+    last = times[0]
+    for time, value in zip(times, values):
+        if time > until:
+            break
+        if not low <= value <= high:
+            last = time
+    return last
+
+
 # IDEAL COUNT
 def element_current(hold_drop, resistance, strain, temperature, tc, baseline=0.0):
     return hold_drop / (resistance * (1 + baseline) * (1 + strain) * (1 + tc * (temperature - 27)))
 
 
-def ideal_count(strain, temperature, hold_drop, resistance, tc, reference_current, clocks=256):
-    """Count of a perfect channel: clocks x (1 + I_in / I_ref) / 2, I_in = I_reference - I_active."""
-    difference = element_current(hold_drop, resistance, 0.0, temperature, tc) - element_current(
-        hold_drop, resistance, strain, temperature, tc
+def ideal_count(strain, temperature, hold_drop, resistance, tc, reference_current, baseline=0.0, clocks=256):
+    """Count of a perfect channel trimmed at zero strain: clocks x (1 + I_in / I_ref) / 2.
+
+    I_in is the change of the active element's current from zero strain, with its baseline. The trim nulls the
+    zero-strain difference, so the reference element drops out.
+    """
+    difference = element_current(hold_drop, resistance, 0.0, temperature, tc, baseline) - element_current(
+        hold_drop, resistance, strain, temperature, tc, baseline
     )
     return clocks * (1 + difference / reference_current) / 2
 

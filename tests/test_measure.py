@@ -1,4 +1,5 @@
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -143,37 +144,198 @@ class CountAndWindow(unittest.TestCase):
         cold = dict(arguments, temperature=0)
         self.assertGreater(measure.ideal_count(0.01, **cold), measure.ideal_count(0.01, **arguments))
 
+    def test_ideal_count_follows_the_baseline(self):
+        # at a -0.7% baseline the active element carries 15 uA / 0.993, so the +1% step is 149.56 nA, not 148.51
+        arguments = dict(temperature=27, hold_drop=0.15, resistance=1e4, tc=2e-3, reference_current=2e-7)
+        low = dict(arguments, baseline=-0.007)
+        self.assertAlmostEqual(measure.ideal_count(0.0, **low), 128.0)
+        self.assertAlmostEqual(measure.ideal_count(0.01, **low), 223.72, places=2)
+        self.assertAlmostEqual(measure.ideal_count(-0.01, **low), 31.67 - 1.0, places=0)
+        self.assertAlmostEqual(measure.ideal_count(0.01, **low) - measure.ideal_count(0.01, **arguments), 0.67, places=2)
+        high = dict(arguments, baseline=0.007)
+        self.assertLess(measure.ideal_count(0.01, **high), measure.ideal_count(0.01, **arguments))
+        self.assertGreater(measure.ideal_count(-0.01, **high), measure.ideal_count(-0.01, **arguments))
+
     def test_count_error(self):
         self.assertAlmostEqual(measure.count_error_pct(129.92, 128), 1.0)
         self.assertAlmostEqual(measure.count_error_pct(126.08, 128), -1.0)
 
-    def test_timeline_windows(self):
+    def test_timeline_of_a_window(self):
         events, stop = channel.timeline(1.0)
-        self.assertEqual([event["name"] for event in events], ["zero", "plus", "minus"])
-        previous_read = 0.0
-        for event in events:
-            self.assertGreaterEqual(event["open"] - 0.5 - event["step"], channel.SETTLE_CLOCKS - 0.5)
-            self.assertEqual((event["open"] - 0.5) % 1, 0)
-            self.assertGreater(event["read"], event["open"] + channel.WINDOW_CLOCKS - 1)
-            self.assertGreaterEqual(event["step"], previous_read)
-            previous_read = event["read"]
-        self.assertGreater(stop, previous_read)
+        # start changes a quarter period from a falling edge, and the first counted edge follows the one
+        # that samples it
+        self.assertAlmostEqual(events["start"] % 1, 0.25)
+        self.assertAlmostEqual(events["open"] % 1, 0.5)
+        self.assertAlmostEqual(events["open"] - events["start"], 1.25)
+        self.assertGreaterEqual(events["open"] - events["step"], 8)
+        self.assertAlmostEqual(events["read"] - events["open"], channel.WINDOW_CLOCKS - 0.25)
+        self.assertGreater(stop, events["read"])
 
-    def test_strain_held_through_each_window(self):
+    def test_strain_held_through_the_window(self):
         events, _ = channel.timeline(1e-5)
-        points = channel.strain_points(events)
+        points = channel.strain_points(events, -0.01)
         times = [time for time, _ in points]
         self.assertEqual(times, sorted(times))
+        self.assertEqual(points[0], (0.0, 0.0))
+        self.assertEqual(points[-1][1], -0.01)
+        self.assertLess(points[-1][0], events["open"])
 
-        def strain_at(moment):
-            for (t0, v0), (t1, v1) in zip(points, points[1:]):
-                if t0 <= moment <= t1:
-                    return v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
-            return points[-1][1]
 
-        for event in events:
-            for moment in [event["open"], 0.5 * (event["open"] + event["read"]), event["read"]]:
-                self.assertAlmostEqual(strain_at(moment), event["strain"], places=12)
+def square(period, cycles, supply, delay=0.0):
+    """A clock with 1% edges that rises at (k + 0.5) periods and falls at (k + 1) periods, plus delay."""
+    times, values = [0.0], [0.0]
+    for k in range(cycles):
+        for fraction, level in [(0.5, 0), (0.51, supply), (1.0, supply), (1.01, 0)]:
+            times.append((k + fraction) * period + delay)
+            values.append(level)
+    return times, values
+
+
+def write_wave(path, times, *signals):
+    """An ngspice wrdata file: each signal in its own time and value columns."""
+    with open(path, "w") as output:
+        for index, time in enumerate(times):
+            output.write(" ".join(f"{time:.9e} {signal[index]:.9e}" for signal in signals) + "\n")
+
+
+class Waveforms(unittest.TestCase):
+    def test_read_wrdata(self):
+        times, (clock, bit) = measure.read_waveforms(CASES / "wave_good.txt", 2)
+        self.assertEqual(len(times), 5)
+        self.assertAlmostEqual(times[2], 2e-6)
+        self.assertAlmostEqual(clock[2], 1.5)
+        self.assertAlmostEqual(bit[4], 0.0)
+
+    def test_bad_wrdata_fails(self):
+        for name in ["wave_garbled.txt", "wave_short_line.txt", "wave_backwards.txt", "wave_missing.txt"]:
+            with self.assertRaises(measure.MeasurementError, msg=name):
+                measure.read_waveforms(CASES / name, 2)
+
+    def test_crossings_interpolate_and_keep_direction(self):
+        times = [0.0, 1.0, 2.0, 3.0, 4.0]
+        values = [0.0, 1.0, 1.0, 0.0, 0.0]
+        self.assertEqual(measure.crossings(times, values, 0.25, 1), [0.25])
+        self.assertEqual(measure.crossings(times, values, 0.25, -1), [2.75])
+        self.assertEqual(measure.crossings(times, values, 0.25, 0), [0.25, 2.75])
+
+    def test_value_at(self):
+        self.assertAlmostEqual(measure.value_at([0, 1, 2], [0, 10, 30], 1.5), 20.0)
+        self.assertAlmostEqual(measure.value_at([0, 1, 2], [0, 10, 30], 1.0), 10.0)
+        with self.assertRaises(measure.MeasurementError):
+            measure.value_at([0, 1, 2], [0, 10, 30], 2.5)
+
+    def test_ones_at_rising_edges(self):
+        # bit is high around the rising edges at 1.5 and 3.5 periods only, so falling edges would read none
+        period, supply = 1e-5, 1.5
+        times, clock = square(period, 6, supply)
+        bit_times = [0, 1.2e-5, 1.21e-5, 1.7e-5, 1.71e-5, 3.2e-5, 3.21e-5, 3.7e-5, 3.71e-5, 6.1e-5]
+        bit = [0, 0, supply, supply, 0, 0, supply, supply, 0, 0]
+        edges = measure.crossings(times, clock, 0.5 * supply, 1)
+        self.assertEqual(len(edges), 6)
+        self.assertAlmostEqual(edges[1], 1.505e-5)
+        self.assertEqual(measure.sampled_ones(bit_times, bit, edges, supply), 2)
+        falls = measure.crossings(times, clock, 0.5 * supply, -1)
+        self.assertEqual(measure.sampled_ones(bit_times, bit, falls, supply), 0)
+
+    def test_level_between_rails_at_an_edge_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.sampled_ones([0, 1, 2], [0, 0.75, 1.5], [1.0], 1.5)
+
+    def test_window_edges(self):
+        edges = [(k + 0.5) for k in range(300)]
+        chosen = measure.window_edges(edges, 24.5, 256, 1.0)
+        self.assertEqual(len(chosen), 256)
+        self.assertEqual(chosen[0], 24.5)
+        self.assertEqual(chosen[-1], 279.5)
+        with self.assertRaises(measure.MeasurementError):
+            measure.window_edges(edges[:200], 24.5, 256, 1.0)
+        with self.assertRaises(measure.MeasurementError):
+            measure.window_edges(sorted(edges + [100.7]), 24.5, 256, 1.0)
+
+    def test_largest_offset_in_both_orders(self):
+        falls = [10.0, 20.0, 30.0]
+        self.assertAlmostEqual(measure.largest_offset([10.05, 20.02], falls), 0.05)
+        self.assertAlmostEqual(measure.largest_offset([20.02, 10.05], falls), 0.05)
+        # a change 0.47 period before a fall is 4.7 from it, whichever side
+        self.assertAlmostEqual(measure.largest_offset([10.01, 25.3], falls), 4.7)
+        self.assertAlmostEqual(measure.largest_offset([25.3, 10.01], falls), 4.7)
+        self.assertEqual(measure.largest_offset([], falls), 0.0)
+        with self.assertRaises(measure.MeasurementError):
+            measure.largest_offset([1.0], [])
+
+    def test_last_excursion(self):
+        times = [0, 1, 2, 3, 4, 5]
+        railed = [-0.6, -0.5, -0.3, -0.1, 0.1, 0.5]
+        # outside [-0.27, 0.32] at 0, 1 and 2; the 0.5 at 5 lies past the limit
+        self.assertEqual(measure.last_excursion(times, railed, -0.27, 0.32, 4), 2)
+        self.assertEqual(measure.last_excursion(times, railed, -0.27, 0.32, 5), 5)
+        self.assertEqual(measure.last_excursion(times, [0.0] * 6, -0.27, 0.32, 5), 0)
+        with self.assertRaises(measure.MeasurementError):
+            measure.last_excursion(times, railed, 0.3, -0.3, 5)
+
+
+class ChannelBitstream(unittest.TestCase):
+    SUPPLY = 1.5
+
+    def wave(self, folder, early=None, late_excursion=False):
+        """A channel record at a 1 s period on a 1 ms grid. clk rises over (k + 0.5, k + 0.51) and falls over
+        (k, k + 0.01), phi1 is clk 4 ms late, and bit takes (k % 3 == 0) at k + 1.044. vint sits 0.6 V below vth
+        up to 5 s. early moves the change of one clock to another time."""
+        supply = self.SUPPLY
+        cycles = channel.SETTLE_CLOCKS + channel.WINDOW_CLOCKS + 2
+        changes = {k: k + 1.044 for k in range(cycles)}
+        if early is not None:
+            changes[early[0]] = early[1]
+        order = sorted((time, k) for k, time in changes.items())
+
+        def clock_level(time):
+            phase = time % 1.0
+            if time < 0.5:
+                return 0.0
+            if phase < 0.01:
+                return supply * (1 - phase / 0.01)
+            if phase < 0.5:
+                return 0.0
+            if phase < 0.51:
+                return supply * (phase - 0.5) / 0.01
+            return supply
+
+        times = [0.001 * step for step in range(1000 * cycles + 1)]
+        bit, held, next_change = [], 0.0, 0
+        for time in times:
+            while next_change < len(order) and order[next_change][0] <= time + 1e-12:
+                held = supply if order[next_change][1] % 3 == 0 else 0.0
+                next_change += 1
+            bit.append(held)
+        clock = [clock_level(time) for time in times]
+        phi1 = [clock_level(time - 0.004) if time >= 0.004 else 0.0 for time in times]
+        threshold = [0.85] * len(times)
+        step = channel.STEP_CLOCKS
+        vint = [0.25 if time <= 5.0 or (late_excursion and step + 1 <= time <= step + 2) else 0.85 for time in times]
+        path = Path(folder) / "window.wave"
+        write_wave(path, times, clock, bit, phi1, vint, threshold)
+        return path
+
+    def test_known_stream(self):
+        with tempfile.TemporaryDirectory() as folder:
+            ones, late, excursion = channel.bitstream(self.wave(folder), 1.0, self.SUPPLY)
+        first = channel.SETTLE_CLOCKS - 1
+        self.assertEqual(ones, sum(1 for k in range(first, first + channel.WINDOW_CLOCKS) if k % 3 == 0))
+        # phi1 crosses half supply at k + 1.009, bit half a grid step before its change, at k + 1.0435
+        self.assertAlmostEqual(late, 0.0345, places=6)
+        self.assertAlmostEqual(excursion, 5.0)
+
+    def test_excursion_after_the_step_is_not_recovery(self):
+        # vint leaves its range again after the strain step; recovery is judged up to the step only
+        with tempfile.TemporaryDirectory() as folder:
+            _, _, excursion = channel.bitstream(self.wave(folder, late_excursion=True), 1.0, self.SUPPLY)
+        self.assertAlmostEqual(excursion, 5.0)
+
+    def test_change_between_falls_is_late(self):
+        # the change of clock 9 comes 0.47 period before the next fall of phi1
+        with tempfile.TemporaryDirectory() as folder:
+            _, late, _ = channel.bitstream(self.wave(folder, early=(9, 11.004 - 0.47)), 1.0, self.SUPPLY)
+        self.assertAlmostEqual(late, 11.009 - 10.5335, places=6)
 
 
 class Logs(unittest.TestCase):
