@@ -67,8 +67,99 @@ Flip-flop state overwritten at the clock edge
    both transmission gates conducted for an inverter delay. The keepers are now L=1, and the
    transmission gates run on delayed clock phases.
 
+Decisions lost at the bias block's threshold (R10)
+   ``clocked_check`` first ran with a fixed 0.95 V threshold. Taken from the bias block instead
+   (vth = 0.863, 0.913 and 0.800 V at tt, ss_cold and ff_hot) and with the channel's solver settings
+   (gear, KLU, 250 ns maximum step), the former cells lost decisions at every corner: the latch held
+   the decision only on its dynamic nodes, which phi2 resets, and the flop's keepers were weak enough
+   for a long step to overwrite them. Two changes mend it:
+
+   - The comparator ends in an SR latch of two NAND gates on la and lb, in place of the two output
+     inverters. q then holds each decision from its regeneration after phi1 rises to the next one, so
+     the flop's capture at the fall of phi1 sits half a period from any change of its input.
+   - The flop is a static master-slave flop of clocked inverters. Each stage has a clocked inverter at
+     its input and another as its feedback, both at the forward strength, so every storage node is
+     driven in both phases and the inputs see only gates.
+
+   ``clocked_check`` now passes at all three corners. Figures from the schematic, with
+   ``signoff sim signoff/sugrel.toml clocked_check --corner CORNER``:
+
+   =======  =======  ===============  ============  =============  =========  ============
+   corner   vth (V)  decision_errors  bit_delay_ns  nonoverlap_ns  supply_ua  kickback_uv
+   =======  =======  ===============  ============  =============  =========  ============
+   tt       0.863    0                22.4          30.2           2.23       96.3
+   ss_cold  0.913    0                35.4          49.3           2.33       68.3
+   ff_hot   0.800    0                16.9          20.7           2.33       133.6
+   =======  =======  ===============  ============  =============  =========  ============
+
+Transmission-gate flop lost its slave state
+   The first static flop kept transmission gates at the stage inputs with clocked-inverter feedback.
+   At ss_cold one capture out of 16 was lost: the slave, with its transmission gate off, flipped in
+   the same accepted step (about 20 ns) in which the master took a new decision. An off transmission
+   gate is still a channel between the master's node and the slave's storage node, and a Newton
+   iterate that overshoots the master's node past a rail turns it on. Clocked inverters at the inputs
+   leave no such path, and that version passed at all corners.
+
+Bit changed at the rise of phi1 in the channel
+   The first channel run with the new cells (tt) read ``bit_late_ns`` = 4965: bit changed five
+   times at a rise of phi1, four in the +1% window and once in the -1% window, although the counts
+   matched the bitstream. We reproduced it in a 300-clock transient of the three cells with vint a
+   4 mV sine around vth (a scratch deck, not kept as a bench): with trtol 7 it showed at every corner,
+   with trtol 1 (the channel's value, forced by its XSPICE devices) at ss_cold. Within one step of
+   several ns the SR latch and both flop stages flipped together while la and lb were both high. Such
+   a flip moves only a few fC on these nodes, under the default charge tolerance of 10 fC, so the
+   step control accepted it. Each of q, qb, m1, m2, s1 and s2 now carries an 8 x 8 um MIM load
+   (about 130 fF), so every change of state moves about 180 fC and the step control resolves it. The
+   300-clock transient then showed no such change at any corner with trtol 1. With trtol 7 two remained
+   at tt, so the cells still rely on the trtol that the XSPICE devices set.
+
+Clocked cells drawn by hand (R15)
+   The three cells are drawn with wires, VDD at the top and VSS at the bottom. Body terminals and the
+   local clock phases (clkn, clkp, phi2n) carry labels, and so do da, db, la and lb where they run
+   from one group of devices to the next. Each drawing was netlisted by ``make netlists`` and compared
+   with netgen (sky130A setup):
+
+   ==========  ================================================  ==========================
+   cell        compared against                                  result
+   ==========  ================================================  ==========================
+   clockgen    netlist of the former schematic (circuit kept)    circuits match uniquely
+   comparator  netlist typed for the R10 design before drawing   circuits match uniquely
+   dff         netlist typed for the R10 design before drawing   circuits match uniquely
+   ==========  ================================================  ==========================
+
+   The comparator and the flop were redrawn together with the R10 change, so their drawings were
+   matched against the netlists that the design runs used, not against the former schematics.
+
 Benches and tools
 -----------------
+
+Channel transient split by window (R11, R14, R16)
+   The channel first ran as one transient of about 970 clocks with the three windows in a row, at
+   23 to 27 minutes a corner. ``scripts/channel.py`` now runs the trim procedure, then one transient
+   for each window (zero, +1%, -1%) in its own ngspice process on one thread, with ``.option klu``
+   and gear integration. Each transient leaves its operating point with the integrator railed,
+   recovers at zero strain, steps the strain to the window's value at clock 24, and opens its
+   256-clock window at clock 40. The counter's ``adc_bridge`` has one threshold at half the supply,
+   and reset and start change a quarter period away from the clock edges. The bench fails when, in
+   any window:
+
+   - the counter's code differs from the ones of v(bit) at the rising edges of clk
+     (``count_mismatch``),
+   - bit changes more than 100 ns from the nearest fall of phi1 (``bit_late_ns``),
+   - vint lies outside its modulating range in the four clocks before the window opens, or
+   - the recovery from the operating point (``recovery_clocks``, the clock of vint's last excursion
+     before the strain step) exceeds half of the 24 clocks before the step.
+
+   The ideal count now follows the active element's current with its baseline
+   (``measure.ideal_count``). The bench keeps both baselines at zero, so its figures did not move.
+
+Slow recovery of the -1% window
+   The first split run (tt) stepped no strain and started each window at its own strain. At -1% the
+   reference current returns a railed integrator at only 50 nA net, about 25 mV a clock, and vint was
+   still 109 mV outside its modulating range when the window opened at clock 24
+   (``recovery_clocks`` = 25). At zero strain the net current is 200 nA, so every window now recovers
+   at zero strain first.
+
 
 Strain ramp through the +1% window
    The first channel runs wrote the strain waveform with the wrong corner after each step, so the

@@ -280,7 +280,8 @@ class ChannelBitstream(unittest.TestCase):
     def wave(self, folder, early=None, late_excursion=False):
         """A channel record at a 1 s period on a 1 ms grid. clk rises over (k + 0.5, k + 0.51) and falls over
         (k, k + 0.01), phi1 is clk 4 ms late, and bit takes (k % 3 == 0) at k + 1.044. vint sits 0.6 V below vth
-        up to 5 s. early moves the change of one clock to another time."""
+        up to 5 s, and with late_excursion once more for a clock after the strain step. early moves the change of
+        one clock to another time."""
         supply = self.SUPPLY
         cycles = channel.SETTLE_CLOCKS + channel.WINDOW_CLOCKS + 2
         changes = {k: k + 1.044 for k in range(cycles)}
