@@ -113,6 +113,14 @@ Bit changed at the rise of phi1 in the channel
    300-clock transient then showed no such change at any corner with trtol 1. With trtol 7 two remained
    at tt, so the cells still rely on the trtol that the XSPICE devices set.
 
+Bit changed once at ff_hot
+   The channel at ff_hot (table under Benches and tools) failed ``bit_late_ns``: bit changed once
+   4.8 us from a fall of phi1, in clock 239 of the -1% transient, although the counter agreed with the
+   bitstream. It is the event of the note above, now once in about 2700 clocks over the three
+   corners, against about once in 100 clocks at ss_cold before R10. Two more inverters before each
+   phase driver, for faster phase edges, gave more such changes in the 300-clock transient at trtol 7
+   and were dropped. The fix is still open.
+
 Clocked cells drawn by hand (R15)
    The three cells are drawn with wires, VDD at the top and VSS at the bottom. Body terminals and the
    local clock phases (clkn, clkp, phi2n) carry labels, and so do da, db, la and lb where they run
@@ -153,13 +161,28 @@ Channel transient split by window (R11, R14, R16)
    The ideal count now follows the active element's current with its baseline
    (``measure.ideal_count``). The bench keeps both baselines at zero, so its figures did not move.
 
+Channel figures with the new cells
+   From the schematic, with ``signoff sim signoff/sugrel.toml channel --corner CORNER --at
+   vdd=VDD -j 1`` at the corner's own supply. The ideal counts are 128, 223.05 and 31.03 at tt. Wall
+   times are for the trim procedure and the three transients side by side, on a machine that other
+   work kept at a load of 7 to 10.
+
+   =======  =========  =======================  ============  ==========  ========  ==============  ===========  ===============  ==========
+   corner   trim code  counts (zero, +1%, -1%)  zero_err_pct  fs_err_pct  power_uw  count_mismatch  bit_late_ns  recovery_clocks  wall time
+   =======  =========  =======================  ============  ==========  ========  ==============  ===========  ===============  ==========
+   tt       64         128, 222, 31             0.00          -0.55       129.3     0               11.7         9                8 min 22 s
+   ss_cold  64         126, 226, 25             -1.04         -1.29       118.7     0               19.3         9                9 min 18 s
+   ff_hot   62         125, 215, 34             -1.56         -0.27       139.8     0               4816         10               9 min 5 s
+   =======  =========  =======================  ============  ==========  ========  ==============  ===========  ===============  ==========
+
+   The worst recovery, 10 clocks at ff_hot, is under half of the 24 clocks before the strain step.
+
 Slow recovery of the -1% window
    The first split run (tt) stepped no strain and started each window at its own strain. At -1% the
    reference current returns a railed integrator at only 50 nA net, about 25 mV a clock, and vint was
    still 109 mV outside its modulating range when the window opened at clock 24
    (``recovery_clocks`` = 25). At zero strain the net current is 200 nA, so every window now recovers
    at zero strain first.
-
 
 Strain ramp through the +1% window
    The first channel runs wrote the strain waveform with the wrong corner after each step, so the
