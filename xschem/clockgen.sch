@@ -77,20 +77,20 @@ N 480 0 560 0 {lab=ckn}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -130 0 0 {name=M9 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -50 0 0 {name=M10 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 640 50 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 760 50 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 50 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -130 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 660 -50 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 660 50 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 780 50 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 840 50 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -50 0 0 {name=l20 sig_type=std_logic lab=phi2}
-C {devices/lab_pin.sym} 740 50 0 0 {name=l21 sig_type=std_logic lab=phi2}
+C {devices/lab_pin.sym} 800 50 0 0 {name=l21 sig_type=std_logic lab=phi2}
 N 660 -200 660 -160 {lab=vdd}
 N 660 -100 660 -80 {lab=o1}
 N 660 -20 660 20 {lab=n1}
-N 660 0 780 0 {lab=n1}
-N 780 0 780 20 {lab=n1}
+N 660 0 840 0 {lab=n1}
+N 840 0 840 20 {lab=n1}
 N 660 80 660 200 {lab=vss}
-N 780 80 780 200 {lab=vss}
+N 840 80 840 200 {lab=vss}
 N 560 -130 560 50 {lab=ckn}
 N 560 -130 620 -130 {lab=ckn}
 N 560 50 620 50 {lab=ckn}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 960 -50 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 960 50 0 1 {name=l23 sig_type=std_logic lab=vss}
 N 960 -200 960 -80 {lab=vdd}
 N 960 80 960 200 {lab=vss}
-N 780 0 920 0 {lab=n1}
+N 840 0 920 0 {lab=n1}
 N 920 -50 920 50 {lab=n1}
 N 960 -20 960 20 {lab=e1}
 N 960 0 1020 0 {lab=e1}
@@ -153,20 +153,20 @@ N 1500 60 1500 200 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 640 470 0 0 {name=M13 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 640 550 0 0 {name=M14 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 640 650 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 760 650 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 650 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 470 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 660 550 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 660 650 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 780 650 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 840 650 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 550 0 0 {name=l34 sig_type=std_logic lab=phi1}
-C {devices/lab_pin.sym} 740 650 0 0 {name=l35 sig_type=std_logic lab=phi1}
+C {devices/lab_pin.sym} 800 650 0 0 {name=l35 sig_type=std_logic lab=phi1}
 N 660 400 660 440 {lab=vdd}
 N 660 500 660 520 {lab=o2}
 N 660 580 660 620 {lab=n2}
-N 660 600 780 600 {lab=n2}
-N 780 600 780 620 {lab=n2}
+N 660 600 840 600 {lab=n2}
+N 840 600 840 620 {lab=n2}
 N 660 680 660 800 {lab=vss}
-N 780 680 780 800 {lab=vss}
+N 840 680 840 800 {lab=vss}
 N 560 470 560 650 {lab=ck}
 N 560 470 620 470 {lab=ck}
 N 560 650 620 650 {lab=ck}
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 960 550 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 960 650 0 1 {name=l38 sig_type=std_logic lab=vss}
 N 960 400 960 520 {lab=vdd}
 N 960 680 960 800 {lab=vss}
-N 780 600 920 600 {lab=n2}
+N 840 600 920 600 {lab=n2}
 N 920 550 920 650 {lab=n2}
 N 960 580 960 620 {lab=e2}
 N 960 600 1020 600 {lab=e2}

@@ -123,7 +123,7 @@ N 580 110 1020 110 {lab=foot}
 N 800 110 800 140 {lab=foot}
 
 C {sky130_fd_pr/nfet_01v8.sym} 780 170 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 780 250 0 0 {name=M4B W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 250 0 0 {name=M4B W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 170 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 250 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 760 170 0 0 {name=l30 sig_type=std_logic lab=phi1}
@@ -131,12 +131,13 @@ C {devices/lab_pin.sym} 760 250 0 0 {name=l31 sig_type=std_logic lab=vbn}
 N 800 200 800 220 {lab=ftail}
 N 800 280 800 400 {lab=vss}
 T {tail switch, on while phi1 is high} 840 150 0 0 0.2 0.2 {}
-T {latch tail, 1 uA from vbn. The 200 fF loads keep
-the regeneration time constant at several ns} 840 230 0 0 0.2 0.2 {}
+T {latch tail, 2 uA from vbn while phi1 is high. With the 50 fF loads
+the latch resolves within a few ns of phi1's rise, while the
+transient still takes short steps at that edge} 840 230 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 300 0 0 {name=C6 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 300 0 0 {name=C6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/capa.sym} 520 300 0 0 {name=C3 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 300 0 0 {name=C7 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 300 0 0 {name=C7 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/capa.sym} 1080 300 0 0 {name=C4 m=1 value=2f footprint=1206 device="estimated wire load"}
 N 460 270 490 270 {lab=la}
 N 490 270 520 270 {lab=la}
