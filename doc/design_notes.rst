@@ -58,9 +58,10 @@ Clocked cells
 
 Latch undecided in simulation
    A fast latch (small tail, small loads) regenerated faster than the transient's 20 ns step could
-   follow, and it stayed at its balance point and decided at random. The latch tail is now 1 uA from
-   vbn with 200 fF loads, so the regeneration time constant is several ns. ``clocked_check`` gives no
-   wrong decision at any corner.
+   follow, and it stayed at its balance point and decided at random. The latch tail was set to 1 uA
+   from vbn with 200 fF loads, for a regeneration time constant of several ns, and ``clocked_check``
+   then gave no wrong decision at any corner. The R10 work below made the latch faster again, with
+   gear integration and the channel's step control.
 
 Flip-flop state overwritten at the clock edge
    With keepers as strong as the forward inverters, the slave's old state overwrote the master while
@@ -72,7 +73,9 @@ Decisions lost at the bias block's threshold (R10)
    (vth = 0.863, 0.913 and 0.800 V at tt, ss_cold and ff_hot) and with the channel's solver settings
    (gear, KLU, 250 ns maximum step), the former cells lost decisions at every corner: the latch held
    the decision only on its dynamic nodes, which phi2 resets, and the flop's keepers were weak enough
-   for a long step to overwrite them. Two changes mend it:
+   for a long step to overwrite them. On the final bench, run directly in ngspice with the former
+   netlists, ``decision_errors`` read 9, 11 and 9 at tt, ss_cold and ff_hot, and ``bit_delay_ns``
+   reached 30,007 at tt and 35,030 at ff_hot. Two changes mend it:
 
    - The comparator ends in an SR latch of two NAND gates on la and lb, in place of the two output
      inverters. q then holds each decision from its regeneration after phi1 rises to the next one, so
@@ -87,9 +90,9 @@ Decisions lost at the bias block's threshold (R10)
    =======  =======  ===============  ============  =============  =========  ============
    corner   vth (V)  decision_errors  bit_delay_ns  nonoverlap_ns  supply_ua  kickback_uv
    =======  =======  ===============  ============  =============  =========  ============
-   tt       0.863    0                22.4          30.2           2.23       96.3
-   ss_cold  0.913    0                35.4          49.3           2.33       68.3
-   ff_hot   0.800    0                16.9          20.7           2.33       133.6
+   tt       0.863    0                22.4          30.0           2.23       157
+   ss_cold  0.913    0                35.4          48.8           2.30       132
+   ff_hot   0.800    0                16.9          19.8           2.28       176
    =======  =======  ===============  ============  =============  =========  ============
 
 Transmission-gate flop lost its slave state
@@ -110,16 +113,20 @@ Bit changed at the rise of phi1 in the channel
    a flip moves only a few fC on these nodes, under the default charge tolerance of 10 fC, so the
    step control accepted it. Each of q, qb, m1, m2, s1 and s2 now carries an 8 x 8 um MIM load
    (about 130 fF), so every change of state moves about 180 fC and the step control resolves it. The
-   300-clock transient then showed no such change at any corner with trtol 1. With trtol 7 two remained
-   at tt, so the cells still rely on the trtol that the XSPICE devices set.
+   300-clock transient then showed no such change at any corner with trtol 1, but two remained at tt
+   with trtol 7.
 
 Bit changed once at ff_hot
-   The channel at ff_hot (table under Benches and tools) failed ``bit_late_ns``: bit changed once
-   4.8 us from a fall of phi1, in clock 239 of the -1% transient, although the counter agreed with the
-   bitstream. It is the event of the note above, now once in about 2700 clocks over the three
-   corners, against about once in 100 clocks at ss_cold before R10. Two more inverters before each
-   phase driver, for faster phase edges, gave more such changes in the 300-clock transient at trtol 7
-   and were dropped. The fix is still open.
+   With the storage loads, the channel at ff_hot still failed ``bit_late_ns`` once: bit changed
+   4.8 us from a fall of phi1, in clock 239 of the -1% transient (4816 ns), although the counter
+   agreed with the bitstream. The flips came while la and lb drooped together during a slow
+   regeneration, so the latch was made faster: its tail is now 2 uA (W=2, L=2) and its loads are
+   5 x 5 um MIM (about 50 fF) in place of 10 x 10. It then resolves within a few ns of phi1's rise,
+   where the transient takes short steps anyway. With the faster latch the 300-clock transient showed
+   no change of bit away from a fall of phi1 at any corner, with trtol 7 and with trtol 1, for sines
+   of 4 mV and 1.5 mV, and the channel passes at every corner (table under Benches and tools). Two
+   more inverters before each phase driver, for faster phase edges, had been tried first and gave
+   more such changes at trtol 7.
 
 Clocked cells drawn by hand (R15)
    The three cells are drawn with wires, VDD at the top and VSS at the bottom. Body terminals and the
@@ -165,14 +172,15 @@ Channel figures with the new cells
    From the schematic, with ``signoff sim signoff/sugrel.toml channel --corner CORNER --at
    vdd=VDD -j 1`` at the corner's own supply. The ideal counts are 128, 223.05 and 31.03 at tt. Wall
    times are for the trim procedure and the three transients side by side, on a machine that other
-   work kept at a load of 7 to 10.
+   work kept at a load of 7 to 10. The counts are those of the final cells. With the cells of the note
+   "Bit changed once at ff_hot" (slower latch), tt read 128, 222 and 31 and ss_cold the same as below.
 
    =======  =========  =======================  ============  ==========  ========  ==============  ===========  ===============  ==========
    corner   trim code  counts (zero, +1%, -1%)  zero_err_pct  fs_err_pct  power_uw  count_mismatch  bit_late_ns  recovery_clocks  wall time
    =======  =========  =======================  ============  ==========  ========  ==============  ===========  ===============  ==========
-   tt       64         128, 222, 31             0.00          -0.55       129.3     0               11.7         9                8 min 22 s
-   ss_cold  64         126, 226, 25             -1.04         -1.29       118.7     0               19.3         9                9 min 18 s
-   ff_hot   62         125, 215, 34             -1.56         -0.27       139.8     0               4816         10               9 min 5 s
+   tt       64         127, 222, 31             -0.52         -0.55       129.3     0               11.7         9                7 min 30 s
+   ss_cold  64         126, 226, 25             -1.04         -1.29       118.7     0               19.3         9                7 min 58 s
+   ff_hot   62         125, 215, 34             -1.56         -0.27       139.8     0               8.3          10               7 min 54 s
    =======  =========  =======================  ============  ==========  ========  ==============  ===========  ===============  ==========
 
    The worst recovery, 10 clocks at ff_hot, is under half of the 24 clocks before the strain step.
