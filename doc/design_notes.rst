@@ -165,6 +165,9 @@ Channel transient split by window (R11, R14, R16)
    - the recovery from the operating point (``recovery_clocks``, the clock of vint's last excursion
      before the strain step) exceeds half of the 24 clocks before the step.
 
+   With the single threshold, none of the nine transients of the final runs printed a d_cosim time
+   reversal.
+
    The ideal count now follows the active element's current with its baseline
    (``measure.ideal_count``). The bench keeps both baselines at zero, so its figures did not move.
 
@@ -184,6 +187,20 @@ Channel figures with the new cells
    =======  =========  =======================  ============  ==========  ========  ==============  ===========  ===============  ==========
 
    The worst recovery, 10 clocks at ff_hot, is under half of the 24 clocks before the strain step.
+
+KLU against the sparse solver
+   The three transients of the final tt run were run again on the same decks with ``.option klu``
+   removed, directly in ngspice. The counts are within one of each other, and the transients took
+   about as long (both runs under the same outside load):
+
+   ==============  ==========  =========  =========  ===================
+   solver          zero count  +1% count  -1% count  three transients
+   ==============  ==========  =========  =========  ===================
+   KLU             127         222        31         7 min 26 s
+   sparse          128         222        31         7 min 53 s
+   ==============  ==========  =========  =========  ===================
+
+   With the previous latch (1 uA tail, 200 fF loads) both solvers gave 128, 222 and 31 at tt.
 
 Slow recovery of the -1% window
    The first split run (tt) stepped no strain and started each window at its own strain. At -1% the
