@@ -187,6 +187,9 @@ Channel figures with the new cells
    =======  =========  =======================  ============  ==========  ========  ==============  ===========  ===============  ==========
 
    The worst recovery, 10 clocks at ff_hot, is under half of the 24 clocks before the strain step.
+   At 1.3 V and tt (the stretch row, ``--at vdd=1.3``) the counts read 127, 221 and 31, with
+   ``fs_err_pct`` = -1.07, ``power_uw`` = 107.7, ``bit_late_ns`` = 16.6 and 7 recovery clocks, in
+   7 min 34 s.
 
 KLU against the sparse solver
    The three transients of the final tt run were run again on the same decks with ``.option klu``
