@@ -3,7 +3,7 @@ import sys
 from schematic import Sheet
 
 S = dict(m1w=96, m1l=1.5, m1rw=24, m2w=30, m2l=6, cw=8, cl=1, mpw=100, mpl=2,
-         fw=10, fl=1, rg=200, pw=3, pl=2, rl=300, ycap=30, rp=350, srw=3.4)
+         fw=10, fl=1, rg=200, pw=3, pl=2, rl=300, ycap=30, rp=350, srw=3.4, ew=4, el=4, sw=0.5, sl=20, lw=16, ll=4, rf=150, rfx=50, xw=20, cx=38)
 for key in S:
     if S[key] == int(S[key]):
         S[key] = int(S[key])
@@ -36,10 +36,23 @@ f("MC3B", "nfet", S["cw"], S["cl"], "pa", "vcn", "eb", "vss", "as MC2A")
 # subtractor
 f("MP1", "pfet", S["mpw"], S["mpl"], "pa", "pg", "vdd", "vdd", "subtractor input, 10 uA, in weak inversion so pg stays above 0.2 V at ss_cold")
 f("MP2", "pfet", S["mpw"], S["mpl"], "out", "pg", "vdd", "vdd", "subtractor output, sources into out")
-f("MFP", "nfet", S["pw"], S["pl"], "vdd", "pa", "pg", "vss", "level shift in place of a diode connection, so MP1 drain sits near out")
-sheet.res("RP", 0.35, S["rp"], "pg", "vss", "vss", "pull-down for MFP. pg is near 0.25 V at ss_cold, too low for a sink")
+f("MFP", "nfet", S["pw"], S["pl"], "vdd", "pa", "sp", "vss", "level shift from pa, the fast loop that sets pg")
+f("MFX", "nfet", S["xw"], S["pl"], "vdd", "x", "sx", "vss", "level shift from the servo output")
+sheet.res("RFP", 0.35, S["rf"], "sp", "pg", "vss", "source resistor, so that the two shifts share pg in a fixed ratio")
+sheet.res("RFX", 0.35, S["rfx"], "sx", "pg", "vss", "as RFP")
+sheet.res("RP", 0.35, S["rp"], "pg", "vss", "vss", "pull-down for MFP and MFX. pg is near 0.25 V at ss_cold, too low for a sink")
 sheet.res("RZP", 0.35, 30, "pa", "pz", "vss", "zero for the level-shift loop, whose second pole is the large MP gate load on pg")
 sheet.mim("CZP", 30, 30, "pz", "vss", "2 pF, with RZP about 75 deg of margin")
+
+# servo holding pa at out
+f("MEA", "nfet", S["ew"], S["el"], "vdd", "pa", "tail", "vss", "servo pair, pa side")
+f("MEB", "nfet", S["ew"], S["el"], "x", "out", "tail", "vss", "servo pair, out side, drives x")
+f("MET1", "nfet", S["sw"], S["sl"], "tail", "vbn", "vss", "vss", "servo tail, two units of MSD")
+f("MET2", "nfet", S["sw"], S["sl"], "tail", "vbn", "vss", "vss", "as MET1")
+f("MLX", "pfet", S["lw"], S["ll"], "x", "pl", "vdd", "vdd", "servo load, copy of MLD")
+f("MLD", "pfet", S["lw"], S["ll"], "pl", "pl", "vdd", "vdd", "load diode")
+f("MSD", "nfet", S["sw"], S["sl"], "pl", "vbn", "vss", "vss", "load diode current")
+sheet.mim("CX", S["cx"], S["cx"], "x", "vss", "servo's dominant pole")
 
 # cascode gate
 sheet.res("R1", 0.35, S["rl"], "vdd", "vcn", "vss", "0.3 V at 1 uA, so M2 and M3 keep 0.15 V of margin at ss_cold")
