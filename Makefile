@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists rtl channel trim test unit clean
+.PHONY: all netlists rtl channel trim test unit clean pictures
 
 all: netlists rtl
 
@@ -18,14 +18,20 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # schematics typed out by a script
-xschem/fvf_buffer.sch: scripts/make_fvf_buffer.py scripts/schematic.py
-	python3 $< $@
-
 xschem/bias.sch: scripts/make_bias.py scripts/schematic.py
 	python3 $< $@
 
 xschem/trim_dac.sch: scripts/make_trim_dac.py scripts/schematic.py
 	python3 $<
+
+# PICTURES
+pictures: doc/fvf_buffer_schematic.png
+
+doc/%_schematic.png: xschem/%.sch scripts/svg_to_png.py
+	@mkdir -p build/doc $(HOME)/.xschem
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+		--command 'xschem zoom_full; xschem print svg $(CURDIR)/build/doc/$*.svg 2800 1100; xschem exit closewindow force' $<
+	python3 scripts/svg_to_png.py build/doc/$*.svg $@ 1500
 
 rtl: build/rtl/sugrel_counter.vvp
 
