@@ -32,6 +32,58 @@ B path drain levels
    PMOS subtractor's output is held at its diode's level by the level-shift follower. The untrimmed
    offset ``trim_dc.offset_na`` is now 4.7 nA at tt and 33.8 nA at ff_hot.
 
+Summing node and subtractor drain at two levels (R12)
+   The summing node is held at vsum, a resistor level from the bias block, while the subtractor's drain
+   pa sat at pg plus the V_GS of the level shift MFP. pa - out was -48, +5 and +79 mV at ss_cold, tt
+   and ff_hot, and the two halves of the subtractor differed by the output conductance of MP2 times that.
+   A new command bench, ``zero_drift``, trims at 27 C and 1.5 V on the corner's process and holds that code
+   at 0 C and 1.4 V and at 70 C and 1.6 V. On the first cut at tt it read -23.3 nA cold and +50.0 nA hot,
+   of which the buffer's own output moved by -31.6 and +56.4 nA. A servo now holds pa at out: an NMOS pair
+   (MEA on pa, MEB on out, 60 nA a side) drives node x, and a second level shift MFX from x shares pg
+   with MFP through the source resistors RFP and RFX. MFP still closes the fast loop that sets pg, and
+   the servo trims its share slowly, with CX as its dominant pole. pa - out is now within -2.3 to -0.5 mV
+   at the three corners and at ss, 70 C, 1.6 V and ff, 0 C, 1.4 V (operating points of the trim circuit).
+   ``zero_drift.drift_na`` reads -8.4, 11.8 and 11.9 nA at tt, ss_cold and ff_hot, and the buffer's own
+   output now moves by less than 0.6 nA at any of them. The rest is the trim DAC's (+7.5 to +9.4 nA cold,
+   -4.4 to -5.8 nA hot, ``zero_drift`` with its ``*_dac_shift_na`` figures) plus the trim residual at
+   27 C (up to 0.29 LSB at ss_cold), so ss_cold and ff_hot meet the 12 nA bound with little to spare.
+
+PMOS cascode over the subtractor does not fit
+   One PMOS cascode gate over MP1 and MP2 was considered first. At ss_cold there is 0.389 V between vdd
+   and out, and MP1's V_dsat is 0.081 V, so two stacked devices with 0.15 V of margin each need 0.46 V.
+   The servo above replaced it.
+
+Servo as a second gain stage oscillated
+   The first servo drove MFP's gate from x, with pa only at the pair's input and a Miller capacitor from x
+   to pa. The start-up transient at tt never settled: pa swung between 0.45 and 1.39 V for the whole
+   150 us, ina moved by 0.3 mV with it, and ``startup.settle_us`` read 149.7 us against 100. pa and x were
+   both high-impedance nodes in one loop, and the follower pole at pg sat inside the Miller loop. With
+   MFP kept on pa, the fast loop is the one that was already stable, and the servo only shares pg with
+   it. ``fvf_loop.pm_shift_deg`` now reads 69.6, 67.3 and 69.6 degrees at tt, ss_cold and ff_hot, and 56
+   degrees at ss, 70 C, 1.6 V and at ff, 0 C, 1.4 V, where one of the two shifts carries most of pg's
+   current. A 10 mV step of the summing node settles without ringing at all three of those points.
+
+Servo range and offset
+   With MFP and MFX alike (W=20) and 275 kOhm in each source, x ran into the supply at ff_hot (1.58 V)
+   and pa stayed 53 mV above out. MFP is now W=3 with 150 um of poly (RFP), MFX W=20 with 50 um (RFX),
+   and x sits at 0.81 to 1.34 V over the five operating points. A tail drawn as one W=2 device carried
+   21% more than two W=1 load currents, because of the narrow-width effect, and left a 12 mV offset
+   between pa and out. The tail is now two units of the load's sink (MET[1:0]). Those units were first
+   W=0.42, L=20, and ngspice stopped at ss on a negative pclm of that bin, so they are W=0.5.
+
+Drift from mismatch
+   Over 40 seeds at tt the drift reads -55.3 to +56.5 nA (sigma 25.3 nA, ``zero_drift`` with
+   ``--samples 40``), so the stretch row is not met. The buffer's part has a sigma of 17.5 nA at 70 C. It
+   is the mirrors' random offset, about 140 nA (sigma of the untrimmed null, 9 codes), which scales with
+   absolute temperature in weak inversion, so 12% of it remains between 27 and 70 C.
+
+Hand-drawn schematic (R15)
+   The buffer is now drawn by hand in xschem with wires (``doc/fvf_buffer_schematic.png``, made by
+   ``make pictures``). netgen compared its netlist with the one that the earlier generator gave for the
+   same circuit: 42 devices and 25 nets on each side, after the two tail units were merged, and "Circuits
+   match uniquely". ``buffer_dc``, ``zero_drift`` and ``fvf_loop`` at tt gave the same figures as before
+   the redraw, and the planted fault (M3A 5% wide) reads ``buffer_dc.gain`` = 1.0488 at tt.
+
 Reference switch and trim DAC
 -----------------------------
 
