@@ -555,16 +555,16 @@ N 3080 -400 3080 -230 {}
 C {devices/lab_pin.sym} 3080 -400 0 1 {name=l72 sig_type=std_logic lab=x}
 N 3080 -400 2980 -400 {}
 N 2980 -400 2980 -360 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2980 -330 0 0 {name=CX
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2980 -330 0 0 {name=CX[1:0]
 model=cap_mim_m3_1
-W=38
-L=38
+W=27
+L=27
 MF=1
 spiceprefix=X}
 N 2980 -300 2980 -260 {}
 C {devices/lab_pin.sym} 2980 -260 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {CX: 3 pF, the servo's dominant pole,
-well below the fast loop's crossing} 2780 -460 0 0 0.2 0.2 {}
+T {CX: 3 pF in two units (the kit's MIM ends at 30 um),
+the servo's dominant pole, well below the fast loop's crossing} 2780 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3060 -200 0 0 {name=MEB
 W=4
 L=4
