@@ -5,9 +5,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists rtl channel trim test unit clean pictures
+.PHONY: all netlists rtl layout channel trim test unit clean pictures
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -24,8 +24,21 @@ xschem/bias.sch: scripts/make_bias.py scripts/schematic.py
 xschem/trim_dac.sch: scripts/make_trim_dac.py scripts/schematic.py
 	python3 $<
 
+# LAYOUT
+# Always redrawn, since it takes seconds and a planted fault may patch the script in a copied tree
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@rm -rf build/layout
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fvf_buffer.tcl > build/layout/magic.log 2>&1
+	@test -s build/layout/fvf_buffer.gds || { tail -20 build/layout/magic.log; echo "no build/layout/fvf_buffer.gds"; exit 1; }
+
 # PICTURES
-pictures: doc/fvf_buffer_schematic.png
+pictures: doc/fvf_buffer_schematic.png doc/fvf_buffer_layout.png
+
+doc/fvf_buffer_layout.png: layout/picture.py layout
+	klayout -zz -rd gds=build/layout/fvf_buffer.gds -rd png=$@ -rd width=1200 -r layout/picture.py
 
 doc/%_schematic.png: xschem/%.sch scripts/svg_to_png.py
 	@mkdir -p build/doc $(HOME)/.xschem

@@ -85,7 +85,6 @@ N 300 -500 300 -200 {}
 N 300 -200 420 -200 {}
 N 420 -200 420 -130 {}
 N 420 -200 520 -200 {}
-N 520 -200 520 -130 {}
 N 520 -200 740 -200 {}
 C {devices/lab_pin.sym} 520 -200 0 1 {name=l10 sig_type=std_logic lab=vg}
 C {sky130_fd_pr/res_high_po.sym} 420 -100 0 0 {name=RG
@@ -99,13 +98,6 @@ N 420 -70 420 -30 {}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {RG: pull-down for MFR. VG is near
 0.15 V at ss_cold, too low for a sink} 580 -110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 -100 0 0 {name=C4
-m=1
-value=5f
-footprint=1206
-device="estimated wire load"}
-N 520 -70 520 -30 {}
-C {devices/lab_pin.sym} 520 -30 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 260 0 0 0 {name=RZR
 W=0.35
 L=40
@@ -189,15 +181,6 @@ N 820 200 900 200 {}
 N 900 200 900 230 {}
 N 900 290 900 330 {}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 980 260 0 0 {name=C1
-m=1
-value=5f
-footprint=1206
-device="estimated wire load"}
-N 900 200 980 200 {}
-N 980 200 980 230 {}
-N 980 290 980 330 {}
-C {devices/lab_pin.sym} 980 330 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {CYA: puts the follower loop's crossing
 below the pole at ina} 1000 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 1 {name=MC2A
@@ -307,15 +290,6 @@ N 1620 200 1700 200 {}
 N 1700 200 1700 230 {}
 N 1700 290 1700 330 {}
 C {devices/lab_pin.sym} 1700 330 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1780 260 0 0 {name=C2
-m=1
-value=5f
-footprint=1206
-device="estimated wire load"}
-N 1700 200 1780 200 {}
-N 1780 200 1780 230 {}
-N 1780 290 1780 330 {}
-C {devices/lab_pin.sym} 1780 330 0 1 {name=l39 sig_type=std_logic lab=vss}
 T {CYB: as CYA} 1800 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -200 0 1 {name=MC2B
 W=8
@@ -413,15 +387,6 @@ T {MP1, MP2: subtractor, 10 uA in weak
 inversion so pg stays above 0.2 V at ss_cold} 2160 -740 0 0 0.2 0.2 {}
 N 2560 -570 2560 -500 {}
 N 2560 -500 2560 -460 {}
-N 2560 -500 2660 -500 {}
-N 2660 -500 2660 -460 {}
-C {devices/capa.sym} 2660 -430 0 0 {name=C3
-m=1
-value=10f
-footprint=1206
-device="estimated wire load"}
-N 2660 -400 2660 -360 {}
-C {devices/lab_pin.sym} 2660 -360 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2200 -250 0 0 {name=RZP
 W=0.35
 L=30
