@@ -219,7 +219,7 @@ set cascodes [list [dummy n DC1 4 1 vss] {n MC2A 4 1 2 vcn {da ina da}} {n MC3A 
 
 # the sinks: A B R B A
 set sinks [list [dummy n DS1 3 8 vss] {n MSA_0 3 8 2 vbn {vss ya vss}} {n MSB_0 3 8 2 vbn {vss yb vss}} \
-    {n MSR 1.7 8 2 vbn {vss r vss}} {n MSB_1 3 8 2 vbn {vss yb vss}} {n MSA_1 3 8 2 vbn {vss ya vss}} \
+    {n MSR 3 8 1 vbn {vss r}} {n MSB_1 3 8 2 vbn {vss yb vss}} {n MSA_1 3 8 2 vbn {vss ya vss}} \
     [dummy n DS2 3 8 vss]]
 set shifts [list {n MFR 5 1 2 r {vg vdd vg}} {n MSC 1 2 1 vbn {vss vcn}} {n MFP 3 2 1 pa {sp vdd}} \
     {n MFX 5 2 4 x {sx vdd sx vdd sx}}]

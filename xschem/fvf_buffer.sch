@@ -47,7 +47,7 @@ T {MSC: 1 uA for the cascode gate} -120 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 1 {name=M1R
 W=24
 L=1.5
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 180 -300 0 0 {name=l7 sig_type=std_logic lab=r}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MFR
 W=10
 L=1
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 260 170 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {RZR, CZR: zero for the replica loop,
 1 pF, about 100 deg of margin} 290 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 400 0 0 {name=MSR
-W=3.4
+W=3
 L=8
 nf=1
 mult=1
@@ -131,12 +131,12 @@ N 180 430 180 470 {}
 C {devices/lab_pin.sym} 180 470 0 0 {name=l17 sig_type=std_logic lab=vss}
 N 180 400 220 400 {}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {MSR: a quarter of MSA's current,
-so the replica tracks I_B over corners} 120 500 0 0 0.2 0.2 {}
+T {MSR: a quarter of MSA's current in one finger
+of MSA's width, so the replica tracks I_B} 120 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -500 0 0 {name=M1A
 W=96
 L=1.5
-nf=1
+nf=8
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 820 100 0 0 {name=l19 sig_type=std_logic lab=ya}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MSA
 W=12
 L=8
-nf=1
+nf=4
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -169,8 +169,8 @@ N 820 430 820 470 {}
 C {devices/lab_pin.sym} 820 470 0 0 {name=l21 sig_type=std_logic lab=vss}
 N 820 400 860 400 {}
 C {devices/lab_pin.sym} 860 400 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {MSA: I_B, 5 uA from vbn. One long
-device for a hold offset under 1 mV} 760 500 0 0 0.2 0.2 {}
+T {MSA: I_B, 5 uA from vbn. W=12, L=8 in
+four fingers for a hold offset under 1 mV} 760 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=CYA
 model=cap_mim_m3_1
 W=30
@@ -186,7 +186,7 @@ below the pole at ina} 1000 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 1 {name=MC2A
 W=8
 L=1
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 1040 -200 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 -200 0 0 {name=MC3A
 W=8
 L=1
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -216,7 +216,7 @@ so M2A and M3A drains sit at one level} 1120 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 1 {name=M2A
 W=30
 L=6
-nf=1
+nf=4
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -224,7 +224,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=M3A
 W=30
 L=6
-nf=1
+nf=4
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -247,7 +247,7 @@ copy within 0.5%} 1100 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -500 0 0 {name=M1B
 W=96
 L=1.5
-nf=1
+nf=8
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 1620 100 0 0 {name=l34 sig_type=std_logic lab=yb}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MSB
 W=12
 L=8
-nf=1
+nf=4
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -294,7 +294,7 @@ T {CYB: as CYA} 1800 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -200 0 1 {name=MC2B
 W=8
 L=1
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -305,7 +305,7 @@ C {devices/lab_pin.sym} 1840 -200 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2060 -200 0 0 {name=MC3B
 W=8
 L=1
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -321,7 +321,7 @@ T {MC2B, MC3B: as MC2A} 1920 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 1 {name=M2B
 W=30
 L=6
-nf=1
+nf=4
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -329,7 +329,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 2060 0 0 0 {name=M3B
 W=30
 L=6
-nf=1
+nf=4
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -354,7 +354,7 @@ N 2200 -400 2280 -400 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -600 0 1 {name=MP1
 W=100
 L=2
-nf=1
+nf=8
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -362,7 +362,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} 2540 -600 0 0 {name=MP2
 W=100
 L=2
-nf=1
+nf=8
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -429,7 +429,7 @@ C {devices/lab_pin.sym} 2300 -150 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2560 -250 0 1 {name=MFX
 W=20
 L=2
-nf=1
+nf=4
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -471,7 +471,7 @@ too low for a sink} 2120 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 -600 0 1 {name=MLD
 W=16
 L=4
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -479,7 +479,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} 3060 -600 0 0 {name=MLX
 W=16
 L=4
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -533,7 +533,7 @@ the servo's dominant pole, well below the fast loop's crossing} 2780 -460 0 0 0.
 C {sky130_fd_pr/nfet_01v8.sym} 3060 -200 0 0 {name=MEB
 W=4
 L=4
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -541,7 +541,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 3300 -200 0 1 {name=MEA
 W=4
 L=4
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
