@@ -75,6 +75,8 @@ proc unit_width {l nf} { return [expr {$nf * ($l + 0.29) + 0.29}] }
 
 proc draw_unit {unit x y channel_above channel_below} {
     lassign $unit kind name w l nf gate contacts
+    # half a finger must land on the 5 nm grid, or the drops miss their stripes
+    if {abs($w * 100.0 - round($w * 100.0)) > 1e-6} { error "$name: finger width $w is off the 10 nm grid" }
     if {$kind eq "n"} {
         set generator sky130_fd_pr__nfet_01v8
         set shift 0.155
