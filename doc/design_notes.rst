@@ -84,6 +84,55 @@ Hand-drawn schematic (R15)
    match uniquely". ``buffer_dc``, ``zero_drift`` and ``fvf_loop`` at tt gave the same figures as before
    the redraw, and the planted fault (M3A 5% wide) reads ``buffer_dc.gain`` = 1.0488 at tt.
 
+Layout (R9)
+   ``layout/fvf_buffer.tcl`` draws the buffer from the kit's device generators in three transistor rows,
+   a row of poly resistors and a row of MIM capacitors, about 43,300 um2 (``make layout``, picture in
+   ``doc/fvf_buffer_layout.png``). The mirror quad is one array in common centroid (A2 A3 B2 B3 B3 B2 A3
+   A2, two fingers of 7.5 um a unit), MP1 and MP2 are interdigitated ABBA ABBA, and the sinks sit as
+   MSA MSB MSR MSB MSA. Each array has a dummy at each end with every terminal on its body net. M1A, M1B
+   and M1R cannot share a well, since each body is tied to its own source, so each has its own n-well
+   and ring, with dummies, side by side. The resistors are chains of straight 15 to 25 um segments.
+   Every terminal drops on metal3 to a metal2 track in the channel beside its row, and every track runs
+   to its net's metal3 line in a spine on the left, where the ports and the probed nets are labelled.
+   ``signoff run signoff/fvf_buffer.toml`` passes: zero DRC errors in the kit's deck and in Magic's,
+   an LVS match and a capacitance extraction, and the buffer alone from bench sources gives
+   ``buffer_alone.gain`` 0.99903 to 0.99922 over the three corners on the extracted netlist.
+
+CX past the capacitor generator's limit
+   CX was one 38 um MIM capacitor. The kit's generator stops at 30 um, so the first layout drew a smaller
+   plate where the script expected a larger one, and LVS found CX open. CX is now two 27 um units in
+   the schematic (CX[1:0], 2 x 1.48 pF) and in the layout.
+
+Layout rebuilt over an old view
+   The second ``make layout`` wrote an empty GDS, because Magic loaded the previous top cell from the
+   build folder and could not find its generated subcells. The rule now empties ``build/layout`` first.
+   A finger width whose half falls off the 5 nm grid (7.875 um) broke the drops from the stripes and
+   opened nets, so the script now stops on such a width.
+
+Hold level on the extracted buffer
+   On the first extraction ``fvf_loop.hold_error_mv`` rose from 0.76 to 4.3 mV at tt. The schematic
+   drew M1A as one 96 um device and M1R as one 24 um device, which take other model bins than the
+   12 um fingers that the layout draws, and MSR (W=3.4) had been sized against that difference. The
+   schematic now gives every device its drawn number of fingers (nf), so schematic and layout bin
+   alike, and MSR is one 3 um finger, a quarter of MSA. The hold error is now 1.16, 0.35 and 2.32 mV at
+   tt, ss_cold and ff_hot on the extracted buffer, and the schematic agrees within 0.01 mV at tt.
+
+Figures on the extracted buffer
+   With the layout key set in the channel configuration and the wire loads removed from the schematic,
+   the extracted buffer gives: ``buffer_dc.gain`` 0.99916, 0.99906 and 0.99919 and ``nl_pct`` at most
+   0.0004% FS; ``fvf_loop.pm_deg`` 67.4, 63.5 and 69.0 degrees (the B loop, whose wiring is longer,
+   is 2 degrees below the A loop); ``startup.settle_us`` 10.7 us; ``trim_dc.offset_na`` -3.4, 11.7 and
+   -17.1 nA; ``zero_drift.drift_na`` -8.4, 11.7 and 11.8 nA, at tt, ss_cold and ff_hot. Over 40 seeds at
+   tt, ``trim_dc.use_pct`` reaches 58.5% (sample 2 at 0 C), ``trim_dc.dac_step_max_lsb`` 1.10 LSB, and
+   ``zero_drift.drift_na`` spans -74.4 to +54.3 nA (sigma 28.3 nA), so the stretch row stays unmet.
+
+Planted faults
+   ``tests/faults/quad_gates_exchanged.patch`` exchanges the gates of the first M2A and M2B units in the
+   layout script, and LVS fails on it in ``signoff run signoff/fvf_buffer.toml``. Since the channel
+   benches simulate the extracted buffer, ``tests/faults/m3a_wider.patch`` widens M3A in the layout as
+   well as in the schematic (fingers of 7.88 um against 7.5). Applied by hand, it gives
+   ``buffer_dc.gain`` = 1.0503 at tt on the extracted netlist, with LVS still matching.
+
 Reference switch and trim DAC
 -----------------------------
 
