@@ -1,8 +1,3 @@
-# Magic script that draws fvf_buffer from the kit's device generators.
-# Every terminal drops to a horizontal metal2 track in the channel beside its row (sources and drains
-# down, gates up, through metal3 stubs), and every track runs left to its net's metal3 line in the
-# spine. Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/fvf_buffer.tcl
-
 set output [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $output
 cd $output
@@ -61,7 +56,8 @@ proc place {name generator x y args} {
 }
 
 # TERMINAL BOOKKEEPING
-# Each channel keeps an upper list (terminals that come down into it) and a lower list (terminals that
+# Sources and drains drop on metal3 to a metal2 track in the channel below their row, gates rise to one in
+# the channel above, and every track runs left to its net's metal3 line in the spine. Each channel keeps an upper list (terminals that come down into it) and a lower list (terminals that
 # come up into it); each entry is net x y.
 proc terminal {channel side net x y} {
     global terminals
