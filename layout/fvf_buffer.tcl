@@ -1,4 +1,4 @@
-set output [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set output build/layout
 file mkdir $output
 cd $output
 load fvf_buffer -force
