@@ -56,9 +56,10 @@ proc place {name generator x y args} {
 }
 
 # TERMINAL BOOKKEEPING
-# Sources and drains drop on metal3 to a metal2 track in the channel below their row, gates rise to one in
-# the channel above, and every track runs left to its net's metal3 line in the spine. Each channel keeps an upper list (terminals that come down into it) and a lower list (terminals that
-# come up into it); each entry is net x y.
+# Sources and drains drop on metal3 to a metal2 track in the channel below their row, gates rise to one
+# in the channel above, and every track runs left to its net's metal3 line in the spine. Each channel
+# keeps an upper list (terminals that come down into it) and a lower list (terminals that come up into
+# it); each entry is net x y.
 proc terminal {channel side net x y} {
     global terminals
     lappend terminals($channel,$side) [list $net $x $y]
@@ -230,11 +231,9 @@ set row_p 100.0
 set row_n1 72.0
 set row_n2 45.0
 set row_r 10.0
-set row_c -40.0
-set right 0
-set right [expr {max($right, [draw_row [list [list p vhold $replica] [list p ina $follower_a] [list p inb $follower_b] [list p vdd $subtractor]] $row_p 0 1])}]
-set right [expr {max($right, [draw_row [list [list n vss $quad] [list n vss $cascodes]] $row_n1 1 2])}]
-set right [expr {max($right, [draw_row [list [list n vss $sinks] [list n vss $shifts] [list n vss $servo]] $row_n2 2 3])}]
+draw_row [list [list p vhold $replica] [list p ina $follower_a] [list p inb $follower_b] [list p vdd $subtractor]] $row_p 0 1
+draw_row [list [list n vss $quad] [list n vss $cascodes]] $row_n1 1 2
+draw_row [list [list n vss $sinks] [list n vss $shifts] [list n vss $servo]] $row_n2 2 3
 
 set x $first_column
 foreach {name segments length first last} {
@@ -242,7 +241,6 @@ foreach {name segments length first last} {
 } {
     set x [draw_resistor $name $segments $length $first $last $x $row_r 3 4]
 }
-set right [expr {max($right, $x)}]
 
 set x $first_column
 foreach {name size top} {CZR 22 rz CZP 30 pz CX_0 27 x CX_1 27 x CYA 30 ya CYB 30 yb} {
