@@ -47,6 +47,9 @@ Summing node and subtractor drain at two levels (R12)
    output now moves by less than 0.6 nA at any of them. The rest is the trim DAC's (+7.5 to +9.4 nA cold,
    -4.4 to -5.8 nA hot, ``zero_drift`` with its ``*_dac_shift_na`` figures) plus the trim residual at
    27 C (up to 0.29 LSB at ss_cold), so ss_cold and ff_hot meet the 12 nA bound with little to spare.
+   The least saturation margin in the buffer at ss_cold is 0.20 V (M3A and M3B), and the servo's
+   devices keep 0.24 V or more (operating point of the trim circuit at code 64, schematic with the
+   drawn finger counts).
 
 PMOS cascode over the subtractor does not fit
    One PMOS cascode gate over MP1 and MP2 was considered first. At ss_cold there is 0.389 V between vdd
