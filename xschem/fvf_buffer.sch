@@ -562,7 +562,7 @@ N 3150 -120 3280 -120 {}
 N 3280 -120 3280 -170 {}
 N 3150 -120 3150 70 {}
 T {MEA, MEB: servo pair, 60 nA each,
-so the servo stays slow with CX} 3340 -100 0 0 0.2 0.2 {}
+so the servo stays slow with CX} 3170 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3130 100 0 0 {name=MET[1:0]
 W=0.5
 L=20
