@@ -224,7 +224,7 @@ set shifts [list {n MFR 5 1 2 r {vg vdd vg}} {n MSC 1 2 1 vbn {vss vcn}} {n MFP 
     {n MFX 5 2 4 x {sx vdd sx vdd sx}}]
 set servo [list [dummy n DE1 2 4 vss] {n MEB 2 4 2 out {tail x tail}} {n MEA 2 4 2 pa {tail vdd tail}} \
     [dummy n DE2 2 4 vss] {n MET_0 0.5 20 1 vbn {vss tail}} {n MET_1 0.5 20 1 vbn {vss tail}} \
-    {n MSD 0.5 20 1 vbn {vss pl}}]
+    {n MSD 0.5 20 1 vbn {vss pl}} {n MCL 0.5 4 1 x {pa x}}]
 
 # ROWS
 set row_p 100.0

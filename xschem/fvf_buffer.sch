@@ -519,6 +519,26 @@ N 3080 -570 3080 -400 {}
 N 3080 -400 3080 -230 {}
 C {devices/lab_pin.sym} 3080 -400 0 1 {name=l72 sig_type=std_logic lab=x}
 N 3080 -400 2980 -400 {}
+N 3080 -400 3200 -400 {}
+N 3200 -400 3240 -400 {}
+N 3200 -400 3200 -460 {}
+N 3200 -460 3280 -460 {}
+N 3280 -460 3280 -430 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3260 -400 0 0 {name=MCL
+W=0.5
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 3280 -370 3280 -330 {}
+C {devices/lab_pin.sym} 3280 -330 0 1 {name=l82 sig_type=std_logic lab=pa}
+N 3280 -400 3320 -400 {}
+C {devices/lab_pin.sym} 3320 -400 0 1 {name=l83 sig_type=std_logic lab=vss}
+T {MCL: holds x within a threshold of pa, so that
+the servo cannot keep the subtractor off when
+pa and out fall together (the channel's start-up)} 3340 -520 0 0 0.2 0.2 {}
 N 2980 -400 2980 -360 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2980 -330 0 0 {name=CX[1:0]
 model=cap_mim_m3_1
