@@ -129,6 +129,17 @@ Figures on the extracted buffer
    tt, ``trim_dc.use_pct`` reaches 58.5% (sample 2 at 0 C), ``trim_dc.dac_step_max_lsb`` 1.10 LSB, and
    ``zero_drift.drift_na`` spans -74.4 to +54.3 nA (sigma 28.3 nA), so the stretch row stays unmet.
 
+Servo latch in the channel's start-up
+   The first channel transient at tt with the servo and the extracted buffer failed: vint sat at
+   1.494 V from the start, every count read 0, and power read 102 uW against 129 uW. A 300 us run of
+   the same deck showed the latch: sum at 0.009 V, pa at 0.001 V and x at 1.5 V. When pa and out both
+   start low, the servo pair is off, its load pulls x to vdd, MFX lifts pg, MP1 and MP2 turn off, and
+   nothing lifts pa again. MCL, a small NMOS from x to pa with its gate on x, now holds x within a
+   threshold of pa. With x held low, RP pulls pg down, MP1 turns on and pa rises, and the servo then
+   takes over. In normal operation x is at most 0.07 V above pa (ff_hot), far below MCL's threshold,
+   and ``zero_drift`` changes by less than 0.01 nA. With MCL the same 300 us run leaves sum at vsum
+   from 50 us on, and vint modulates.
+
 Planted faults
    ``tests/faults/quad_gates_exchanged.patch`` exchanges the gates of the first M2A and M2B units in the
    layout script, and LVS fails on it in ``signoff run signoff/fvf_buffer.toml``. Since the channel
