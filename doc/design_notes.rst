@@ -89,7 +89,7 @@ Hand-drawn schematic (R15)
 
 Layout (R9)
    ``layout/fvf_buffer.tcl`` draws the buffer from the kit's device generators in three transistor rows,
-   a row of poly resistors and a row of MIM capacitors, about 43,300 um2 (``make layout``, picture in
+   a row of poly resistors and a row of MIM capacitors, about 44,200 um2 (``make layout``, picture in
    ``doc/fvf_buffer_layout.png``). The mirror quad is one array in common centroid (A2 A3 B2 B3 B3 B2 A3
    A2, two fingers of 7.5 um a unit), MP1 and MP2 are interdigitated ABBA ABBA, and the sinks sit as
    MSA MSB MSR MSB MSA. Each array has a dummy at each end with every terminal on its body net. M1A, M1B
@@ -137,8 +137,9 @@ Servo latch in the channel's start-up
    nothing lifts pa again. MCL, a small NMOS from x to pa with its gate on x, now holds x within a
    threshold of pa. With x held low, RP pulls pg down, MP1 turns on and pa rises, and the servo then
    takes over. In normal operation x is at most 0.07 V above pa (ff_hot), far below MCL's threshold,
-   and ``zero_drift`` changes by less than 0.01 nA. With MCL the same 300 us run leaves sum at vsum
-   from 50 us on, and vint modulates.
+   and ``zero_drift`` changes by less than 0.01 nA. With MCL the same run leaves sum at vsum from
+   50 us on, and while window zero opens (605 to 645 us) vint stays within 0.736 to 0.940 V, against
+   vth = 0.863 V. The full channel transient has not been rerun since.
 
 Planted faults
    ``tests/faults/quad_gates_exchanged.patch`` exchanges the gates of the first M2A and M2B units in the
