@@ -32,6 +32,122 @@ B path drain levels
    PMOS subtractor's output is held at its diode's level by the level-shift follower. The untrimmed
    offset ``trim_dc.offset_na`` is now 4.7 nA at tt and 33.8 nA at ff_hot.
 
+Summing node and subtractor drain at two levels (R12)
+   The summing node is held at vsum, a resistor level from the bias block, while the subtractor's drain
+   pa sat at pg plus the V_GS of the level shift MFP. pa - out was -48, +5 and +79 mV at ss_cold, tt
+   and ff_hot, and the two halves of the subtractor differed by the output conductance of MP2 times that.
+   A new command bench, ``zero_drift``, trims at 27 C and 1.5 V on the corner's process and holds that code
+   at 0 C and 1.4 V and at 70 C and 1.6 V. On the first cut at tt it read -23.3 nA cold and +50.0 nA hot,
+   of which the buffer's own output moved by -31.6 and +56.4 nA. A servo now holds pa at out: an NMOS pair
+   (MEA on pa, MEB on out, 60 nA a side) drives node x, and a second level shift MFX from x shares pg
+   with MFP through the source resistors RFP and RFX. MFP still closes the fast loop that sets pg, and
+   the servo trims its share slowly, with CX as its dominant pole. pa - out is now within -2.3 to -0.5 mV
+   at the three corners and at ss, 70 C, 1.6 V and ff, 0 C, 1.4 V (operating points of the trim circuit).
+   ``zero_drift.drift_na`` reads -8.4, 11.8 and 11.9 nA at tt, ss_cold and ff_hot, and the buffer's own
+   output now moves by less than 0.6 nA at any of them. The rest is the trim DAC's (+7.5 to +9.4 nA cold,
+   -4.4 to -5.8 nA hot, ``zero_drift`` with its ``*_dac_shift_na`` figures) plus the trim residual at
+   27 C (up to 0.29 LSB at ss_cold), so ss_cold and ff_hot meet the 12 nA bound with little to spare.
+   The least saturation margin in the buffer at ss_cold is 0.20 V (M3A and M3B), and the servo's
+   devices keep 0.24 V or more (operating point of the trim circuit at code 64, schematic with the
+   drawn finger counts).
+
+PMOS cascode over the subtractor does not fit
+   One PMOS cascode gate over MP1 and MP2 was considered first. At ss_cold there is 0.389 V between vdd
+   and out, and MP1's V_dsat is 0.081 V, so two stacked devices with 0.15 V of margin each need 0.46 V.
+   The servo above replaced it.
+
+Servo as a second gain stage oscillated
+   The first servo drove MFP's gate from x, with pa only at the pair's input and a Miller capacitor from x
+   to pa. The start-up transient at tt never settled: pa swung between 0.45 and 1.39 V for the whole
+   150 us, ina moved by 0.3 mV with it, and ``startup.settle_us`` read 149.7 us against 100. pa and x were
+   both high-impedance nodes in one loop, and the follower pole at pg sat inside the Miller loop. With
+   MFP kept on pa, the fast loop is the one that was already stable, and the servo only shares pg with
+   it. ``fvf_loop.pm_shift_deg`` now reads 69.6, 67.3 and 69.6 degrees at tt, ss_cold and ff_hot, and 56
+   degrees at ss, 70 C, 1.6 V and at ff, 0 C, 1.4 V, where one of the two shifts carries most of pg's
+   current. A 10 mV step of the summing node settles without ringing at all three of those points.
+
+Servo range and offset
+   With MFP and MFX alike (W=20) and 275 kOhm in each source, x ran into the supply at ff_hot (1.58 V)
+   and pa stayed 53 mV above out. MFP is now W=3 with 150 um of poly (RFP), MFX W=20 with 50 um (RFX),
+   and x sits at 0.81 to 1.34 V over the five operating points. A tail drawn as one W=2 device carried
+   21% more than two W=1 load currents, because of the narrow-width effect, and left a 12 mV offset
+   between pa and out. The tail is now two units of the load's sink (MET[1:0]). Those units were first
+   W=0.42, L=20, and ngspice stopped at ss on a negative pclm of that bin, so they are W=0.5.
+
+Drift from mismatch
+   Over 40 seeds at tt the drift reads -55.3 to +56.5 nA (sigma 25.3 nA, ``zero_drift`` with
+   ``--samples 40``), so the stretch row is not met. The buffer's part has a sigma of 17.5 nA at 70 C. It
+   is the mirrors' random offset, about 140 nA (sigma of the untrimmed null, 9 codes), which scales with
+   absolute temperature in weak inversion, so 12% of it remains between 27 and 70 C.
+
+Hand-drawn schematic (R15)
+   The buffer is now drawn by hand in xschem with wires (``doc/fvf_buffer_schematic.png``, made by
+   ``make pictures``). netgen compared its netlist with the one that the earlier generator gave for the
+   same circuit: 42 devices and 25 nets on each side, after the two tail units were merged, and "Circuits
+   match uniquely". ``buffer_dc``, ``zero_drift`` and ``fvf_loop`` at tt gave the same figures as before
+   the redraw, and the planted fault (M3A 5% wide) reads ``buffer_dc.gain`` = 1.0488 at tt.
+
+Layout (R9)
+   ``layout/fvf_buffer.tcl`` draws the buffer from the kit's device generators in three transistor rows,
+   a row of poly resistors and a row of MIM capacitors, about 44,200 um2 (``make layout``, picture in
+   ``doc/fvf_buffer_layout.png``). The mirror quad is one array in common centroid (A2 A3 B2 B3 B3 B2 A3
+   A2, two fingers of 7.5 um a unit), MP1 and MP2 are interdigitated ABBA ABBA, and the sinks sit as
+   MSA MSB MSR MSB MSA. Each array has a dummy at each end with every terminal on its body net. M1A, M1B
+   and M1R cannot share a well, since each body is tied to its own source, so each has its own n-well
+   and ring, with dummies, side by side. The resistors are chains of straight 15 to 25 um segments.
+   Every terminal drops on metal3 to a metal2 track in the channel beside its row, and every track runs
+   to its net's metal3 line in a spine on the left, where the ports and the probed nets are labelled.
+   ``signoff run signoff/fvf_buffer.toml`` passes: zero DRC errors in the kit's deck and in Magic's,
+   an LVS match and a capacitance extraction, and the buffer alone from bench sources gives
+   ``buffer_alone.gain`` 0.99903 to 0.99922 over the three corners on the extracted netlist.
+
+CX past the capacitor generator's limit
+   CX was one 38 um MIM capacitor. The kit's generator stops at 30 um, so the first layout drew a smaller
+   plate where the script expected a larger one, and LVS found CX open. CX is now two 27 um units in
+   the schematic (CX[1:0], 2 x 1.48 pF) and in the layout.
+
+Layout rebuilt over an old view
+   The second ``make layout`` wrote an empty GDS, because Magic loaded the previous top cell from the
+   build folder and could not find its generated subcells. The rule now empties ``build/layout`` first.
+   A finger width whose half falls off the 5 nm grid (7.875 um) broke the drops from the stripes and
+   opened nets, so the script now stops on such a width.
+
+Hold level on the extracted buffer
+   On the first extraction ``fvf_loop.hold_error_mv`` rose from 0.76 to 4.3 mV at tt. The schematic
+   drew M1A as one 96 um device and M1R as one 24 um device, which take other model bins than the
+   12 um fingers that the layout draws, and MSR (W=3.4) had been sized against that difference. The
+   schematic now gives every device its drawn number of fingers (nf), so schematic and layout bin
+   alike, and MSR is one 3 um finger, a quarter of MSA. The hold error is now 1.16, 0.35 and 2.32 mV at
+   tt, ss_cold and ff_hot on the extracted buffer, and the schematic agrees within 0.01 mV at tt.
+
+Figures on the extracted buffer
+   With the layout key set in the channel configuration and the wire loads removed from the schematic,
+   the extracted buffer gives: ``buffer_dc.gain`` 0.99916, 0.99906 and 0.99919 and ``nl_pct`` at most
+   0.0004% FS; ``fvf_loop.pm_deg`` 67.4, 63.5 and 69.0 degrees (the B loop, whose wiring is longer,
+   is 2 degrees below the A loop); ``startup.settle_us`` 10.7 us; ``trim_dc.offset_na`` -3.4, 11.7 and
+   -17.1 nA; ``zero_drift.drift_na`` -8.4, 11.7 and 11.8 nA, at tt, ss_cold and ff_hot. Over 40 seeds at
+   tt, ``trim_dc.use_pct`` reaches 58.5% (sample 2 at 0 C), ``trim_dc.dac_step_max_lsb`` 1.10 LSB, and
+   ``zero_drift.drift_na`` spans -74.4 to +54.3 nA (sigma 28.3 nA), so the stretch row stays unmet.
+
+Servo latch in the channel's start-up
+   The first channel transient at tt with the servo and the extracted buffer failed: vint sat at
+   1.494 V from the start, every count read 0, and power read 102 uW against 129 uW. A 300 us run of
+   the same deck showed the latch: sum at 0.009 V, pa at 0.001 V and x at 1.5 V. When pa and out both
+   start low, the servo pair is off, its load pulls x to vdd, MFX lifts pg, MP1 and MP2 turn off, and
+   nothing lifts pa again. MCL, a small NMOS from x to pa with its gate on x, now holds x within a
+   threshold of pa. With x held low, RP pulls pg down, MP1 turns on and pa rises, and the servo then
+   takes over. In normal operation x is at most 0.07 V above pa (ff_hot), far below MCL's threshold,
+   and ``zero_drift`` changes by less than 0.01 nA. With MCL the same run leaves sum at vsum from
+   50 us on, and while window zero opens (605 to 645 us) vint stays within 0.736 to 0.940 V, against
+   vth = 0.863 V. The full channel transient has not been rerun since.
+
+Planted faults
+   ``tests/faults/quad_gates_exchanged.patch`` exchanges the gates of the first M2A and M2B units in the
+   layout script, and LVS fails on it in ``signoff run signoff/fvf_buffer.toml``. Since the channel
+   benches simulate the extracted buffer, ``tests/faults/m3a_wider.patch`` widens M3A in the layout as
+   well as in the schematic (fingers of 7.88 um against 7.5). Applied by hand, it gives
+   ``buffer_dc.gain`` = 1.0503 at tt on the extracted netlist, with LVS still matching.
+
 Reference switch and trim DAC
 -----------------------------
 
