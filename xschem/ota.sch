@@ -4,534 +4,261 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=inn}
-C {devices/iopin.sym} -400 -240 0 0 {name=p4 lab=inp}
-C {devices/iopin.sym} -400 -220 0 0 {name=p5 lab=out}
-C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vbn}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT1
+C {devices/iopin.sym} -100 -340 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -100 300 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} 260 40 0 1 {name=p3 lab=inn}
+C {devices/iopin.sym} 560 40 0 0 {name=p4 lab=inp}
+C {devices/iopin.sym} 900 40 0 0 {name=p5 lab=out}
+C {devices/iopin.sym} -80 200 0 1 {name=p6 lab=vbn}
+N -100 -340 900 -340 {lab=vdd}
+N -100 300 900 300 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -280 0 0 {name=MPB
+W=4
+L=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+T {PMOS source reference, wide so the
+1 uA sink from vbn keeps 0.15 V of
+margin at ss_cold} -260 -300 0 0 0.2 0.2 {}
+N 20 -310 20 -340 {lab=vdd}
+N 20 -280 40 -280 {lab=vdd}
+N 40 -280 40 -340 {lab=vdd}
+N -20 -280 -40 -280 {lab=pb}
+N -40 -280 -40 -220 {lab=pb}
+N -40 -220 20 -220 {lab=pb}
+N 20 -250 20 -220 {lab=pb}
+N 20 -220 20 170 {lab=pb}
+N 20 -220 160 -220 {lab=pb}
+N 160 -220 160 -280 {lab=pb}
+N 160 -280 180 -280 {lab=pb}
+N 160 -220 560 -220 {lab=pb}
+N 560 -220 560 -280 {lab=pb}
+N 560 -280 580 -280 {lab=pb}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MBP
 W=1
 L=2
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {tail unit, 4 x 1 uA from vbn} 30 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MT2
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MT3
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MT4
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M1
+T {1 uA for the PMOS
+source reference} -200 220 0 0 0.2 0.2 {}
+N -20 200 -80 200 {lab=vbn}
+N 20 230 20 300 {lab=vss}
+N 20 200 40 200 {lab=vss}
+N 40 200 40 300 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -280 0 0 {name=MFA[2:0]
 W=4
 L=1
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {input pair, folded because a PMOS load would leave it 0.35 V + V_GS,N - V_SG,P of V_DS, near zero with the 1 V PMOS threshold} 1230 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M2
-W=4
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 190 0 0 {name=l21 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l22 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 20 250 0 0 {name=l23 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 20 220 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {input pair, near weak inversion for gm at 2 uA} 30 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 220 0 0 {name=MBP
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 190 0 0 {name=l25 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 280 220 0 0 {name=l26 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 320 250 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 220 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {1 uA for the PMOS source reference} 330 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 220 0 0 {name=MPB
-W=4
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 190 0 0 {name=l29 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 580 220 0 0 {name=l30 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 620 250 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 220 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {PMOS source reference, wide so vbn's 1 uA sink keeps 0.15 V of margin at ss_cold} 630 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 220 0 0 {name=MFA1
+T {folding sources, 3 units a side:
+2 uA to the pair, 1 uA to the cascode} 260 -320 0 0 0.2 0.2 {}
+N 220 -310 220 -340 {lab=vdd}
+N 220 -280 240 -280 {lab=vdd}
+N 240 -280 240 -340 {lab=vdd}
+N 220 -250 220 -150 {lab=fa}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -280 0 0 {name=MFB[2:0]
 W=4
 L=1
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 190 0 0 {name=l33 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} 880 220 0 0 {name=l34 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 920 250 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 220 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {folding source, 3 units: 2 uA to the pair, 1 uA to the cascode} 930 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 220 0 0 {name=MFA2
-W=4
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 190 0 0 {name=l37 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} 1180 220 0 0 {name=l38 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1220 250 0 0 {name=l39 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 220 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MFA3
-W=4
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 410 0 0 {name=l41 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l42 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l43 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 440 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 440 0 0 {name=MFB1
-W=4
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 410 0 0 {name=l45 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 280 440 0 0 {name=l46 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 320 470 0 0 {name=l47 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 320 440 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {folding source, 3 units} 330 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 440 0 0 {name=MFB2
-W=4
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 410 0 0 {name=l49 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 580 440 0 0 {name=l50 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 620 470 0 0 {name=l51 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 440 0 0 {name=l52 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 440 0 0 {name=MFB3
-W=4
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 410 0 0 {name=l53 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 880 440 0 0 {name=l54 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 920 470 0 0 {name=l55 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 440 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 440 0 0 {name=MCA
+N 620 -310 620 -340 {lab=vdd}
+N 620 -280 640 -280 {lab=vdd}
+N 640 -280 640 -340 {lab=vdd}
+N 620 -250 620 -150 {lab=fb}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=MCA
 W=4
 L=0.5
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 410 0 0 {name=l57 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 1180 440 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 470 0 0 {name=l59 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} 1220 440 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {cascode gate on vss: its V_SG of about 1 V leaves the folding sources 0.29 V at ss_cold} 1230 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MCB
+T {cascodes, gates on vss: their V_SG
+of about 1 V leaves the folding
+sources 0.29 V at ss_cold} 250 -110 0 0 0.2 0.2 {}
+N 180 -120 150 -120 {lab=vss}
+C {devices/lab_pin.sym} 150 -120 0 0 {name=l1 sig_type=std_logic lab=vss}
+N 220 -120 250 -120 {lab=vdd}
+C {devices/lab_pin.sym} 250 -120 0 1 {name=l2 sig_type=std_logic lab=vdd}
+N 220 -90 220 140 {lab=ga}
+N 220 140 220 170 {lab=ga}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -120 0 0 {name=MCB
 W=4
 L=0.5
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 630 0 0 {name=l61 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} -20 660 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 690 0 0 {name=l63 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 20 660 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {cascode, matched to MCA} 30 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 660 0 0 {name=MLA
+N 580 -120 550 -120 {lab=vss}
+C {devices/lab_pin.sym} 550 -120 0 0 {name=l3 sig_type=std_logic lab=vss}
+N 620 -120 650 -120 {lab=vdd}
+C {devices/lab_pin.sym} 650 -120 0 1 {name=l4 sig_type=std_logic lab=vdd}
+N 620 -90 620 10 {lab=o1}
+N 620 10 620 60 {lab=o1}
+N 620 60 620 170 {lab=o1}
+C {sky130_fd_pr/nfet_01v8.sym} 320 40 0 0 {name=M1
+W=4
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {input pair, folded because a PMOS
+load would leave it 0.35 V + V_GS,N
+- V_SG,P of V_DS, near zero with the
+1 V PMOS threshold. Near weak
+inversion for gm at 2 uA} 280 -100 0 0 0.2 0.2 {}
+N 300 40 260 40 {lab=inn}
+N 340 40 370 40 {lab=vss}
+C {devices/lab_pin.sym} 370 40 0 1 {name=l5 sig_type=std_logic lab=vss}
+N 340 10 340 -200 {lab=fa}
+N 340 -200 220 -200 {lab=fa}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l6 sig_type=std_logic lab=fa}
+C {sky130_fd_pr/nfet_01v8.sym} 500 40 0 1 {name=M2
+W=4
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 520 40 560 40 {lab=inp}
+N 480 40 450 40 {lab=vss}
+C {devices/lab_pin.sym} 450 40 0 0 {name=l7 sig_type=std_logic lab=vss}
+N 480 10 480 -200 {lab=fb}
+N 480 -200 620 -200 {lab=fb}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l8 sig_type=std_logic lab=fb}
+N 340 70 340 100 {lab=tail}
+N 340 100 410 100 {lab=tail}
+N 410 100 480 100 {lab=tail}
+N 480 100 480 70 {lab=tail}
+N 410 100 410 170 {lab=tail}
+C {devices/lab_pin.sym} 410 100 3 0 {name=l9 sig_type=std_logic lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 390 200 0 0 {name=MT[3:0]
+W=1
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {tail, 4 x 1 uA from vbn} 440 220 0 0 0.2 0.2 {}
+N 370 200 340 200 {lab=vbn}
+C {devices/lab_pin.sym} 340 200 0 0 {name=l10 sig_type=std_logic lab=vbn}
+N 410 230 410 300 {lab=vss}
+N 410 200 430 200 {lab=vss}
+N 430 200 430 300 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MLA
 W=2
 L=4
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 630 0 0 {name=l65 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 280 660 0 0 {name=l66 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 320 690 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 660 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {mirror load, long for output resistance} 330 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 660 0 0 {name=MLB
+T {mirror load, long for output
+resistance. MLB sits at VDD - V_SG
+of M5} 60 240 0 0 0.2 0.2 {}
+N 180 200 160 200 {lab=ga}
+N 160 200 160 140 {lab=ga}
+N 160 140 220 140 {lab=ga}
+N 220 230 220 300 {lab=vss}
+N 220 200 240 200 {lab=vss}
+N 240 200 240 300 {lab=vss}
+N 220 140 560 140 {lab=ga}
+N 560 140 560 200 {lab=ga}
+N 560 200 580 200 {lab=ga}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MLB
 W=2
 L=4
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 630 0 0 {name=l69 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 580 660 0 0 {name=l70 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 620 690 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 660 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {mirror load, sits at VDD - V_SG of M5} 630 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 660 0 0 {name=M5
+N 620 230 620 300 {lab=vss}
+N 620 200 640 200 {lab=vss}
+N 640 200 640 300 {lab=vss}
+N 100 -150 100 -170 {lab=fa}
+N 100 -170 220 -170 {lab=fa}
+C {devices/capa.sym} 100 -120 0 0 {name=CW1 m=1 value=3f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 100 -90 0 0 {name=l11 sig_type=std_logic lab=vss}
+N 620 -170 700 -170 {lab=fb}
+N 700 -170 700 -150 {lab=fb}
+C {devices/capa.sym} 700 -120 0 0 {name=CW2 m=1 value=3f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 700 -90 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -120 0 0 {name=M5
 W=20
 L=0.5
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 630 0 0 {name=l73 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 880 660 0 0 {name=l74 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 920 690 0 0 {name=l75 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 660 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {output stage, wide so V_dsat stays near 0.1 V at the top of the vint swing} 930 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 660 0 0 {name=MS1
+T {output stage, wide so V_dsat stays
+near 0.1 V at the top of the vint swing} 860 -200 0 0 0.2 0.2 {}
+N 620 -40 760 -40 {lab=o1}
+N 760 -40 760 -120 {lab=o1}
+N 760 -120 780 -120 {lab=o1}
+N 820 -150 820 -340 {lab=vdd}
+N 820 -120 850 -120 {lab=vdd}
+N 850 -120 850 -340 {lab=vdd}
+N 820 -90 820 40 {lab=out}
+N 820 40 820 100 {lab=out}
+N 820 100 820 170 {lab=out}
+N 820 40 880 40 {lab=out}
+N 880 40 900 40 {lab=out}
+N 880 40 880 70 {lab=out}
+C {devices/capa.sym} 880 100 0 0 {name=CW4 m=1 value=5f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 880 130 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MS[7:0]
 W=1
 L=2
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l77 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1180 660 0 0 {name=l78 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1220 690 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 660 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {output sink, 8 x 1 uA from vbn} 1230 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MS2
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 850 0 0 {name=l81 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l82 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 20 910 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 880 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 880 0 0 {name=MS3
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 850 0 0 {name=l85 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 280 880 0 0 {name=l86 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 320 910 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 880 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 880 0 0 {name=MS4
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 850 0 0 {name=l89 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 580 880 0 0 {name=l90 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 620 910 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 880 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=MS5
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 850 0 0 {name=l93 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 880 880 0 0 {name=l94 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 920 910 0 0 {name=l95 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 880 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 880 0 0 {name=MS6
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 850 0 0 {name=l97 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1180 880 0 0 {name=l98 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1220 910 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 880 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MS7
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1070 0 0 {name=l101 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l102 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 20 1130 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1100 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=MS8
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 1070 0 0 {name=l105 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 280 1100 0 0 {name=l106 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 320 1130 0 0 {name=l107 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 1100 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 1100 0 0 {name=RZ
+T {output sink, 8 x 1 uA from vbn} 850 220 0 0 0.2 0.2 {}
+N 780 200 750 200 {lab=vbn}
+C {devices/lab_pin.sym} 750 200 0 0 {name=l14 sig_type=std_logic lab=vbn}
+N 820 230 820 300 {lab=vss}
+N 820 200 840 200 {lab=vss}
+N 840 200 840 300 {lab=vss}
+N 620 10 700 10 {lab=o1}
+N 700 10 700 30 {lab=o1}
+C {sky130_fd_pr/res_high_po.sym} 700 60 0 1 {name=RZ
 W=0.35
 L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 1070 0 0 {name=l109 sig_type=std_logic lab=z}
-C {devices/lab_pin.sym} 600 1130 0 0 {name=l110 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 580 1100 0 0 {name=l111 sig_type=std_logic lab=vss}
-T {nulling resistor, about 18 kOhm, puts the zero in the left half plane} 630 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1100 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 1070 0 0 {name=l112 sig_type=std_logic lab=z}
-C {devices/lab_pin.sym} 900 1130 0 0 {name=l113 sig_type=std_logic lab=out}
-T {Miller capacitor, about 3.2 pF for 1.8 MHz in the integrator loop} 930 1030 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1100 0 0 {name=CW1 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1200 1070 0 0 {name=l114 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} 1200 1130 0 0 {name=l115 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1320 0 0 {name=CW2 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 0 1290 0 0 {name=l116 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 0 1350 0 0 {name=l117 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 300 1320 0 0 {name=CW3 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 300 1290 0 0 {name=l118 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 300 1350 0 0 {name=l119 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 600 1320 0 0 {name=CW4 m=1 value=5f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 600 1290 0 0 {name=l120 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 600 1350 0 0 {name=l121 sig_type=std_logic lab=vss}
+T {nulling resistor, about 18 kOhm,
+puts the zero in the left half plane} 560 -20 0 0 0.2 0.2 {}
+N 720 60 740 60 {lab=vss}
+C {devices/lab_pin.sym} 740 60 0 1 {name=l15 sig_type=std_logic lab=vss}
+N 700 90 700 120 {lab=z}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 150 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {Miller capacitor, about 3.2 pF for
+1.8 MHz in the integrator loop} 660 250 0 0 0.2 0.2 {}
+N 700 180 740 180 {lab=out}
+N 740 180 740 100 {lab=out}
+N 740 100 820 100 {lab=out}
+N 620 60 660 60 {lab=o1}
+N 660 60 660 90 {lab=o1}
+C {devices/capa.sym} 660 120 0 0 {name=CW3 m=1 value=3f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 660 150 0 0 {name=l16 sig_type=std_logic lab=vss}
