@@ -87,7 +87,7 @@ spiceprefix=X
 }
 T {cascodes, gates on vss: their V_SG
 of about 1 V leaves the folding
-sources 0.29 V at ss_cold} 250 -110 0 0 0.2 0.2 {}
+sources 0.29 V at ss_cold} -300 -60 0 0 0.2 0.2 {}
 N 180 -120 150 -120 {lab=vss}
 C {devices/lab_pin.sym} 150 -120 0 0 {name=l1 sig_type=std_logic lab=vss}
 N 220 -120 250 -120 {lab=vdd}
@@ -121,7 +121,7 @@ T {input pair, folded because a PMOS
 load would leave it 0.35 V + V_GS,N
 - V_SG,P of V_DS, near zero with the
 1 V PMOS threshold. Near weak
-inversion for gm at 2 uA} 280 -100 0 0 0.2 0.2 {}
+inversion for gm at 2 uA} -300 20 0 0 0.2 0.2 {}
 N 300 40 260 40 {lab=inn}
 N 340 40 370 40 {lab=vss}
 C {devices/lab_pin.sym} 370 40 0 1 {name=l5 sig_type=std_logic lab=vss}
@@ -254,7 +254,7 @@ C {devices/lab_pin.sym} 740 60 0 1 {name=l15 sig_type=std_logic lab=vss}
 N 700 90 700 120 {lab=z}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 150 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 T {Miller capacitor, about 3.2 pF for
-1.8 MHz in the integrator loop} 660 250 0 0 0.2 0.2 {}
+1.8 MHz in the integrator loop} 900 250 0 0 0.2 0.2 {}
 N 700 180 740 180 {lab=out}
 N 740 180 740 100 {lab=out}
 N 740 100 820 100 {lab=out}
