@@ -5,10 +5,12 @@ vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
 
 * BIAS
-* Stand-in for the bias block's 1 uA mirror output.
-ibias vbp 0 1u
-rbias vbp 0 10G
-cbias vbp 0 1p
+* The bias block has its own supply so that supply_ua counts the DAC alone.
+vbias_supply bias_vdd 0 {vdd}
+ibias_source bias_vdd ibias 2u
+rbias_source bias_vdd ibias 1G
+cbias_source bias_vdd ibias 1p
+xbias bias_vdd 0 ibias vbn vbp vbn_ota vbn_cmp vsum vth vdump bias
 
 * TRIM PINS
 vt6 t6_source 0 0
@@ -27,7 +29,8 @@ rt1 t1_source t1 1k
 rt0 t0_source t0 1k
 
 * SUMMING NODE
-vsum sum 0 {vdd - 0.35}
+* Held at the bias block's vsum, as the integrator holds it in the channel.
+esum sum 0 vsum 0 1
 vmeas out sum 0
 
 xdac vdd 0 vbp t6 t5 t4 t3 t2 t1 t0 out trim_dac
@@ -125,6 +128,36 @@ echo "zero_code_na = $&zero_code_na"
 echo "full_scale_na = $&full_scale_na"
 echo "code0_na = $&code0_na"
 echo "supply_ua = $&supply_ua"
+
+* ZERO DRIFT
+* Code 64 on this corner's process at 27 C and 1.5 V, where the trim is made, then at
+* 0 C and 1.4 V and at 70 C and 1.6 V. The plots are op9 to op11.
+alter vt6 dc = 1.5
+alter vsupply dc = 1.5
+alter vbias_supply dc = 1.5
+option temp = 27
+op
+alter vt6 dc = 1.4
+alter vsupply dc = 1.4
+alter vbias_supply dc = 1.4
+option temp = 0
+op
+alter vt6 dc = 1.6
+alter vsupply dc = 1.6
+alter vbias_supply dc = 1.6
+option temp = 70
+op
+let trimmed_na = op9.i(vmeas)*1e9
+let drift_cold_na = op10.i(vmeas)*1e9 - trimmed_na
+let drift_hot_na = op11.i(vmeas)*1e9 - trimmed_na
+let drift_na = drift_cold_na
+if abs(drift_hot_na) > abs(drift_cold_na)
+  let drift_na = drift_hot_na
+end
+echo "trimmed_na = $&trimmed_na"
+echo "drift_cold_na = $&drift_cold_na"
+echo "drift_hot_na = $&drift_hot_na"
+echo "drift_na = $&drift_na"
 .endc
 
 .end

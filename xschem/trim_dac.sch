@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -100 -300 0 1 {name=p1 lab=vdd}
-C {devices/iopin.sym} -100 400 0 1 {name=p2 lab=vss}
-C {devices/iopin.sym} -100 -180 0 1 {name=p3 lab=vbp}
+C {devices/iopin.sym} -1300 -300 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -1300 400 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} -1000 -180 0 1 {name=p3 lab=vbp}
 C {devices/iopin.sym} 560 140 1 0 {name=p4 lab=t6}
 C {devices/iopin.sym} 860 140 1 0 {name=p5 lab=t5}
 C {devices/iopin.sym} 1160 140 1 0 {name=p6 lab=t4}
@@ -15,35 +15,197 @@ C {devices/iopin.sym} 1760 140 1 0 {name=p8 lab=t2}
 C {devices/iopin.sym} 2060 140 1 0 {name=p9 lab=t1}
 C {devices/iopin.sym} 2360 140 1 0 {name=p10 lab=t0}
 C {devices/iopin.sym} 2600 200 0 0 {name=p11 lab=out}
-N -100 -300 2640 -300 {lab=vdd}
-N -100 400 460 400 {lab=vss}
-N -100 -180 2440 -180 {lab=vbp}
-N 420 200 2600 200 {lab=out}
-T {REFERENCE} 0 -380 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MR[15:0]
-W=153.85
+N -1300 -300 2640 -300 {lab=vdd}
+N -1300 400 460 400 {lab=vss}
+N -1000 -180 2440 -180 {lab=vbp}
+N 440 200 2600 200 {lab=out}
+T {REFERENCE} -1200 -420 0 0 0.4 0.4 {}
+T {The diode, its copy for the sink and the units all work at the summing node's V_SD, so the code-64 current
+does not drift with temperature and supply. lv copies vsum (RS at 1 uA) with four RS segments at a quarter
+of the current, and the low-threshold cascodes hold x and yc at lv. The NMOS sink and its diode are held
+at one drain level by cascodes on vcn.} -1200 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -1180 -240 0 0 {name=RL1
+W=0.35
+L=350
+model=res_high_po
+spiceprefix=X
+mult=1}
+N -1180 -270 -1180 -300 {lab=vdd}
+N -1200 -240 -1220 -240 {lab=vss}
+C {devices/lab_pin.sym} -1220 -240 0 0 {name=l60 sig_type=std_logic lab=vss}
+N -1180 -210 -1180 -190 {lab=#net1}
+C {sky130_fd_pr/res_high_po.sym} -1180 -160 0 0 {name=RL2
+W=0.35
+L=350
+model=res_high_po
+spiceprefix=X
+mult=1}
+N -1200 -160 -1220 -160 {lab=vss}
+C {devices/lab_pin.sym} -1220 -160 0 0 {name=l61 sig_type=std_logic lab=vss}
+N -1180 -130 -1180 -110 {lab=#net2}
+C {sky130_fd_pr/res_high_po.sym} -1180 -80 0 0 {name=RL3
+W=0.35
+L=350
+model=res_high_po
+spiceprefix=X
+mult=1}
+N -1200 -80 -1220 -80 {lab=vss}
+C {devices/lab_pin.sym} -1220 -80 0 0 {name=l62 sig_type=std_logic lab=vss}
+N -1180 -50 -1180 -30 {lab=#net3}
+C {sky130_fd_pr/res_high_po.sym} -1180 0 0 0 {name=RL4
+W=0.35
+L=350
+model=res_high_po
+spiceprefix=X
+mult=1}
+T {four segments
+of RS in series} -1160 -130 0 0 0.2 0.2 {}
+N -1200 0 -1220 0 {lab=vss}
+C {devices/lab_pin.sym} -1220 0 0 0 {name=l63 sig_type=std_logic lab=vss}
+N -1180 30 -1180 50 {lab=lv}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1200 80 0 0 {name=MFR
+W=10
+L=1
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {replica of MFC, sets g one
+low-threshold V_SG under lv} -1150 40 0 0 0.2 0.2 {}
+N -1180 80 -1160 80 {lab=lv}
+N -1160 80 -1160 50 {lab=lv}
+N -1160 50 -1180 50 {lab=lv}
+N -1180 110 -1180 130 {lab=g}
+N -1180 130 -1180 150 {lab=g}
+N -1220 80 -1240 80 {lab=g}
+N -1240 80 -1240 130 {lab=g}
+N -1240 130 -1180 130 {lab=g}
+N -1180 130 -660 130 {lab=g}
+N -660 130 -660 -40 {lab=g}
+N -660 -40 -620 -40 {lab=g}
+N -660 130 -360 130 {lab=g}
+N -360 130 -360 -40 {lab=g}
+N -360 -40 -320 -40 {lab=g}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 180 0 0 {name=MBC
+W=80
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N -1180 180 -1150 180 {lab=vss}
+C {devices/lab_pin.sym} -1150 180 0 1 {name=l64 sig_type=std_logic lab=vss}
+N -1220 180 -1240 180 {lab=vcn}
+N -1240 180 -1240 220 {lab=vcn}
+N -1180 210 -1180 250 {lab=db}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 280 0 0 {name=MBS
+W=3.9
+L=8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {MND's copy at lv, 1.4% narrow,
+for the least drift at code 64} -1150 300 0 0 0.2 0.2 {}
+N -1180 310 -1180 400 {lab=vss}
+N -1180 280 -1160 280 {lab=vss}
+N -1160 280 -1160 310 {lab=vss}
+N -1160 310 -1180 310 {lab=vss}
+N -1220 280 -1240 280 {lab=nref}
+N -1240 280 -1240 340 {lab=nref}
+N -1240 340 -40 340 {lab=nref}
+N -1240 220 -40 220 {lab=vcn}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -240 0 0 {name=MV
+W=160
 L=8
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {vbp diode, 16 x W=153.85 (61.5 unit widths)
-at 1 uA. Narrower than 63.7 units because a
-unit at 0.35 V of V_SD carries 3.5% less than
-the diode, so the unit lands on 15.7 nA at tt} -60 -480 0 0 0.2 0.2 {}
-N 20 -270 20 -300 {lab=vdd}
-N 20 -240 40 -240 {lab=vdd}
-N 40 -240 40 -270 {lab=vdd}
-N 40 -270 20 -270 {lab=vdd}
-N -20 -240 -40 -240 {lab=vbp}
-N -40 -240 -40 -180 {lab=vbp}
-N 20 -210 20 -180 {lab=vbp}
-N 100 -180 100 -150 {lab=vbp}
-C {devices/capa.sym} 100 -120 0 0 {name=C1 m=1 value=50f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 100 -90 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -240 0 0 {name=MC[3:0]
-W=153.85
+T {about 60 nA into
+the vcn diode} -860 -290 0 0 0.2 0.2 {}
+N -880 -270 -880 -300 {lab=vdd}
+N -880 -240 -860 -240 {lab=vdd}
+N -860 -240 -860 -270 {lab=vdd}
+N -860 -270 -880 -270 {lab=vdd}
+N -920 -240 -940 -240 {lab=vbp}
+N -940 -240 -940 -180 {lab=vbp}
+N -880 -210 -880 220 {lab=vcn}
+N -880 220 -880 250 {lab=vcn}
+C {sky130_fd_pr/nfet_01v8.sym} -900 280 0 0 {name=MVC
+W=0.5
+L=20
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {vcn diode, weak in W/L so
+MND keeps 0.22 V of V_DS at
+ss_cold. W=0.5 because the
+ss bin at W=0.42 L=20 fails} -860 330 0 0 0.2 0.2 {}
+N -920 280 -940 280 {lab=vcn}
+N -940 280 -940 240 {lab=vcn}
+N -940 240 -880 240 {lab=vcn}
+N -880 310 -880 400 {lab=vss}
+N -880 280 -860 280 {lab=vss}
+N -860 280 -860 310 {lab=vss}
+N -860 310 -880 310 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -240 0 0 {name=MR[15:0]
+W=161.4
+L=8
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+T {vbp diode, 16 x W=161.4 (64.6 unit
+widths) at the bias block's 1 uA, so a unit carries 15.7 nA at tt} -560 -290 0 0 0.2 0.2 {}
+N -580 -270 -580 -300 {lab=vdd}
+N -580 -240 -560 -240 {lab=vdd}
+N -560 -240 -560 -270 {lab=vdd}
+N -560 -270 -580 -270 {lab=vdd}
+N -620 -240 -640 -240 {lab=vbp}
+N -640 -240 -640 -180 {lab=vbp}
+N -580 -210 -580 -140 {lab=xs}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -110 0 0 {name=MOR
+W=32
+L=0.5
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+T {replica of a closed steering
+switch at the group's density} -500 -150 0 0 0.2 0.2 {}
+N -620 -110 -650 -110 {lab=vss}
+C {devices/lab_pin.sym} -650 -110 0 0 {name=l67 sig_type=std_logic lab=vss}
+N -580 -110 -555 -110 {lab=vdd}
+C {devices/lab_pin.sym} -555 -110 0 1 {name=l68 sig_type=std_logic lab=vdd}
+N -580 -80 -580 -70 {lab=x}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -40 0 0 {name=MF
+W=40
+L=1
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {diode cascode. Low threshold, because
+a standard PMOS would need its gate
+near 0 V at ss_cold} -500 -40 0 0 0.2 0.2 {}
+N -580 -40 -560 -40 {lab=x}
+N -560 -40 -560 -70 {lab=x}
+N -560 -70 -580 -70 {lab=x}
+N -580 -10 -580 20 {lab=vbp}
+N -580 20 -540 20 {lab=vbp}
+N -540 20 -540 -180 {lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -240 0 0 {name=MC[3:0]
+W=161.4
 L=8
 nf=1
 mult=1
@@ -51,45 +213,96 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {copy of 4 diode
-devices, 250 nA} 240 -340 0 0 0.2 0.2 {}
-N 220 -270 220 -300 {lab=vdd}
-N 220 -240 240 -240 {lab=vdd}
-N 240 -240 240 -270 {lab=vdd}
-N 240 -270 220 -270 {lab=vdd}
-N 180 -240 160 -240 {lab=vbp}
-N 160 -240 160 -180 {lab=vbp}
-N 220 -210 220 40 {lab=nref}
-N 220 40 220 170 {lab=nref}
-N 220 170 220 230 {lab=nref}
-N 220 40 300 40 {lab=nref}
-N 300 40 300 70 {lab=nref}
-C {devices/capa.sym} 300 100 0 0 {name=C2 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 300 130 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=MND
-W=4.11
+devices, 250 nA} -260 -290 0 0 0.2 0.2 {}
+N -280 -270 -280 -300 {lab=vdd}
+N -280 -240 -260 -240 {lab=vdd}
+N -260 -240 -260 -270 {lab=vdd}
+N -260 -270 -280 -270 {lab=vdd}
+N -320 -240 -340 -240 {lab=vbp}
+N -340 -240 -340 -180 {lab=vbp}
+N -280 -210 -280 -140 {lab=ycs}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -110 0 0 {name=MOC
+W=8
+L=0.5
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N -320 -110 -340 -110 {lab=vss}
+C {devices/lab_pin.sym} -340 -110 0 0 {name=l69 sig_type=std_logic lab=vss}
+N -280 -110 -255 -110 {lab=vdd}
+C {devices/lab_pin.sym} -255 -110 0 1 {name=l70 sig_type=std_logic lab=vdd}
+N -280 -80 -280 -70 {lab=yc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -40 0 0 {name=MFC
+W=10
+L=1
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N -280 -40 -260 -40 {lab=yc}
+N -260 -40 -260 -70 {lab=yc}
+N -260 -70 -280 -70 {lab=yc}
+N -280 -10 -280 40 {lab=nref}
+N -280 40 -280 100 {lab=nref}
+N -280 100 -280 150 {lab=nref}
+N -280 40 -200 40 {lab=nref}
+C {devices/capa.sym} -200 70 0 0 {name=C2 m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} -200 100 0 0 {name=l2 sig_type=std_logic lab=vss}
+N -280 100 -400 100 {lab=nref}
+N -400 100 -400 280 {lab=nref}
+N -400 280 -320 280 {lab=nref}
+N -400 280 -400 340 {lab=nref}
+C {sky130_fd_pr/nfet_01v8.sym} -300 180 0 0 {name=MNC
+W=80
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {cascodes at a quarter of the sink's
+current density} -240 110 0 0 0.2 0.2 {}
+N -280 180 -250 180 {lab=vss}
+C {devices/lab_pin.sym} -250 180 0 1 {name=l65 sig_type=std_logic lab=vss}
+N -320 180 -340 180 {lab=vcn}
+N -340 180 -340 220 {lab=vcn}
+N -280 210 -280 250 {lab=dn}
+C {sky130_fd_pr/nfet_01v8.sym} -300 280 0 0 {name=MND
+W=3.956
 L=8
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {sink diode and 4 x W=4 sink, 64 units from
-the 250 nA copy. The diode is 2.75% wide so
-that the front end nulls at code 64 at tt,
-within 0.1 LSB. Mismatch here is only
-offset, which the trim removes} -120 440 0 0 0.2 0.2 {}
-N 180 260 160 260 {lab=nref}
-N 160 260 160 170 {lab=nref}
-N 160 170 220 170 {lab=nref}
-N 220 290 220 400 {lab=vss}
-N 220 260 240 260 {lab=vss}
-N 240 260 240 290 {lab=vss}
-N 240 290 220 290 {lab=vss}
-N 160 260 160 320 {lab=nref}
-N 160 320 360 320 {lab=nref}
-N 360 320 360 260 {lab=nref}
-N 360 260 380 260 {lab=nref}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MS[3:0]
+T {sink diode, 1.1% narrow so the
+front end nulls at code 64 at tt.
+Mismatch here is only offset,
+which the trim removes} -240 300 0 0 0.2 0.2 {}
+N -280 310 -280 400 {lab=vss}
+N -280 280 -260 280 {lab=vss}
+N -260 280 -260 310 {lab=vss}
+N -260 310 -280 310 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 0 {name=MSC[3:0]
+W=80
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 20 180 50 180 {lab=vss}
+C {devices/lab_pin.sym} 50 180 0 1 {name=l66 sig_type=std_logic lab=vss}
+N -20 180 -40 180 {lab=vcn}
+N -40 180 -40 220 {lab=vcn}
+N 20 150 20 120 {lab=out}
+N 20 120 440 120 {lab=out}
+N 440 120 440 200 {lab=out}
+N 20 210 20 250 {lab=ds}
+C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 0 {name=MS[3:0]
 W=4
 L=8
 nf=1
@@ -97,11 +310,16 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 420 230 420 200 {lab=out}
-N 420 290 420 400 {lab=vss}
-N 420 260 440 260 {lab=vss}
-N 440 260 440 290 {lab=vss}
-N 440 290 420 290 {lab=vss}
+T {sink of 4 x W=4, 64 units} 60 300 0 0 0.2 0.2 {}
+N 20 310 20 400 {lab=vss}
+N 20 280 40 280 {lab=vss}
+N 40 280 40 310 {lab=vss}
+N 40 310 20 310 {lab=vss}
+N -20 280 -40 280 {lab=nref}
+N -40 280 -40 340 {lab=nref}
+N 100 -180 100 -150 {lab=vbp}
+C {devices/capa.sym} 100 -120 0 0 {name=C1 m=1 value=50f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 100 -90 0 0 {name=l1 sig_type=std_logic lab=vss}
 N 2560 200 2560 210 {lab=out}
 C {devices/capa.sym} 2560 240 0 0 {name=C3 m=1 value=20f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} 2560 270 0 0 {name=l3 sig_type=std_logic lab=vss}
