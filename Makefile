@@ -21,12 +21,6 @@ build/xschem/%.spice: xschem/%.sch
 xschem/fvf_buffer.sch: scripts/make_fvf_buffer.py scripts/schematic.py
 	python3 $< $@
 
-xschem/bias.sch: scripts/make_bias.py scripts/schematic.py
-	python3 $< $@
-
-xschem/trim_dac.sch: scripts/make_trim_dac.py scripts/schematic.py
-	python3 $<
-
 rtl: build/rtl/sugrel_counter.vvp
 
 build/rtl/sugrel_counter.vvp: rtl/sugrel_counter_cosim.sv rtl/sugrel_counter.sv

@@ -7,8 +7,17 @@ xbias vdd 0 ibias vbn vbp vbn_ota vbn_cmp vsum vth vdump bias
 xbuffer vdd 0 ina inb vhold vbn out fvf_buffer
 
 * LOADS
-* The DAC's PMOS reference diode stands on vbp, and the summing node is held at vsum.
-xdac_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0
+* The trim DAC loads vbp and shares the summing node, which is held at vsum. Its trim pins
+* sit at code 64 through 1 kOhm.
+xdac vdd 0 vbp t6 t5 t4 t3 t2 t1 t0 out trim_dac
+vt6 t6_source 0 {vdd}
+rt6 t6_source t6 1k
+rt5 0 t5 1k
+rt4 0 t4 1k
+rt3 0 t3 1k
+rt2 0 t2 1k
+rt1 0 t1 1k
+rt0 0 t0 1k
 esum sum_level 0 vsum 0 1
 vsum_sense sum_level out 0
 

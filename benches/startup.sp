@@ -1,62 +1,133 @@
-startup: bias and fvf_buffer from a supply ramped from zero in 10 us
+startup: bias, fvf_buffer and trim_dac from a supply ramped from zero in 10 us
 
 .param strain=0 tramp=10u tstop=150u
 .include $ROOT/benches/sensor.inc
 vstrain strain 0 {strain}
 
 * RAMPED SUPPLY AND HOLD
-vsupply vdd_source 0 pwl(0 0 {tramp} {vdd})
+* The dc values give the operating point that the transient must reach. The transient
+* starts from zero with uic and follows the ramps.
+vsupply vdd_source 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rsupply vdd_source vdd 1
-vhold_source vhold_source 0 pwl(0 0 {tramp} {vdd - hold_drop})
+vhold_source vhold_source 0 dc {vdd - hold_drop} pwl(0 0 {tramp} {vdd - hold_drop})
 rhold vhold_source vhold 100
+
+* TRIM PINS AT CODE 64
+vt6 t6_source 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+rt6 t6_source t6 1k
+rt5 0 t5 1k
+rt4 0 t4 1k
+rt3 0 t3 1k
+rt2 0 t2 1k
+rt1 0 t1 1k
+rt0 0 t0 1k
 
 * CELLS
 xbias vdd 0 ibias vbn vbp vbn_ota vbn_cmp vsum vth vdump bias
-xbuffer vdd 0 ina inb vhold vbn out fvf_buffer
+xbuffer vdd 0 ina inb vhold vbn sum fvf_buffer
+xdac vdd 0 vbp t6 t5 t4 t3 t2 t1 t0 sum trim_dac
 
-* LOADS
-xdac_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0
+* SUMMING NODE
+* Held at vsum, as the integrator holds it. vsum_sense reads the current of the buffer and the DAC.
 esum sum_level 0 vsum 0 1
-vsum_sense sum_level out 0
+vsum_sense sum_level sum 0
 
 .control
 set num_threads=1
 
+* The summing-node current is the difference of two 1 uA halves, so the default tolerances
+* leave the transient several nA off the operating point. 1e-5 brings it within 0.6 nA.
+option reltol=1e-5 abstol=1e-14
+
+* OPERATING POINT
+op
+let op_ina = v(ina)
+let op_inb = v(inb)
+let op_sum = i(vsum_sense)
+set op_ina = "$&op_ina"
+set op_inb = "$&op_inb"
+set op_sum = "$&op_sum"
+
 * TRANSIENT FROM ZERO
-save v(ina) v(inb) v(vhold) v(vdd) v(out) v(vsum)
+save v(ina) v(inb) v(vdd) v(vbp) i(vsum_sense)
 tran 20n 150u 0 50n uic
 
 * SETTLING
-* Final levels are taken at the end of the run, and each input's last exit from a 0.1 mV band around
-* its final level marks its settling time.
-let final_a = v(ina)[length(v(ina)) - 1]
-let final_b = v(inb)[length(v(inb)) - 1]
-let error_a = abs(v(ina) - final_a)
-let error_b = abs(v(inb) - final_b)
-let settle_a = -1
-let settle_b = -1
-meas tran settle_a when error_a=1e-4 fall=last
-meas tran settle_b when error_b=1e-4 fall=last
+* Each level is judged against the operating point. Its last exit from the band marks its settling
+* time, and a level still outside the band at the end settles at the end of the run, which fails.
+let error_a = abs(v(ina) - $op_ina)
+let error_b = abs(v(inb) - $op_inb)
+let error_sum = abs(i(vsum_sense) - $op_sum)
+let band_v = 1e-4
+let band_sum = 7.85e-9
+let last = length(time) - 1
+let tstop = time[last]
 let measure_failures = 0
+let off_operating_point = 0
+
+let settle_a = 0
+if error_a[0] > band_v
+  let settle_a = -1
+  meas tran settle_a when error_a=1e-4 fall=last
+end
+if error_a[last] > band_v
+  let settle_a = tstop
+  let off_operating_point = off_operating_point + 1
+end
+let settle_b = 0
+if error_b[0] > band_v
+  let settle_b = -1
+  meas tran settle_b when error_b=1e-4 fall=last
+end
+if error_b[last] > band_v
+  let settle_b = tstop
+  let off_operating_point = off_operating_point + 1
+end
+let settle_sum = 0
+if error_sum[0] > band_sum
+  let settle_sum = -1
+  meas tran settle_sum when error_sum=7.85e-9 fall=last
+end
+if error_sum[last] > band_sum
+  let settle_sum = tstop
+  let off_operating_point = off_operating_point + 1
+end
 if settle_a < 0
   let measure_failures = measure_failures + 1
 end
 if settle_b < 0
   let measure_failures = measure_failures + 1
 end
-let settle_us = 1e6*settle_a
-if settle_b > settle_a
-  let settle_us = 1e6*settle_b
+if settle_sum < 0
+  let measure_failures = measure_failures + 1
 end
+
+* FIGURES
+let settle = settle_a
+if settle_b > settle
+  let settle = settle_b
+end
+if settle_sum > settle
+  let settle = settle_sum
+end
+let settle_us = 1e6*settle
+let settle_inputs_us = 1e6*settle_a
+if settle_b > settle_a
+  let settle_inputs_us = 1e6*settle_b
+end
+let settle_sum_us = 1e6*settle_sum
 let start_vdd = v(vdd)[0]
-let start_ina = v(ina)[0]
+let final_ina_error_mv = 1e3*(v(ina)[last] - $op_ina)
+let final_inb_error_mv = 1e3*(v(inb)[last] - $op_inb)
+let final_sum_error_na = 1e9*(i(vsum_sense)[last] - $op_sum)
 echo "start_vdd = $&start_vdd"
-echo "start_ina = $&start_ina"
-let final_ina = final_a
-let final_inb = final_b
-echo "final_ina = $&final_ina"
-echo "final_inb = $&final_inb"
+echo "final_ina_error_mv = $&final_ina_error_mv"
+echo "final_inb_error_mv = $&final_inb_error_mv"
+echo "final_sum_error_na = $&final_sum_error_na"
+echo "settle_inputs_us = $&settle_inputs_us"
+echo "settle_sum_us = $&settle_sum_us"
 echo "settle_us = $&settle_us"
+echo "off_operating_point = $&off_operating_point"
 echo "measure_failures = $&measure_failures"
 .endc
 

@@ -14,8 +14,8 @@ C {devices/iopin.sym} 1480 60 0 0 {name=p7 lab=vbn_cmp}
 C {devices/iopin.sym} 500 0 0 0 {name=p8 lab=vsum}
 C {devices/iopin.sym} 1680 -100 0 0 {name=p9 lab=vth}
 C {devices/iopin.sym} 700 0 0 0 {name=p10 lab=vdump}
-N -100 -300 1700 -300 {lab=vdd}
-N -100 300 1700 300 {lab=vss}
+N -100 -300 2340 -300 {lab=vdd}
+N -100 300 2340 300 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN0[1:0]
 W=1
 L=2
@@ -311,3 +311,89 @@ N 1620 230 1620 300 {lab=vss}
 N 1620 200 1640 200 {lab=vss}
 N 1640 200 1640 230 {lab=vss}
 N 1640 230 1620 230 {lab=vss}
+T {START-UP} 1900 -420 0 0 0.4 0.4 {}
+T {vbp carries the gates of the whole DAC, several hundred pF, which
+the 1 uA of MN2 alone slews for more than 100 us. MK pulls vbp down
+until MKR, a copy of eight DAC units, carries more than MKS.} 1900 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -220 0 0 {name=MKR
+W=320
+L=8
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 1920 -250 1920 -300 {lab=vdd}
+N 1920 -220 1940 -220 {lab=vdd}
+N 1940 -220 1940 -250 {lab=vdd}
+N 1940 -250 1920 -250 {lab=vdd}
+N 1880 -220 1860 -220 {lab=vbp}
+C {devices/lab_pin.sym} 1860 -220 0 0 {name=l8 sig_type=std_logic lab=vbp}
+N 1920 -190 1920 0 {lab=done}
+N 1920 0 1920 170 {lab=done}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=MKS
+W=0.5
+L=20
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {about a third of
+MKR's final current} 1760 230 0 0 0.2 0.2 {}
+N 1880 200 1860 200 {lab=ibias}
+C {devices/lab_pin.sym} 1860 200 0 0 {name=l9 sig_type=std_logic lab=ibias}
+N 1920 230 1920 300 {lab=vss}
+N 1920 200 1940 200 {lab=vss}
+N 1940 200 1940 230 {lab=vss}
+N 1940 230 1920 230 {lab=vss}
+N 1920 0 2060 0 {lab=done}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=MKIP
+W=0.42
+L=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 2120 -130 2120 -300 {lab=vdd}
+N 2120 -100 2140 -100 {lab=vdd}
+N 2140 -100 2140 -130 {lab=vdd}
+N 2140 -130 2120 -130 {lab=vdd}
+N 2080 -100 2060 -100 {lab=done}
+N 2060 -100 2060 0 {lab=done}
+N 2060 0 2060 100 {lab=done}
+N 2060 100 2080 100 {lab=done}
+N 2120 -70 2120 0 {lab=kick}
+N 2120 0 2120 70 {lab=kick}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=MKIN
+W=0.42
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 2120 130 2120 300 {lab=vss}
+N 2120 100 2140 100 {lab=vss}
+N 2140 100 2140 130 {lab=vss}
+N 2140 130 2120 130 {lab=vss}
+N 2120 0 2260 0 {lab=kick}
+N 2260 0 2260 200 {lab=kick}
+N 2260 200 2280 200 {lab=kick}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=MK
+W=2
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {tens of uA
+while kick is high} 2340 230 0 0 0.2 0.2 {}
+N 2320 170 2320 100 {lab=vbp}
+C {devices/lab_pin.sym} 2320 100 3 0 {name=l10 sig_type=std_logic lab=vbp}
+N 2320 230 2320 300 {lab=vss}
+N 2320 200 2340 200 {lab=vss}
+N 2340 200 2340 230 {lab=vss}
+N 2340 230 2320 230 {lab=vss}

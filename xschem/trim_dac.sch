@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -1300 -300 0 1 {name=p1 lab=vdd}
-C {devices/iopin.sym} -1300 400 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} -1440 400 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -1000 -180 0 1 {name=p3 lab=vbp}
 C {devices/iopin.sym} 560 140 1 0 {name=p4 lab=t6}
 C {devices/iopin.sym} 860 140 1 0 {name=p5 lab=t5}
@@ -16,7 +16,7 @@ C {devices/iopin.sym} 2060 140 1 0 {name=p9 lab=t1}
 C {devices/iopin.sym} 2360 140 1 0 {name=p10 lab=t0}
 C {devices/iopin.sym} 2600 200 0 0 {name=p11 lab=out}
 N -1300 -300 2640 -300 {lab=vdd}
-N -1300 400 460 400 {lab=vss}
+N -1440 400 460 400 {lab=vss}
 N -1000 -180 2440 -180 {lab=vbp}
 N 440 200 2600 200 {lab=out}
 T {REFERENCE} -1200 -420 0 0 0.4 0.4 {}
@@ -101,15 +101,17 @@ N -1220 180 -1240 180 {lab=vcn}
 N -1240 180 -1240 220 {lab=vcn}
 N -1180 210 -1180 250 {lab=db}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 280 0 0 {name=MBS
-W=3.9
+W=3.5
 L=8
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {MND's copy at lv, 1.4% narrow,
-for the least drift at code 64} -1150 300 0 0 0.2 0.2 {}
+T {MND's copy at lv, 12% narrow
+because the start-up leak also
+runs through RL. Set for the least
+drift at code 64} -1150 300 0 0 0.2 0.2 {}
 N -1180 310 -1180 400 {lab=vss}
 N -1180 280 -1160 280 {lab=vss}
 N -1160 280 -1160 310 {lab=vss}
@@ -118,6 +120,47 @@ N -1220 280 -1240 280 {lab=nref}
 N -1240 280 -1240 340 {lab=nref}
 N -1240 340 -40 340 {lab=nref}
 N -1240 220 -40 220 {lab=vcn}
+N -1440 220 -1240 220 {lab=vcn}
+N -1240 130 -1380 130 {lab=g}
+N -1380 130 -1380 150 {lab=g}
+N -1320 10 -1320 130 {lab=g}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1320 -20 0 0 {name=CG model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -1320 -50 3 0 {name=l73 sig_type=std_logic lab=vdd}
+T {5 pF on g. The step from the sink branch to g is
+a gain of 10 through RL, and the capacitance at yc
+turns it into a current into nref. Without CG the
+loop gain reaches 2 at 1 MHz and the DAC oscillates} -1700 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 180 0 0 {name=ML1
+W=0.5
+L=20
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {start-up leak on g. Without it
+g floats to VDD with MFC off and
+no current in the sink branch,
+and the DAC stays in that state.
+Its 20 nA is counted in MBS} -1700 120 0 0 0.2 0.2 {}
+N -1420 180 -1440 180 {lab=vcn}
+N -1440 180 -1440 220 {lab=vcn}
+N -1380 180 -1350 180 {lab=vss}
+C {devices/lab_pin.sym} -1350 180 0 1 {name=l71 sig_type=std_logic lab=vss}
+N -1380 210 -1380 240 {lab=#net20}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 270 0 0 {name=ML2
+W=0.5
+L=20
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N -1420 270 -1440 270 {lab=vcn}
+N -1440 270 -1440 220 {lab=vcn}
+N -1380 270 -1350 270 {lab=vss}
+C {devices/lab_pin.sym} -1350 270 0 1 {name=l72 sig_type=std_logic lab=vss}
+N -1380 300 -1380 400 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -900 -240 0 0 {name=MV
 W=160
 L=8
