@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists rtl channel trim test unit clean
+.PHONY: all netlists rtl channel trim crossings test unit clean
 
 all: netlists rtl
 
@@ -37,6 +37,11 @@ trim: $(CORNERS:%=trim-%)
 # each corner in its own folder, because signoff sim empties the folder it writes
 trim-%: all
 	signoff sim signoff/sugrel.toml channel --corner $* --samples 0 --out build/trim/$*
+
+# CROSSINGS
+# Outside CI: each block's shortest bench at the corners of crossings/sugrel_crossings.toml
+crossings: all
+	python3 scripts/crossings.py
 
 # TESTS
 unit:
