@@ -9,7 +9,7 @@ C {devices/iopin.sym} -200 300 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} 420 -280 3 0 {name=p3 lab=irefp}
 C {devices/iopin.sym} 420 360 1 0 {name=p4 lab=irefn}
 C {devices/iopin.sym} 300 -20 0 1 {name=p5 lab=bit}
-C {devices/iopin.sym} 500 60 0 1 {name=p6 lab=bitb}
+C {devices/iopin.sym} 560 -60 3 0 {name=p6 lab=bitb}
 C {devices/iopin.sym} 460 60 0 0 {name=p7 lab=sum}
 C {devices/iopin.sym} 700 60 0 0 {name=p8 lab=dump}
 N -200 -260 200 -260 {lab=vdd}
@@ -206,10 +206,9 @@ N 340 -20 300 -20 {lab=bit}
 N 340 -20 340 140 {lab=bit}
 N 340 140 380 140 {lab=bit}
 N 580 -20 560 -20 {lab=bitb}
-N 560 -20 560 60 {lab=bitb}
-N 560 60 560 140 {lab=bitb}
+N 560 -20 560 140 {lab=bitb}
 N 560 140 580 140 {lab=bitb}
-N 560 60 500 60 {lab=bitb}
+N 560 -20 560 -60 {lab=bitb}
 N 420 10 420 60 {lab=sum}
 N 420 60 420 110 {lab=sum}
 N 420 60 460 60 {lab=sum}

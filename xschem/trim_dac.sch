@@ -206,8 +206,10 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {vbp diode, 16 x W=161.4 (64.6 unit
-widths) at the bias block's 1 uA, so a unit carries 15.7 nA at tt} -560 -290 0 0 0.2 0.2 {}
+T {vbp diode, 16 x W=161.4
+(64.6 unit widths) at the
+bias block's 1 uA, so a unit
+carries 15.7 nA at tt} -560 -330 0 0 0.2 0.2 {}
 N -580 -270 -580 -300 {lab=vdd}
 N -580 -240 -560 -240 {lab=vdd}
 N -560 -240 -560 -270 {lab=vdd}
