@@ -32,8 +32,85 @@ B path drain levels
    PMOS subtractor's output is held at its diode's level by the level-shift follower. The untrimmed
    offset ``trim_dc.offset_na`` is now 4.7 nA at tt and 33.8 nA at ff_hot.
 
+Slow start of the DAC reference
+   With the real DAC on vbp, the 1 uA of MN2 alone slews the gates of all the DAC's PMOS devices
+   (several hundred pF), and the summing-node current reached 0.5 LSB of its operating point only
+   124 us after the ramp (``startup``, ss_cold, the DAC and bias block before this change). A start-up
+   kick in the bias block now pulls vbp down with tens of uA (MK) until a copy of eight DAC units (MKR)
+   carries more than a sink from ibias (MKS), about half of the copy's final current. Once started,
+   the branch draws the 65 nA of MKS, and the inverter between them (MKIP, MKIN) none. ``startup``
+   now settles in 37.9, 37.1 and 27.8 us at tt, ss_cold and ff_hot, with every final level within
+   0.6 nA and 2 uV of its operating point.
+
 Reference switch and trim DAC
 -----------------------------
+
+Schematics drawn by hand
+   The four cells were redrawn in xschem with wires, repeated units as vector instances (MU6[63:0] to
+   MU1[1:0], MR[15:0], MC[3:0], MS[3:0] in the DAC, MT[3:0], MFA[2:0], MFB[2:0], MS[7:0] in the OTA,
+   MN0[1:0], MN4[2:0], RD[2:0] in the bias block). Before any change of circuit, each new netlist was
+   compared with netgen against the netlist that it replaced, with the kit's ``sky130A_setup.tcl``.
+
+   ============  ======================================
+   cell          netgen result
+   ============  ======================================
+   ref_switch    circuits match uniquely
+   ota           circuits match uniquely
+   bias          circuits match uniquely
+   trim_dac      circuits match uniquely (190 devices)
+   ============  ======================================
+
+   The DAC's changes below were then drawn into the schematic, and its netlist was compared once more
+   against a hand-written netlist of the intended circuit (circuits match, with 3 symmetries from the
+   four cascoded sink units). The generators of the bias and DAC schematics are gone.
+
+DAC current drifting against its diode
+   The summing node sits 0.35 V below VDD, so the DAC units worked at a V_SD of 0.35 V while their
+   diode and the sink's PMOS copy sat at their own V_SG, and the sink's NMOS diode at its V_GS. With
+   the code held at 64 and the trim made at 27 C and 1.5 V, the DAC's current moved by +9.2 nA at 0 C
+   and 1.4 V and by -5.4 nA at 70 C and 1.6 V (``dac_steps`` drift figures, tt; +7.5 and -5.8 nA at
+   ss_cold, +9.8 and -4.9 nA at ff_hot). Only the difference between the source half and the sink
+   half matters at code 64, so both halves now see the units' conditions:
+
+   * The diode (MR) and the sink's copy (MC) each pass through a replica of a closed steering switch
+     (MOR, MOC, at the groups' current density) and a cascode (MF, MFC) whose gate g sits one V_SG
+     under lv. lv is VDD less four segments of RS (RL1 to RL4) at a quarter of the current, a copy of
+     vsum, and MFR matches MFC's current density, so x and yc sit at vsum.
+   * The NMOS sink (MS) and its diode (MND) are cascoded from vcn (MSC, MNC), so both drains sit at
+     one level.
+   * MR is now 16 x W=161.4, so the unit carries 15.7 nA with the bias block's own 1 uA.
+
+   The cascodes on g are low-threshold devices, because a standard PMOS needs its gate within a few
+   tens of mV of ground at ss, 0 C and 1.4 V. The drift figures are now +1.14 and -1.24 nA at tt,
+   +0.22 and -1.22 nA at ss_cold and +1.51 and -1.22 nA at ff_hot (``dac_steps``). The untrimmed
+   offset of the front end at code 64 reads 0.09 nA at tt (``trim_dc``), and the steps are unchanged.
+
+Switch drop at ss_cold
+   Without the switch replicas the drift read -2.07 nA at 0 C and 1.4 V on the ss process with high
+   resistors (``dac_steps``, ss_cold). The steering switches have their gate at 0 V and their source
+   near 1 V there, so they work near threshold and drop 35 mV, against 5 mV at 27 C. MOR and MOC
+   give the diode and its copy the same drop.
+
+DAC reference stuck at start-up
+   The first cut of the cascoded reference had a second state with no current: g rose to VDD, MFC
+   was off, nref and the copy into lv stayed at zero, and vbp fell below its level, so the summing
+   node carried -10.5 uA at the end of ``startup`` (tt). Two W=0.5, L=20 devices in series from g to
+   ground (ML1, ML2), gated by vcn, now leak 20 nA from g. That current also flows through RL, so
+   MBS is 12% narrower than MND, which is set for the least drift at code 64.
+
+DAC reference oscillating
+   The next cut oscillated with a period of about 40 us, lv swinging between 0.5 and 1.3 V
+   (``startup``, tt). From nref to lv the gain is about 10 (RL against MBS's transconductance), and the
+   capacitance at yc turns the swing of lv into a current into nref. Broken at MBS's gate, that loop
+   reached a gain of 2.2 at 1 MHz. A 5 pF capacitor from g to VDD (CG) takes its peak to 0.08, and
+   ``startup`` settles at every corner.
+
+Start-up judged against the operating point
+   ``startup`` now runs an operating point of the same circuit first, and judges ina, inb (0.1 mV)
+   and the summing-node current (7.85 nA) against it. A level still outside its band at the end of
+   the run settles at the end, 150 us, which fails the row. With the default tolerances the
+   transient's summing-node current stayed 3 to 7 nA from the operating point, because it is the
+   difference of two 1 uA halves. The bench runs at reltol 1e-5, where it lands within 0.6 nA.
 
 Device length past the models
    The reference switch's cascode bias sink was drawn as one W=0.42, L=40 device. The kit's models

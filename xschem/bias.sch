@@ -339,7 +339,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {about a third of
+T {about half of
 MKR's final current} 1760 230 0 0 0.2 0.2 {}
 N 1880 200 1860 200 {lab=ibias}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l9 sig_type=std_logic lab=ibias}
