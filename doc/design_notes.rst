@@ -80,16 +80,17 @@ DAC current drifting against its diode
      one level.
    * MR is now 16 x W=161.4, so the unit carries 15.7 nA with the bias block's own 1 uA.
 
-   The cascodes on g are low-threshold devices, because a standard PMOS needs its gate within a few
-   tens of mV of ground at ss, 0 C and 1.4 V. The drift figures are now +1.14 and -1.24 nA at tt,
+   The cascodes on g are low-threshold devices. With standard PMOS cascodes the first cut left g at
+   0.11 V at tt, 0 C and 1.4 V (operating point of the DAC and bias block), and lower at ss. The drift figures are now +1.14 and -1.24 nA at tt,
    +0.22 and -1.22 nA at ss_cold and +1.51 and -1.22 nA at ff_hot (``dac_steps``). The untrimmed
    offset of the front end at code 64 reads 0.09 nA at tt (``trim_dc``), and the steps are unchanged.
 
 Switch drop at ss_cold
    Without the switch replicas the drift read -2.07 nA at 0 C and 1.4 V on the ss process with high
    resistors (``dac_steps``, ss_cold). The steering switches have their gate at 0 V and their source
-   near 1 V there, so they work near threshold and drop 35 mV, against 5 mV at 27 C. MOR and MOC
-   give the diode and its copy the same drop.
+   near 1 V there, so they work near threshold. An operating point on that process showed a drop of
+   35 mV at 0 C and 1.4 V against 5 mV at 27 C and 1.5 V. MOR and MOC give the diode and its copy the
+   same drop.
 
 DAC reference stuck at start-up
    The first cut of the cascoded reference had a second state with no current: g rose to VDD, MFC
@@ -101,9 +102,10 @@ DAC reference stuck at start-up
 DAC reference oscillating
    The next cut oscillated with a period of about 40 us, lv swinging between 0.5 and 1.3 V
    (``startup``, tt). From nref to lv the gain is about 10 (RL against MBS's transconductance), and the
-   capacitance at yc turns the swing of lv into a current into nref. Broken at MBS's gate, that loop
-   reached a gain of 2.2 at 1 MHz. A 5 pF capacitor from g to VDD (CG) takes its peak to 0.08, and
-   ``startup`` settles at every corner.
+   capacitance at yc turns the swing of lv into a current into nref. In an AC run at tt with the
+   loop opened at MBS's gate (a diagnostic deck, not kept), the loop gain reached 2.2 at 1 MHz. A 5 pF
+   capacitor from g to VDD (CG) takes its peak to 0.08 in the same run, and ``startup`` settles at
+   every corner.
 
 Start-up judged against the operating point
    ``startup`` now runs an operating point of the same circuit first, and judges ina, inb (0.1 mV)
