@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists rtl layout channel trim test unit clean pictures
+.PHONY: all netlists rtl layout channel trim crossings test unit clean pictures
 
 all: netlists rtl layout
 
@@ -16,13 +16,6 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
-
-# schematics typed out by a script
-xschem/bias.sch: scripts/make_bias.py scripts/schematic.py
-	python3 $< $@
-
-xschem/trim_dac.sch: scripts/make_trim_dac.py scripts/schematic.py
-	python3 $<
 
 # LAYOUT
 # Always redrawn, since it takes seconds and a planted fault may patch the script in a copied tree
@@ -62,6 +55,11 @@ trim: $(CORNERS:%=trim-%)
 # each corner in its own folder, because signoff sim empties the folder it writes
 trim-%: all
 	signoff sim signoff/sugrel.toml channel --corner $* --samples 0 --out build/trim/$*
+
+# CROSSINGS
+# Outside CI: each block's shortest bench at the corners of crossings/sugrel_crossings.toml
+crossings: all
+	python3 scripts/crossings.py
 
 # TESTS
 unit:

@@ -148,8 +148,65 @@ Planted faults
    well as in the schematic (fingers of 7.88 um against 7.5). Applied by hand, it gives
    ``buffer_dc.gain`` = 1.0503 at tt on the extracted netlist, with LVS still matching.
 
+Slow start of the DAC reference
+   With the real DAC on vbp, the 1 uA of MN2 alone slews the gates of all the DAC's PMOS devices
+   (several hundred pF), and the summing-node current reached 0.5 LSB of its operating point only
+   124 us after the ramp (``startup``, ss_cold, the DAC and bias block before this change). A start-up
+   kick in the bias block now pulls vbp down with tens of uA (MK) until a copy of eight DAC units (MKR)
+   carries more than a sink from ibias (MKS), about half of the copy's final current. Once started,
+   the branch draws the 65 nA of MKS, and the inverter between them (MKIP, MKIN) none. ``startup``
+   now settles in 37.9, 37.1 and 27.8 us at tt, ss_cold and ff_hot, with every final level within
+   0.6 nA and 2 uV of its operating point.
+
 Reference switch and trim DAC
 -----------------------------
+
+Schematics drawn by hand
+   The four cells were redrawn in xschem with wires, repeated units as vector instances (MU6[63:0] to
+   MU1[1:0], MR[15:0], MC[3:0], MS[3:0] in the DAC, MT[3:0], MFA[2:0], MFB[2:0], MS[7:0] in the OTA,
+   MN0[1:0], MN4[2:0], RD[2:0] in the bias block). Before any change of circuit, each new netlist was
+   compared with netgen against the netlist that it replaced, with the kit's ``sky130A_setup.tcl``.
+
+   ============  ======================================
+   cell          netgen result
+   ============  ======================================
+   ref_switch    circuits match uniquely
+   ota           circuits match uniquely
+   bias          circuits match uniquely
+   trim_dac      circuits match uniquely (190 devices)
+   ============  ======================================
+
+DAC current drifting against its diode (R12, open)
+   The summing node sits 0.35 V below VDD, so the DAC units work at a V_SD of 0.35 V while their
+   diode and the sink's PMOS copy sit at their own V_SG, and the sink's NMOS diode at its V_GS. With
+   the code held at 64 and the trim made at 27 C and 1.5 V, the DAC's current moves by +9.2 nA at 0 C
+   and 1.4 V and by -5.4 nA at 70 C and 1.6 V (``dac_steps`` drift figures, tt; +7.5 and -5.8 nA at
+   ss_cold, +9.8 and -4.9 nA at ff_hot). It is most of what is left of ``zero_drift`` after the
+   buffer's servo, and the DAC in the sign-off is still this circuit.
+
+   We tried one fix, which met the drift but is not kept:
+
+   * The diode (MR) and the sink's copy (MC) each passed through a replica of a closed steering switch
+     (MOR, MOC) and a PMOS cascode (MF, MFC) whose gate g sat one V_SG under lv, a resistor copy of
+     vsum. The NMOS sink and its diode were cascoded from vcn. The drift read +1.14 and -1.24 nA at
+     tt, +0.22 and -1.22 nA at ss_cold and +1.51 and -1.22 nA at ff_hot (``dac_steps``).
+   * With ``pfet_01v8`` cascodes, g sat at 0.11 V at tt, 0 C and 1.4 V (operating point of the DAC and
+     bias block) and would have to go below ground at ss_cold, because lv is only about 1.05 V there
+     and the PMOS threshold is near 1.1 V. The cut that met the drift used ``pfet_01v8_lvt`` cascodes.
+     The specification names ``nfet_01v8`` and ``pfet_01v8`` as the devices, so it was taken out.
+   * On the way it showed three failures: a second start-up state with no current (mended by a 20 nA
+     leak from g), an oscillation of the lv loop at a period of about 40 us (mended by 5 pF from g to
+     VDD), and a 35 mV drop of the steering switches at ss, 0 C (mended by the switch replicas).
+
+   A fix with the standard devices needs the diode's drain held at the units' level by a servo, as the
+   buffer's subtractor has, and is listed as open in ``signoff/pending``.
+
+Start-up judged against the operating point
+   ``startup`` now runs an operating point of the same circuit first, and judges ina, inb (0.1 mV)
+   and the summing-node current (7.85 nA) against it. A level still outside its band at the end of
+   the run settles at the end, 150 us, which fails the row. With the default tolerances the
+   transient's summing-node current stayed 3 to 7 nA from the operating point, because it is the
+   difference of two 1 uA halves. The bench runs at reltol 1e-5, where it lands within 0.6 nA.
 
 Device length past the models
    The reference switch's cascode bias sink was drawn as one W=0.42, L=40 device. The kit's models
