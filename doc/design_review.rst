@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before any circuit was drawn, by readers who had only the specification
 and the plan and who worked concrete cases through it. A second reading of the plan and the
-specification later added two cases (R8 and R9). Each fault is kept here with the run or test that
+specification later added two cases (R8 and R9), and a review of the first landing, which read and
+simulated the built channel again, added R10 to R16. Each fault is kept here with the run or test that
 covers it now, or the part it lands with.
 
 .. list-table::
@@ -84,4 +85,71 @@ covers it now, or the part it lands with.
      - medium
      - The whole ``fvf_buffer`` is drawn, and a configuration of kind analog holds these three rows on
        its extracted netlist at every corner.
-     - lands with the buffer's layout; the three rows stand in ``signoff/pending`` until it runs
+     - ``layout/fvf_buffer.tcl`` draws the whole buffer, and ``signoff/fvf_buffer.toml`` (kind analog)
+       checks DRC, LVS and the extraction, with ``buffer_alone.gain`` at every corner and the planted
+       fault ``quad_gates_exchanged`` caught by LVS. Every bench of ``signoff/sugrel.toml`` simulates
+       the extracted buffer, so ``buffer_gain``, ``buffer_nonlinearity`` and
+       ``follower_phase_margin`` are judged on it
+   * - R10
+     - At the channel transient's 250 ns maximum step the flip-flop's slave changed state between
+       captures, about once per 100 clocks at ss_cold, and each such change moved half a clock of
+       reference charge. ``clocked_check`` ran at a fixed 0.95 V, not at the bias block's vth, and
+       missed it.
+     - high
+     - The comparator ends in an SR latch of two NAND gates, which holds each decision from one
+       regeneration to the next, and the flip-flop is a static master-slave flop of clocked inverters
+       at full strength in both the input and the feedback of each stage.
+     - ``clocked_check`` at the bias block's vth, with a case 0.30 V below it, at every corner
+       (``decisions``, ``bit_delay``); ``channel.bit_late_ns`` at every corner (``bit_timing``); the
+       counts with the sparse solver and with KLU at tt, recorded in the design notes
+   * - R11
+     - The counter's code differed from the ones of v(bit) at its sampling edges in the same window (221
+       against 224 at +1%), because every clock edge reached the counter through the bridge's unknown
+       band and d_cosim cannot take back a rejected step.
+     - high
+     - The counter's bridges have one threshold, and reset and start change a quarter period from
+       the clock edges. The channel bench counts the ones of v(bit) at the rising edges of clk.
+     - ``channel.count_mismatch`` in every window at every corner (``count_agreement``); the
+       ``Waveforms`` and ``ChannelBitstream`` tests in ``tests/test_measure.py``
+   * - R12
+     - vsum is a resistor level and the subtractor's drain a transistor level, so a tt part trimmed at
+       27 C and 1.5 V kept +50 nA at 70 C and 1.6 V (zero count 160 against 128) and -23 nA at 0 C and
+       1.4 V. The per-corner trim hid it.
+     - high
+     - A servo in the buffer holds the subtractor's drain at the summing node's level. The DAC
+       half (units at their diode's V_SD) is open: with ``pfet_01v8`` its cascode would need a gate
+       below ground at ss_cold.
+     - ``zero_drift.drift_na`` at every corner (``zero_drift``, nominal devices) and over 40 seeds
+       at tt (``zero_drift_mismatch``, stretch, unmet); the DAC half is listed in ``signoff/pending``
+   * - R13
+     - ``startup`` and ``fvf_loop`` loaded vbp with a small stand-in. With the real DAC the DAC current
+       reached 0.5 LSB 122 us after the ramp at ss_cold, against the 100 us row, and ``startup`` judged
+       settling against its own last value, so a circuit stuck in a wrong state would pass.
+     - medium
+     - ``startup`` and ``fvf_loop`` load vbp with ``trim_dac``, and a kick in the bias block pulls
+       vbp down until a copy of eight DAC units conducts.
+     - ``startup.settle_us`` on ina, inb and the summing-node current against an operating point of
+       the same circuit, failing a final level off it (``startup``)
+   * - R14
+     - The channel transient took 23 to 27 minutes a corner, and CI took 1787 s on 8 cores before any
+       extracted block or model bench was added.
+     - medium
+     - KLU, and the three windows as three transients in parallel processes, each with 24 clocks of
+       recovery before the strain step and 16 more before the window (the worst recovery read 10 clocks).
+     - ``.ci/run`` prints the time of ``make test``; the counts with KLU and the sparse solver at tt
+       are within one count (design notes)
+   * - R15
+     - Every leaf schematic was a grid of devices with net labels and no wire, and three were written
+       by a script, so no schematic showed its circuit.
+     - medium
+     - All eight leaf cells are drawn by hand in xschem with wires, repeated units as vector
+       instances, and the three schematic writers are gone.
+     - netgen matched each redrawn cell against the netlist it replaced (design notes); the
+       buffer's drawing is in the README
+   * - R16
+     - The channel's ideal count had no baseline term, so at a -0.7% baseline the +1% error read
+       0.34% FS high.
+     - low
+     - The ideal count follows the active element's current with its baseline.
+     - the known-answer test ``test_ideal_count_follows_the_baseline`` in
+       ``tests/test_measure.py``, at baselines of -0.7% and +0.7%

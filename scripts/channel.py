@@ -10,6 +10,7 @@ import spice
 import trim
 
 ROOT = Path(__file__).resolve().parent.parent
+COUNTER = ROOT / "build/rtl/sugrel_counter.vvp"
 STEP_CLOCKS = 24
 SETTLE_CLOCKS = 40
 WINDOW_CLOCKS = 256
@@ -92,7 +93,7 @@ vlong long 0 0
 * back an event that a rejected step sent to Icarus.
 .model to_digital adc_bridge(in_low={0.5 * supply} in_high={0.5 * supply})
 .model to_analog dac_bridge(out_low=0 out_high={supply})
-.model counter_model d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/sugrel_counter.vvp"]
+.model counter_model d_cosim simulation="ivlng" sim_args=["{COUNTER}"]
 abridge [bit long start reset clk] [d_bit d_long d_start d_reset d_clk] to_digital
 * d_cosim takes each vector most significant bit first
 acounter [d_bit d_long d_start d_reset d_clk] [{digital}] counter_model
@@ -149,7 +150,15 @@ def run_window(code, supply, period, name, strain):
     return figures, ones, late, excursion
 
 
+def counter_image(path=COUNTER):
+    """The counter's compiled image for d_cosim, which only warns when it is missing."""
+    if not Path(path).is_file():
+        raise spice.SimulationError(f"no {path}: run make rtl")
+    return Path(path)
+
+
 def main():
+    counter_image()
     supply = spice.corner_parameter("vdd")
     period = 1 / spice.corner_parameter("fclk")
     temperature = spice.corner_parameter("temp")

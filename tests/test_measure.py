@@ -274,6 +274,15 @@ class Waveforms(unittest.TestCase):
             measure.last_excursion(times, railed, 0.3, -0.3, 5)
 
 
+class CounterImage(unittest.TestCase):
+    def test_missing_image_fails(self):
+        with self.assertRaises(spice.SimulationError):
+            channel.counter_image(CASES / "no_such_counter.vvp")
+
+    def test_present_image_is_returned(self):
+        self.assertEqual(channel.counter_image(CASES / "log_good.txt"), CASES / "log_good.txt")
+
+
 class ChannelBitstream(unittest.TestCase):
     SUPPLY = 1.5
 
