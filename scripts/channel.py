@@ -11,8 +11,8 @@ import trim
 
 ROOT = Path(__file__).resolve().parent.parent
 COUNTER = ROOT / "build/rtl/sugrel_counter.vvp"
-STEP_CLOCKS = 24
-SETTLE_CLOCKS = 40
+STEP_CLOCKS = 48
+SETTLE_CLOCKS = 64
 WINDOW_CLOCKS = 256
 WINDOWS = [("zero", 0.0), ("plus", 0.01), ("minus", -0.01)]
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]

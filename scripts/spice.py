@@ -64,8 +64,17 @@ def read_figures(text, expected):
     return found
 
 
+# A failed stepping method is only a warning when a later method completes the operating point. With no
+# completion after it, the operating point failed, and ngspice would go on from a transient start.
+STEPPING_FAILED = re.compile(r"^\s*Warning: (Dynamic gmin|gmin|Source) stepping failed\s*$", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"^\s*Note: (True gmin|Dynamic gmin|gmin|Source) stepping completed\s*$", re.IGNORECASE)
+
+
 def check_log(text):
-    for line in text.splitlines():
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if STEPPING_FAILED.match(line) and any(STEPPING_DONE.match(later) for later in lines[index + 1:]):
+            continue
         reversal = REVERSAL.match(line)
         if reversal and 0 <= float(reversal.group(1)) - float(reversal.group(2)) < REVERSAL_LIMIT:
             continue

@@ -364,6 +364,12 @@ class Logs(unittest.TestCase):
         with self.assertRaises(spice.SimulationError):
             spice.check_log((CASES / "log_error.txt").read_text())
 
+    def test_stepping_failure_passes_only_when_a_later_method_completes(self):
+        spice.check_log((CASES / "log_gmin_recovered.txt").read_text())
+        for name in ["log_gmin_failed.txt", "log_gmin_completed_before.txt"]:
+            with self.assertRaises(spice.SimulationError):
+                spice.check_log((CASES / name).read_text())
+
     def test_short_cosim_reversal_passes(self):
         spice.check_log((CASES / "log_short_reversal.txt").read_text())
 
