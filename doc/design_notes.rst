@@ -155,8 +155,10 @@ Slow start of the DAC reference
    kick in the bias block now pulls vbp down with tens of uA (MK) until a copy of eight DAC units (MKR)
    carries more than a sink from ibias (MKS), about half of the copy's final current. Once started,
    the branch draws the 65 nA of MKS, and the inverter between them (MKIP, MKIN) none. ``startup``
-   now settles in 37.9, 37.1 and 27.8 us at tt, ss_cold and ff_hot, with every final level within
-   0.6 nA and 2 uV of its operating point.
+   settled in 37.9, 37.1 and 27.8 us at tt, ss_cold and ff_hot with the cascoded DAC that was later
+   taken out (see the DAC's drift below). With the DAC as signed off and the extracted buffer it
+   settles in 10.7, 41.7 and 10.7 us, with every final level within 0.6 nA and 2 uV of its operating
+   point (``signoff sim signoff/sugrel.toml startup --corner tt,ss_cold,ff_hot``).
 
 Reference switch and trim DAC
 -----------------------------
@@ -399,6 +401,32 @@ Flip-flop states lost to trapezoidal ringing
    ss_cold with gear integration, with and without a 0.1 fF charge tolerance, showed no such clock
    and settled within 15 clocks, and gear alone took no longer than the default. ``clocked_check``
    already used gear integration, and the channel transient now does too.
+
+Recovery of the whole channel from its operating point
+   With every cell merged (extracted buffer with its servo and clamp, the DAC with its kick, the new
+   clocked cells), the channel's operating point lands with the summing node near 0.17 V, the
+   subtractor's drain pa near 0.24 V and vint at the upper rail, at tt, ss_cold and ff_hot (an ``op``
+   of the channel deck at each corner). The transient pulls out of it, but the recovery took 12 clocks
+   at tt and 20 at ss_cold, against the 12 that 24 clocks before the strain step allowed
+   (``signoff sim signoff/sugrel.toml channel --corner ss_cold``). The strain now steps at clock 48
+   and the window opens at clock 64, twice the worst recovery at 1.4 V and above. With that, the
+   counts at ss_cold are 126, 227 and 24 (code 63) and at ff_hot 128, 216 and 37 (code 65), with
+   ``recovery_clocks`` 20 and 12, from the schematic of every cell but the extracted buffer.
+
+Low-supply stretch row out of range
+   At 1.3 V the same start does not recover in time: at tt vint was still at the upper rail at clock 40,
+   and at ss, 0 C, 1.3 V it was 63 mV outside its modulating range when the windows opened at clock 64
+   (``recovery_clocks`` 48). At pa near 0.2 V the servo's second level shift (MFX) holds pg near
+   0.23 V, and at 1.3 V that leaves MP1 and MP2 short of the 10 uA that M3A and M3B sink, so the
+   subtractor stays off. A wider clamp (MCL W=4, L=1) moved pa by 0.1 V and pg not at all (``op`` of
+   the tt deck at 1.3 V). The stretch row ``low_supply_stretch`` is therefore not measured, and it is
+   listed in ``signoff/pending``. At ff, 70 C, 1.3 V the channel converts (fs_err_pct 2.85% FS).
+
+Operating point reached by true gmin stepping
+   At ff_hot ngspice printed "Warning: Dynamic gmin stepping failed" before "True gmin stepping
+   completed", and the log check failed the run on the word "failed". ``scripts/spice.py`` now passes a
+   failed stepping method only when a later line reports a completed one, and tests cover the recovered
+   case, a run where every method failed, and a completion that came before the failure.
 
 Window check narrower than the modulating range
    The channel's window check first allowed vint from 0.15 V below vth to 0.32 V above it, read from

@@ -33,9 +33,9 @@ BENCHES = [
 
 FIELDS = ["crossing", "conditions", "block", "bench", "row", "verdict", "value", "unit", "limit", "reason"]
 NOTE = [
-    "# Written by scripts/crossings.py (make crossings) from signoff sim runs on the schematics.",
-    "# The corners are stated in crossings/sugrel_crossings.toml. The channel transient is left out,",
-    "# because it takes about 25 minutes a corner.",
+    "# Written by scripts/crossings.py (make crossings) from signoff sim runs, on the extracted fvf_buffer and the other cells' schematics.",
+    "# The corners are stated in crossings/sugrel_crossings.toml. The channel transient (three windows,",
+    "# about 10 minutes a corner) is left out.",
 ]
 
 MEASURED = re.compile(r"^row (\w+), (met|missed) on the (\w+): (\S+)(?: ([^(]+?))? \((.+)\) at (\S+)$")
