@@ -134,9 +134,11 @@ covers it now, or the part it lands with.
      - The channel transient took 23 to 27 minutes a corner, and CI took 1787 s on 8 cores before any
        extracted block or model bench was added.
      - medium
-     - KLU, and the three windows as three transients in parallel processes, each with 24 clocks of
-       recovery before the strain step and 16 more before the window (the worst recovery read 10 clocks).
-     - ``.ci/run`` prints the time of ``make test``; the counts with KLU and the sparse solver at tt
+     - KLU, and the three windows as three transients in parallel processes, each with 48 clocks of
+       recovery before the strain step and 16 more before the window (the worst recovery at 1.4 V and
+       above read 20 clocks, at ss_cold).
+     - ``.ci/run`` prints the time of ``make test`` (1498 s on 8 cores on a clean clone of commit
+       4847ae1); the counts with KLU and the sparse solver at tt
        are within one count (design notes)
    * - R15
      - Every leaf schematic was a grid of devices with net labels and no wire, and three were written

@@ -28,51 +28,74 @@ moved to SKY130 and a lower supply.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the `signoff run
-signoff/sugrel.toml` that `.ci/run` made on a clean clone of commit 796211d. Corners are tt (1.5 V,
-27 C), ss_cold (ss, 1.4 V, 0 C) and ff_hot (ff, 1.6 V, 70 C). The worst corner is given where a row
-holds at every corner.
+Every figure below comes from the `signoff run signoff/sugrel.toml` that `.ci/run` made on a clean clone
+of commit 4847ae1, with an empty HOME. In every bench the buffer is its extracted layout (capacitance
+only) and every other cell is its schematic with junction areas. Corners are tt (1.5 V, 27 C), ss_cold
+(ss, 1.4 V, 0 C) and ff_hot (ff, 1.6 V, 70 C). The worst corner is given where a row holds at every
+corner.
 
 | figure | value | limit | corner | source |
 |---|---|---|---|---|
-| buffer difference-current gain (`buffer_dc.gain`) | 0.99872 | 0.98 to 1.02 | ss_cold | schematic |
-| buffer nonlinearity after trim (`buffer_dc.nl_pct`) | 0.0002% FS | 0.3% FS (stretch 0.15%) | every corner | schematic |
-| follower loop phase margin (`fvf_loop.pm_deg`) | 66.6 deg | 60 deg or more | ss_cold | schematic |
-| untrimmed null, 40 seeds at 1.4 V, 0 and 70 C (`trim_dc.use_pct`) | 48.3% of the trim range | 80% | tt, sample 15 at 0 C | schematic |
-| zero-pressure count error after trim (`channel.zero_err_pct`) | -2.08% FS | ±4% FS | ff_hot | schematic |
-| count error at +1%, typical (`channel.fs_err_pct`) | -1.07% FS | ±3% FS | tt | schematic |
-| count error at +1%, every corner (`channel.fs_err_pct`) | -1.29% FS | ±5% FS | ss_cold | schematic |
-| count error at +1% and 1.3 V (stretch) | -0.55% FS | ±3% FS | tt | schematic |
-| power over a conversion (`channel.power_uw`) | 129.3 uW | 220 uW | tt | schematic |
+| buffer difference-current gain (`buffer_dc.gain`) | 0.99906 | 0.98 to 1.02 | ss_cold | extracted buffer |
+| buffer nonlinearity after trim (`buffer_dc.nl_pct`) | 0.0002% FS | 0.3% FS (stretch 0.15%) | ss_cold | extracted buffer |
+| follower loop phase margin (`fvf_loop.pm_deg`) | 63.5 deg | 60 deg or more | ss_cold | extracted buffer |
+| buffer alone, gain (`buffer_alone.gain`, `signoff/fvf_buffer.toml`) | 0.99903 to 0.99922 | 0.98 to 1.02 | every corner | extracted buffer |
+| untrimmed null, 40 seeds at 1.4 V, 0 and 70 C (`trim_dc.use_pct`) | 65.7% of the trim range | 80% | tt, sample 38 at 0 C | schematic, extracted buffer |
+| zero-pressure count error after trim (`channel.zero_err_pct`) | -1.04% FS | ±4% FS | tt and ss_cold | schematic, extracted buffer |
+| count error at +1%, typical (`channel.fs_err_pct`) | -1.07% FS | ±3% FS | tt | schematic, extracted buffer |
+| count error at +1%, every corner (`channel.fs_err_pct`) | -1.07% FS | ±5% FS | tt | schematic, extracted buffer |
+| count error at +1% and 1.3 V (stretch) | not measured: the loop does not recover in time | ±3% FS | tt | schematic, extracted buffer |
+| counter against the bitstream (`channel.count_mismatch`) | 0 counts | 0 | every corner | schematic, extracted buffer |
+| change of bit from the fall of phi1 (`channel.bit_late_ns`) | 19.3 ns | 100 ns | ss_cold | schematic, extracted buffer |
+| power over a conversion (`channel.power_uw`) | 131.6 uW | 220 uW | tt | schematic, extracted buffer |
+| zero drift after one trim at 27 C and 1.5 V (`zero_drift.drift_na`) | 11.84 nA | ±12 nA | ff_hot | schematic, extracted buffer |
+| zero drift, 40 seeds at tt (stretch) | -71.7 nA | ±12 nA | tt, sample 38 | schematic, extracted buffer |
 | integrator phase margin (`ota_loop.pm_deg`) | 94.9 deg | 60 deg or more | ff_hot | schematic |
-| start-up (`startup.settle_us`) | 10.57 us | 100 us | ff_hot | schematic |
+| start-up with the DAC as load (`startup.settle_us`) | 41.7 us | 100 us | ss_cold | schematic, extracted buffer |
 | channel INL on the model (`model.inl_pct`) | not built | 0.5% FS | | model |
 | model against transistors (`model.count_diff`) | not built | ±4 counts | | model |
-| largest DAC step, 40 seeds (`trim_dc.dac_step_max_lsb`) | 1.118 LSB | 1.2 LSB | tt, sample 26 at 70 C | schematic |
-| untrimmed offset (`trim_dc.offset_na`) | 28.0 nA | ±650 nA | ff_hot | schematic |
+| largest DAC step, 40 seeds (`trim_dc.dac_step_max_lsb`) | 1.099 LSB | 1.2 LSB | tt, sample 21 at 70 C | schematic, extracted buffer |
+| largest DAC step, nominal (`dac_steps.step_max_lsb`) | 1.003 LSB | 1.2 LSB | ss_cold | schematic |
+| untrimmed offset (`trim_dc.offset_na`) | -17.1 nA | ±650 nA | ff_hot | schematic, extracted buffer |
+| reference balance (`ref_switch.balance_na`) | -0.020 nA | ±0.5 nA | ff_hot | schematic |
 | OTA DC gain (`ota_loop.dc_gain_db`) | 90.5 dB | 60 dB or more | ss_cold | schematic |
 | OTA input pair margin (`ota_loop.pair_margin_v`) | 0.362 V | 0.1 V or more | ff_hot | schematic |
 | wrong decisions of the clocked cells (`clocked_check.decision_errors`) | 0 | 0 | every corner | schematic |
+| bit delay after phi1 falls (`clocked_check.bit_delay_ns`) | 35.4 ns | 1000 ns | ss_cold | schematic |
+
+`signoff run signoff/fvf_buffer.toml` ended SIGNOFF PASS in the same run: zero DRC errors in the kit's
+KLayout deck and in Magic's rules, an LVS match, the extraction, and the planted layout fault caught by
+LVS (44,160 um2). In `signoff/sugrel.toml` the planted buffer fault (M3A 5% wider, in the schematic and the
+layout) failed `buffer_gain`.
 
 The trim procedure chose these codes, and the channel's 256-clock counts followed (the ideal counts are
 about 31, 128 and 223 at -1%, zero and +1%). The table is `doc/trim_codes.csv`.
 
 | corner | trim code | residual (LSB) | count at -1% | count at zero | count at +1% | power (uW) |
 |---|---|---|---|---|---|---|
-| tt | 64 | -0.06 | 30 | 127 | 221 | 129.3 |
-| ss_cold | 64 | -0.17 | 26 | 127 | 226 | 118.7 |
-| ff_hot | 62 | -0.27 | 32 | 124 | 214 | 139.9 |
+| tt | 64 | -0.22 | 29 | 126 | 221 | 131.6 |
+| ss_cold | 63 | -0.20 | 24 | 126 | 227 | 122.3 |
+| ff_hot | 65 | -0.05 | 37 | 128 | 216 | 140.3 |
 
-The buffer is not drawn yet, so its three rows are judged on the schematic, and the model, the
-counter's bench, its reset test and its flow are not built. `signoff/pending` lists each of them.
+Not yet met or not built, each listed in `signoff/pending`: the model and its two rows, the counter's
+bench, reset test and flow, the trim DAC's half of the zero-drift fix (its unit groups at their diode's
+V_SD), the 1.3 V stretch row, the 40-seed zero-drift stretch row and the datasheet. Each block's shortest
+bench also ran at the crossing corners (`make crossings`, outside CI), and all 48 rows were met there
+(`doc/crossings.csv`).
 
 ## Blocks
 
+Every leaf cell is an xschem schematic drawn by hand with wires, with the reason for each size beside its
+device, and repeated units as vector instances. The buffer is also drawn in Magic by
+`layout/fvf_buffer.tcl`, and every bench simulates its extracted netlist.
+
+![fvf_buffer schematic](doc/fvf_buffer_schematic.png)
+
 | block | kind | ports |
 |---|---|---|
-| `fvf_buffer` | xschem, typed out by `scripts/make_fvf_buffer.py` | vdd vss ina inb vhold vbn out |
-| `bias` | xschem, typed out by `scripts/make_bias.py` | vdd vss ibias vbn vbp vbn_ota vbn_cmp vsum vth vdump |
-| `trim_dac` | xschem, typed out by `scripts/make_trim_dac.py` | vdd vss vbp t6..t0 out |
+| `fvf_buffer` | xschem; Magic layout in `layout/fvf_buffer.tcl` | vdd vss ina inb vhold vbn out |
+| `bias` | xschem | vdd vss ibias vbn vbp vbn_ota vbn_cmp vsum vth vdump |
+| `trim_dac` | xschem | vdd vss vbp t6..t0 out |
 | `ota` | xschem | vdd vss inn inp out vbn |
 | `ref_switch` | xschem | vdd vss irefp irefn bit bitb sum dump |
 | `comparator` | xschem | vdd vss inp inn phi1 phi2 q qb vbn |
@@ -81,26 +104,39 @@ counter's bench, its reset test and its flow are not built. `signoff/pending` li
 | `sugrel` | SPICE top, `spice/sugrel.spice` | vdd vss ina inb vhold ibias irefp irefn clk t6..t0 bit |
 | `sugrel_counter` | SystemVerilog, `rtl/sugrel_counter.sv` | clk rst_n start long bit → code[9:0] ready |
 
+The buffer's subtractor drain is held at the summing node's level by a servo, so the zero stays put after
+one trim over temperature and supply. The comparator ends in an SR latch that holds each decision through
+the reset phase, and the flip-flop is a static master-slave flop of clocked inverters. The buffer's layout
+places the mirror quad in common centroid (A2 A3 B2 B3 B3 B2 A3 A2), MP1 and MP2 interdigitated, and the
+sinks as MSA MSB MSR MSB MSA, with dummies at the ends of each array and guard rings.
+
+![fvf_buffer layout](doc/fvf_buffer_layout.png)
+
 The trim procedure (`scripts/trim.py`) holds the summing node at vsum, finds the code whose summing-node
 current, averaged over the two held bit states, is nearest zero, and confirms it with one 256-clock
 count in the channel's transient. `make trim` runs it at each corner and writes `doc/trim_codes.csv`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and Icarus Verilog's `ivlng.so` for `d_cosim`, xschem,
+The project needs ngspice 45 with XSPICE and Icarus Verilog's `ivlng.so` for `d_cosim`, xschem, Magic,
 Icarus Verilog, Python 3, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which lists each row not yet met
-and each part not yet built. The run above ended SIGNOFF OPEN, so the IP is not signed off.
+command. KLayout draws the layout picture (`make pictures`). The last line that `signoff run` prints is
+its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
+`signoff/pending`, which lists each row not yet met and each part not yet built. The run above ended
+SIGNOFF OPEN, so the IP is not signed off.
 
 ## Commands
 
 ```
+make            # netlists, the counter's image for d_cosim, and the buffer's layout under build/
 make channel    # the whole channel at typical: trim code, then the counts at zero, +1% and -1%
+make trim       # the trim procedure at each corner, into doc/trim_codes.csv
+make crossings  # each block's shortest bench at the crossing corners, into doc/crossings.csv (outside CI)
+make pictures   # the schematic and layout pictures in doc/
 make test       # signoff run on every configuration in signoff/, then the project's own tests
 ```
 
-`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit 796211d with a fresh HOME,
-`make test` took 2136 s (36 min) on 8 cores, above the 30-minute aim. An earlier run with an empty HOME
-passed as well. The four channel transients (three corners and
-the 1.3 V stretch row) run side by side and take most of it.
+`.ci/run` installs what is missing, calls `make test` and prints its time. On a clean clone of commit 4847ae1 with an empty
+HOME, `make test` took 1498 s (25 min) on 8 cores. The channel at four conditions (three corners and the
+1.3 V stretch row), each as three window transients side by side, takes most of it.
+
