@@ -74,6 +74,11 @@ Servo range and offset
    between pa and out. The tail is now two units of the load's sink (MET[1:0]). Those units were first
    W=0.42, L=20, and ngspice stopped at ss on a negative pclm of that bin, so they are W=0.5.
 
+Gain under mismatch
+   The buffer's gain rests on M3A copying M2A. A 20-seed run at tt (own row ``buffer_gain_mismatch``,
+   ``signoff sim signoff/sugrel.toml buffer_dc --corner tt``, extracted buffer) read 0.99473 to 1.0034,
+   within the 0.98 to 1.02 of the gain row.
+
 Drift from mismatch
    Over 40 seeds at tt the drift reads -55.3 to +56.5 nA (sigma 25.3 nA, ``zero_drift`` with
    ``--samples 40``), so the stretch row is not met. The buffer's part has a sigma of 17.5 nA at 70 C. It

@@ -37,6 +37,7 @@ corner.
 | figure | value | limit | corner | source |
 |---|---|---|---|---|
 | buffer difference-current gain (`buffer_dc.gain`) | 0.99906 | 0.98 to 1.02 | ss_cold | extracted buffer |
+| buffer gain, 20 seeds at tt (`buffer_dc.gain`) | 0.99473 | 0.98 to 1.02 | tt, sample 10 | extracted buffer; `signoff sim signoff/sugrel.toml buffer_dc --corner tt`, after the CI run |
 | buffer nonlinearity after trim (`buffer_dc.nl_pct`) | 0.0002% FS | 0.3% FS (stretch 0.15%) | ss_cold | extracted buffer |
 | follower loop phase margin (`fvf_loop.pm_deg`) | 63.5 deg | 60 deg or more | ss_cold | extracted buffer |
 | buffer alone, gain (`buffer_alone.gain`, `signoff/fvf_buffer.toml`) | 0.99903 to 0.99922 | 0.98 to 1.02 | every corner | extracted buffer |
