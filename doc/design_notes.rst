@@ -427,6 +427,12 @@ Low-supply stretch row out of range
    the tt deck at 1.3 V). The stretch row ``low_supply_stretch`` is therefore not measured, and it is
    listed in ``signoff/pending``. At ff, 70 C, 1.3 V the channel converts (fs_err_pct 2.85% FS).
 
+Counter image missing
+   A channel run in a tree where ``make rtl`` had not run read "the counter is not ready" in every
+   window, because ``d_cosim`` only warns when its image is missing and the counter's outputs stay low.
+   ``scripts/channel.py`` now fails at once when ``build/rtl/sugrel_counter.vvp`` is missing, and a test
+   covers it.
+
 Operating point reached by true gmin stepping
    At ff_hot ngspice printed "Warning: Dynamic gmin stepping failed" before "True gmin stepping
    completed", and the log check failed the run on the word "failed". ``scripts/spice.py`` now passes a

@@ -10,7 +10,9 @@ SPAN_NA = 150.0
 def read_table(path, columns):
     """Rows of a wrdata file as floats; a short, garbled or empty table fails."""
     rows = []
-    for line in open(path):
+    with open(path) as table:
+        lines = table.read().splitlines()
+    for line in lines:
         fields = line.split()
         if not fields:
             continue
