@@ -129,35 +129,6 @@ echo "full_scale_na = $&full_scale_na"
 echo "code0_na = $&code0_na"
 echo "supply_ua = $&supply_ua"
 
-* ZERO DRIFT
-* Code 64 on this corner's process at 27 C and 1.5 V, where the trim is made, then at
-* 0 C and 1.4 V and at 70 C and 1.6 V. The plots are op9 to op11.
-alter vt6 dc = 1.5
-alter vsupply dc = 1.5
-alter vbias_supply dc = 1.5
-option temp = 27
-op
-alter vt6 dc = 1.4
-alter vsupply dc = 1.4
-alter vbias_supply dc = 1.4
-option temp = 0
-op
-alter vt6 dc = 1.6
-alter vsupply dc = 1.6
-alter vbias_supply dc = 1.6
-option temp = 70
-op
-let trimmed_na = op9.i(vmeas)*1e9
-let drift_cold_na = op10.i(vmeas)*1e9 - trimmed_na
-let drift_hot_na = op11.i(vmeas)*1e9 - trimmed_na
-let drift_na = drift_cold_na
-if abs(drift_hot_na) > abs(drift_cold_na)
-  let drift_na = drift_hot_na
-end
-echo "trimmed_na = $&trimmed_na"
-echo "drift_cold_na = $&drift_cold_na"
-echo "drift_hot_na = $&drift_hot_na"
-echo "drift_na = $&drift_na"
 .endc
 
 .end

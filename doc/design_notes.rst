@@ -187,8 +187,8 @@ DAC current drifting against its diode (R12, open)
    The summing node sits 0.35 V below VDD, so the DAC units work at a V_SD of 0.35 V while their
    diode and the sink's PMOS copy sit at their own V_SG, and the sink's NMOS diode at its V_GS. With
    the code held at 64 and the trim made at 27 C and 1.5 V, the DAC's current moves by +9.2 nA at 0 C
-   and 1.4 V and by -5.4 nA at 70 C and 1.6 V (``dac_steps`` drift figures, tt; +7.5 and -5.8 nA at
-   ss_cold, +9.8 and -4.9 nA at ff_hot). It is most of what is left of ``zero_drift`` after the
+   and 1.4 V and by -5.4 nA at 70 C and 1.6 V (the ``*_dac_shift_na`` figures of ``zero_drift``, tt;
+   +7.5 and -5.8 nA at ss_cold, +9.4 and -4.4 nA at ff_hot). It is most of what is left of ``zero_drift`` after the
    buffer's servo, and the DAC in the sign-off is still this circuit.
 
    We tried one fix, which met the drift but is not kept:
@@ -196,7 +196,9 @@ DAC current drifting against its diode (R12, open)
    * The diode (MR) and the sink's copy (MC) each passed through a replica of a closed steering switch
      (MOR, MOC) and a PMOS cascode (MF, MFC) whose gate g sat one V_SG under lv, a resistor copy of
      vsum. The NMOS sink and its diode were cascoded from vcn. The drift read +1.14 and -1.24 nA at
-     tt, +0.22 and -1.22 nA at ss_cold and +1.51 and -1.22 nA at ff_hot (``dac_steps``).
+     tt, +0.22 and -1.22 nA at ss_cold and +1.51 and -1.22 nA at ff_hot (drift figures that
+     ``dac_steps`` printed while that cut was in; they went with it, because ``zero_drift`` reads the
+     DAC's share itself).
    * With ``pfet_01v8`` cascodes, g sat at 0.11 V at tt, 0 C and 1.4 V (operating point of the DAC and
      bias block) and would have to go below ground at ss_cold, because lv is only about 1.05 V there
      and the PMOS threshold is near 1.1 V. The cut that met the drift used ``pfet_01v8_lvt`` cascodes.
