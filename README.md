@@ -138,6 +138,7 @@ make test       # signoff run on every configuration in signoff/, then the proje
 ```
 
 `.ci/run` installs what is missing, calls `make test` and prints its time. On a clean clone of commit 4847ae1 with an empty
-HOME, `make test` took 1498 s (25 min) on 8 cores. The channel at four conditions (three corners and the
+HOME, `make test` took 1498 s (25 min) on 8 cores. A later clean-clone run of commit 31b8aa0, which adds the
+20-seed gain row, passed in 1805 s, just over the 30-minute aim. The channel at four conditions (three corners and the
 1.3 V stretch row), each as three window transients side by side, takes most of it.
 
