@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -100 -300 0 1 {name=p1 lab=vdd}
-C {devices/iopin.sym} -100 400 0 1 {name=p2 lab=vss}
-C {devices/iopin.sym} -100 -180 0 1 {name=p3 lab=vbp}
+C {devices/iopin.sym} -1000 -440 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -1000 480 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} -1000 -400 0 1 {name=p3 lab=vbp}
 C {devices/iopin.sym} 560 140 1 0 {name=p4 lab=t6}
 C {devices/iopin.sym} 860 140 1 0 {name=p5 lab=t5}
 C {devices/iopin.sym} 1160 140 1 0 {name=p6 lab=t4}
@@ -15,81 +15,252 @@ C {devices/iopin.sym} 1760 140 1 0 {name=p8 lab=t2}
 C {devices/iopin.sym} 2060 140 1 0 {name=p9 lab=t1}
 C {devices/iopin.sym} 2360 140 1 0 {name=p10 lab=t0}
 C {devices/iopin.sym} 2600 200 0 0 {name=p11 lab=out}
-N -100 -300 2640 -300 {lab=vdd}
-N -100 400 460 400 {lab=vss}
-N -100 -180 2440 -180 {lab=vbp}
+N -1000 -440 2640 -440 {lab=vdd}
+N -1000 480 460 480 {lab=vss}
+N -1000 -400 2440 -400 {lab=vbp}
+N -680 -190 2440 -190 {lab=g}
 N 420 200 2600 200 {lab=out}
-T {REFERENCE} 0 -380 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MR[15:0]
-W=153.85
+T {CASCODE GATE LEVEL} -960 -620 0 0 0.4 0.4 {}
+T {MPG copies one diode device (62.5 nA) straight
+from vbp, so g is pulled down whenever vbp is
+low, even with every cascode off. MG runs at about
+140 times the cascodes' current density, which puts
+the units and the diode at 0.16 to 0.20 V of V_SD
+(4 kT/q + 50 mV is 0.144 V at 0 C) and leaves the
+cascodes 0.13 V or more into out} -960 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -340 0 0 {name=MPG
+W=160
 L=8
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {vbp diode, 16 x W=153.85 (61.5 unit widths)
-at 1 uA. Narrower than 63.7 units because a
-unit at 0.35 V of V_SD carries 3.5% less than
-the diode, so the unit lands on 15.7 nA at tt} -60 -480 0 0 0.2 0.2 {}
-N 20 -270 20 -300 {lab=vdd}
-N 20 -240 40 -240 {lab=vdd}
-N 40 -240 40 -270 {lab=vdd}
-N 40 -270 20 -270 {lab=vdd}
-N -20 -240 -40 -240 {lab=vbp}
-N -40 -240 -40 -180 {lab=vbp}
-N 20 -210 20 -180 {lab=vbp}
-N 100 -180 100 -150 {lab=vbp}
-C {devices/capa.sym} 100 -120 0 0 {name=C1 m=1 value=50f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 100 -90 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -240 0 0 {name=MC[3:0]
-W=153.85
-L=8
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-T {copy of 4 diode
-devices, 250 nA} 240 -340 0 0 0.2 0.2 {}
-N 220 -270 220 -300 {lab=vdd}
-N 220 -240 240 -240 {lab=vdd}
-N 240 -240 240 -270 {lab=vdd}
-N 240 -270 220 -270 {lab=vdd}
-N 180 -240 160 -240 {lab=vbp}
-N 160 -240 160 -180 {lab=vbp}
-N 220 -210 220 40 {lab=nref}
-N 220 40 220 170 {lab=nref}
-N 220 170 220 230 {lab=nref}
-N 220 40 300 40 {lab=nref}
-N 300 40 300 70 {lab=nref}
-C {devices/capa.sym} 300 100 0 0 {name=C2 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 300 130 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=MND
-W=4.11
+N -880 -370 -880 -440 {lab=vdd}
+N -880 -340 -860 -340 {lab=vdd}
+N -860 -340 -860 -370 {lab=vdd}
+N -860 -370 -880 -370 {lab=vdd}
+N -920 -340 -940 -340 {lab=vbp}
+N -940 -340 -940 -400 {lab=vbp}
+N -880 -310 -880 300 {lab=ngd}
+N -880 300 -880 350 {lab=ngd}
+N -880 300 -940 300 {lab=ngd}
+N -940 300 -940 380 {lab=ngd}
+N -940 380 -920 380 {lab=ngd}
+C {sky130_fd_pr/nfet_01v8.sym} -900 380 0 0 {name=MNGD
+W=1
 L=8
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {sink diode and 4 x W=4 sink, 64 units from
-the 250 nA copy. The diode is 2.75% wide so
-that the front end nulls at code 64 at tt,
-within 0.1 LSB. Mismatch here is only
-offset, which the trim removes} -120 440 0 0 0.2 0.2 {}
-N 180 260 160 260 {lab=nref}
-N 160 260 160 170 {lab=nref}
-N 160 170 220 170 {lab=nref}
-N 220 290 220 400 {lab=vss}
-N 220 260 240 260 {lab=vss}
-N 240 260 240 290 {lab=vss}
-N 240 290 220 290 {lab=vss}
-N 160 260 160 320 {lab=nref}
-N 160 320 360 320 {lab=nref}
-N 360 320 360 260 {lab=nref}
-N 360 260 380 260 {lab=nref}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MS[3:0]
+N -880 410 -880 480 {lab=vss}
+N -880 380 -860 380 {lab=vss}
+N -860 380 -860 410 {lab=vss}
+N -860 410 -880 410 {lab=vss}
+N -880 300 -760 300 {lab=ngd}
+N -760 300 -760 380 {lab=ngd}
+N -760 380 -720 380 {lab=ngd}
+C {sky130_fd_pr/nfet_01v8.sym} -700 380 0 0 {name=MNG
+W=1
+L=8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {MNGD, MNG: 1/1 mirror,
+62.5 nA into MG} -1000 520 0 0 0.2 0.2 {}
+N -680 410 -680 480 {lab=vss}
+N -680 380 -660 380 {lab=vss}
+N -660 380 -660 410 {lab=vss}
+N -660 410 -680 410 {lab=vss}
+N -680 350 -680 -190 {lab=g}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -340 0 0 {name=MG
+W=1
+L=9
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N -680 -370 -680 -440 {lab=vdd}
+N -680 -340 -660 -340 {lab=vdd}
+N -660 -340 -660 -370 {lab=vdd}
+N -660 -370 -680 -370 {lab=vdd}
+N -680 -310 -680 -250 {lab=g}
+N -680 -250 -680 -190 {lab=g}
+N -720 -340 -740 -340 {lab=g}
+N -740 -340 -740 -250 {lab=g}
+N -740 -250 -680 -250 {lab=g}
+N -600 -190 -600 -160 {lab=g}
+C {devices/capa.sym} -600 -130 0 0 {name=C11 m=1 value=20f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} -600 -100 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {NMOS CASCODE LEVEL} -500 -620 0 0 0.4 0.4 {}
+T {MPV copies two diode devices (125 nA)
+into MNV, a long NMOS diode whose V_GS
+sits about 0.2 V above the cascodes',
+so MND and MS work at 0.19 to 0.25 V} -500 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -450 -340 0 0 {name=MPV[1:0]
+W=160
+L=8
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N -430 -370 -430 -440 {lab=vdd}
+N -430 -340 -410 -340 {lab=vdd}
+N -410 -340 -410 -370 {lab=vdd}
+N -410 -370 -430 -370 {lab=vdd}
+N -470 -340 -490 -340 {lab=vbp}
+N -490 -340 -490 -400 {lab=vbp}
+N -430 -310 -430 330 {lab=vcn}
+N -430 330 -430 350 {lab=vcn}
+N -430 330 -490 330 {lab=vcn}
+N -490 330 -490 380 {lab=vcn}
+N -490 380 -470 380 {lab=vcn}
+C {sky130_fd_pr/nfet_01v8.sym} -450 380 0 0 {name=MNV
+W=0.5
+L=20
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N -430 410 -430 480 {lab=vss}
+N -430 380 -410 380 {lab=vss}
+N -410 380 -410 410 {lab=vss}
+N -410 410 -430 410 {lab=vss}
+N -430 330 160 330 {lab=vcn}
+N -300 330 -300 340 {lab=vcn}
+C {devices/capa.sym} -300 370 0 0 {name=C12 m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} -300 400 0 0 {name=l61 sig_type=std_logic lab=vss}
+T {REFERENCE} 0 -620 0 0 0.4 0.4 {}
+T {vbp diode, 16 x W=160 (64 unit widths)
+at 1 uA, so a unit carries 15.6 nA. Its gate
+comes from its cascode's drain, so MR's drain
+sits at g + V_SG(MF), the level of every
+unit's drain} -60 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -340 0 0 {name=MR[15:0]
+W=160
+L=8
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 20 -370 20 -440 {lab=vdd}
+N 20 -340 40 -340 {lab=vdd}
+N 40 -340 40 -370 {lab=vdd}
+N 40 -370 20 -370 {lab=vdd}
+N -20 -340 -40 -340 {lab=vbp}
+N -40 -340 -40 -400 {lab=vbp}
+N 20 -310 20 -270 {lab=r}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MF[15:0]
+W=32
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+T {cascodes W=32 L=2,
+one per four units} -200 -290 0 0 0.2 0.2 {}
+N 20 -240 40 -240 {lab=vdd}
+C {devices/lab_pin.sym} 40 -240 0 1 {name=l62 sig_type=std_logic lab=vdd}
+N -20 -240 -40 -240 {lab=g}
+N -40 -240 -40 -190 {lab=g}
+N 20 -210 20 -150 {lab=vbp}
+N 20 -150 -80 -150 {lab=vbp}
+N -80 -150 -80 -400 {lab=vbp}
+C {devices/capa.sym} -80 -120 0 0 {name=C1 m=1 value=50f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} -80 -90 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -340 0 0 {name=MC[3:0]
+W=160
+L=8
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+T {copy of 4 diode devices,
+250 nA, cascoded as the
+diode is} 240 -530 0 0 0.2 0.2 {}
+N 220 -370 220 -440 {lab=vdd}
+N 220 -340 240 -340 {lab=vdd}
+N 240 -340 240 -370 {lab=vdd}
+N 240 -370 220 -370 {lab=vdd}
+N 180 -340 160 -340 {lab=vbp}
+N 160 -340 160 -400 {lab=vbp}
+N 220 -310 220 -270 {lab=rc}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -240 0 0 {name=MFC[3:0]
+W=32
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 220 -240 240 -240 {lab=vdd}
+C {devices/lab_pin.sym} 240 -240 0 1 {name=l63 sig_type=std_logic lab=vdd}
+N 180 -240 160 -240 {lab=g}
+N 160 -240 160 -190 {lab=g}
+N 220 -210 220 100 {lab=nref}
+N 220 100 220 220 {lab=nref}
+N 220 220 220 250 {lab=nref}
+N 220 100 300 100 {lab=nref}
+C {devices/capa.sym} 300 130 0 0 {name=C2 m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 300 160 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 280 0 0 {name=MNC
+W=8
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 220 280 240 280 {lab=vss}
+C {devices/lab_pin.sym} 240 280 0 1 {name=l64 sig_type=std_logic lab=vss}
+N 220 310 220 350 {lab=nd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 380 0 0 {name=MND
+W=3.933
+L=8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 220 410 220 480 {lab=vss}
+N 220 380 240 380 {lab=vss}
+N 240 380 240 410 {lab=vss}
+N 240 410 220 410 {lab=vss}
+N 220 220 120 220 {lab=nref}
+N 120 220 120 380 {lab=nref}
+N 120 380 180 380 {lab=nref}
+N 120 380 120 440 {lab=nref}
+N 120 440 360 440 {lab=nref}
+N 360 440 360 380 {lab=nref}
+N 360 380 380 380 {lab=nref}
+N 160 330 160 280 {lab=vcn}
+N 160 280 180 280 {lab=vcn}
+N 160 330 370 330 {lab=vcn}
+N 370 330 370 280 {lab=vcn}
+N 370 280 380 280 {lab=vcn}
+C {sky130_fd_pr/nfet_01v8.sym} 400 280 0 0 {name=MSC[3:0]
+W=8
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 420 280 440 280 {lab=vss}
+C {devices/lab_pin.sym} 440 280 0 1 {name=l65 sig_type=std_logic lab=vss}
+N 420 250 420 200 {lab=out}
+N 420 310 420 350 {lab=ns}
+C {sky130_fd_pr/nfet_01v8.sym} 400 380 0 0 {name=MS[3:0]
 W=4
 L=8
 nf=1
@@ -97,24 +268,35 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 420 230 420 200 {lab=out}
-N 420 290 420 400 {lab=vss}
-N 420 260 440 260 {lab=vss}
-N 440 260 440 290 {lab=vss}
-N 440 290 420 290 {lab=vss}
+N 420 410 420 480 {lab=vss}
+N 420 380 440 380 {lab=vss}
+N 440 380 440 410 {lab=vss}
+N 440 410 420 410 {lab=vss}
+T {sink diode MND and 4 x W=4 sink, 64 units
+from the 250 nA copy, each under a W=8 L=2
+cascode from vcn. The diode's gate comes from
+its cascode's drain, so MND and MS sit at one
+V_DS. MND is 1.7% narrow so that the front end
+nulls at code 64 at tt. Mismatch here is only
+offset, which the trim removes} -120 540 0 0 0.2 0.2 {}
 N 2560 200 2560 210 {lab=out}
 C {devices/capa.sym} 2560 240 0 0 {name=C3 m=1 value=20f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} 2560 270 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {BINARY GROUPS} 600 -380 0 0 0.4 0.4 {}
+T {BINARY GROUPS} 600 -620 0 0 0.4 0.4 {}
 T {units W=40 L=8. 320 um2 keeps the unit sigma
 near 0.5%, as the 63 to 64 step carries the
-mismatch of all 127 units. Biased near threshold,
-so 0.35 V of V_SD keeps them saturated} 700 -480 0 0 0.2 0.2 {}
-T {steering pairs W=0.5 x units, L=0.5. Every
-group sees the same 1 mV drop, because the
-units lose 0.1% of current for every 10 mV of
-V_SD. An inverter makes each bit's complement} 1400 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 -240 0 0 {name=MU6[63:0]
+mismatch of all 127 units. Weak inversion at
+15.6 nA, so V_SD,sat is about 4 kT/q} 700 -580 0 0 0.2 0.2 {}
+T {cascodes at the units' current density: W=32 L=2
+per four units, W=16 and W=8 in the two smallest
+groups (one model bin for all). L=2 keeps the
+units' drains within 2 mV of the diode's, where
+L=1 left 13 mV from drain-induced barrier lowering} 1300 -580 0 0 0.2 0.2 {}
+T {steering pairs W=0.5 x units, L=0.5, below
+the cascodes, so their drop reaches neither
+the units' drains nor the diode's. An inverter
+makes each bit's complement} 1900 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 680 -340 0 0 {name=MU6[63:0]
 W=40
 L=8
 nf=1
@@ -122,20 +304,33 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-N 700 -270 700 -300 {lab=vdd}
+N 700 -370 700 -440 {lab=vdd}
+N 700 -340 720 -340 {lab=vdd}
+N 720 -340 720 -370 {lab=vdd}
+N 720 -370 700 -370 {lab=vdd}
+N 660 -340 640 -340 {lab=vbp}
+N 640 -340 640 -400 {lab=vbp}
+N 700 -310 700 -290 {lab=s6}
+N 700 -290 700 -270 {lab=s6}
+N 700 -290 750 -290 {lab=s6}
+C {devices/capa.sym} 750 -260 0 0 {name=C4 m=1 value=18f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 750 -230 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 680 -240 0 0 {name=MK6[15:0]
+W=32
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
 N 700 -240 720 -240 {lab=vdd}
-N 720 -240 720 -270 {lab=vdd}
-N 720 -270 700 -270 {lab=vdd}
-N 660 -240 640 -240 {lab=vbp}
-N 640 -240 640 -180 {lab=vbp}
-N 700 -210 700 -170 {lab=s6}
-N 700 -170 700 -100 {lab=s6}
-N 700 -100 700 -80 {lab=s6}
-N 700 -100 800 -100 {lab=s6}
-N 800 -100 800 -80 {lab=s6}
-N 700 -170 750 -170 {lab=s6}
-C {devices/capa.sym} 750 -140 0 0 {name=C4 m=1 value=18f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 750 -110 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 -240 0 1 {name=l66 sig_type=std_logic lab=vdd}
+N 660 -240 640 -240 {lab=g}
+N 640 -240 640 -190 {lab=g}
+N 700 -210 700 -100 {lab=c6}
+N 700 -100 700 -80 {lab=c6}
+N 700 -100 800 -100 {lab=c6}
+N 800 -100 800 -80 {lab=c6}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -80 0 0 {name=MIP6
 W=0.84
 L=0.15
@@ -193,7 +388,7 @@ N 800 -50 820 -50 {lab=vdd}
 C {devices/lab_pin.sym} 820 -50 0 1 {name=l10 sig_type=std_logic lab=vdd}
 N 800 -20 800 0 {lab=vss}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -240 0 0 {name=MU5[31:0]
+C {sky130_fd_pr/pfet_01v8.sym} 980 -340 0 0 {name=MU5[31:0]
 W=40
 L=8
 nf=1
@@ -201,20 +396,33 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-N 1000 -270 1000 -300 {lab=vdd}
+N 1000 -370 1000 -440 {lab=vdd}
+N 1000 -340 1020 -340 {lab=vdd}
+N 1020 -340 1020 -370 {lab=vdd}
+N 1020 -370 1000 -370 {lab=vdd}
+N 960 -340 940 -340 {lab=vbp}
+N 940 -340 940 -400 {lab=vbp}
+N 1000 -310 1000 -290 {lab=s5}
+N 1000 -290 1000 -270 {lab=s5}
+N 1000 -290 1050 -290 {lab=s5}
+C {devices/capa.sym} 1050 -260 0 0 {name=C5 m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1050 -230 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -240 0 0 {name=MK5[7:0]
+W=32
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
 N 1000 -240 1020 -240 {lab=vdd}
-N 1020 -240 1020 -270 {lab=vdd}
-N 1020 -270 1000 -270 {lab=vdd}
-N 960 -240 940 -240 {lab=vbp}
-N 940 -240 940 -180 {lab=vbp}
-N 1000 -210 1000 -170 {lab=s5}
-N 1000 -170 1000 -100 {lab=s5}
-N 1000 -100 1000 -80 {lab=s5}
-N 1000 -100 1100 -100 {lab=s5}
-N 1100 -100 1100 -80 {lab=s5}
-N 1000 -170 1050 -170 {lab=s5}
-C {devices/capa.sym} 1050 -140 0 0 {name=C5 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1050 -110 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 -240 0 1 {name=l67 sig_type=std_logic lab=vdd}
+N 960 -240 940 -240 {lab=g}
+N 940 -240 940 -190 {lab=g}
+N 1000 -210 1000 -100 {lab=c5}
+N 1000 -100 1000 -80 {lab=c5}
+N 1000 -100 1100 -100 {lab=c5}
+N 1100 -100 1100 -80 {lab=c5}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -80 0 0 {name=MIP5
 W=0.84
 L=0.15
@@ -272,7 +480,7 @@ N 1100 -50 1120 -50 {lab=vdd}
 C {devices/lab_pin.sym} 1120 -50 0 1 {name=l18 sig_type=std_logic lab=vdd}
 N 1100 -20 1100 0 {lab=vss}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -240 0 0 {name=MU4[15:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -340 0 0 {name=MU4[15:0]
 W=40
 L=8
 nf=1
@@ -280,20 +488,33 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-N 1300 -270 1300 -300 {lab=vdd}
+N 1300 -370 1300 -440 {lab=vdd}
+N 1300 -340 1320 -340 {lab=vdd}
+N 1320 -340 1320 -370 {lab=vdd}
+N 1320 -370 1300 -370 {lab=vdd}
+N 1260 -340 1240 -340 {lab=vbp}
+N 1240 -340 1240 -400 {lab=vbp}
+N 1300 -310 1300 -290 {lab=s4}
+N 1300 -290 1300 -270 {lab=s4}
+N 1300 -290 1350 -290 {lab=s4}
+C {devices/capa.sym} 1350 -260 0 0 {name=C6 m=1 value=6f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1350 -230 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -240 0 0 {name=MK4[3:0]
+W=32
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
 N 1300 -240 1320 -240 {lab=vdd}
-N 1320 -240 1320 -270 {lab=vdd}
-N 1320 -270 1300 -270 {lab=vdd}
-N 1260 -240 1240 -240 {lab=vbp}
-N 1240 -240 1240 -180 {lab=vbp}
-N 1300 -210 1300 -170 {lab=s4}
-N 1300 -170 1300 -100 {lab=s4}
-N 1300 -100 1300 -80 {lab=s4}
-N 1300 -100 1400 -100 {lab=s4}
-N 1400 -100 1400 -80 {lab=s4}
-N 1300 -170 1350 -170 {lab=s4}
-C {devices/capa.sym} 1350 -140 0 0 {name=C6 m=1 value=6f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1350 -110 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 -240 0 1 {name=l68 sig_type=std_logic lab=vdd}
+N 1260 -240 1240 -240 {lab=g}
+N 1240 -240 1240 -190 {lab=g}
+N 1300 -210 1300 -100 {lab=c4}
+N 1300 -100 1300 -80 {lab=c4}
+N 1300 -100 1400 -100 {lab=c4}
+N 1400 -100 1400 -80 {lab=c4}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -80 0 0 {name=MIP4
 W=0.84
 L=0.15
@@ -351,7 +572,7 @@ N 1400 -50 1420 -50 {lab=vdd}
 C {devices/lab_pin.sym} 1420 -50 0 1 {name=l26 sig_type=std_logic lab=vdd}
 N 1400 -20 1400 0 {lab=vss}
 C {devices/lab_pin.sym} 1400 0 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 -240 0 0 {name=MU3[7:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1580 -340 0 0 {name=MU3[7:0]
 W=40
 L=8
 nf=1
@@ -359,20 +580,33 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-N 1600 -270 1600 -300 {lab=vdd}
+N 1600 -370 1600 -440 {lab=vdd}
+N 1600 -340 1620 -340 {lab=vdd}
+N 1620 -340 1620 -370 {lab=vdd}
+N 1620 -370 1600 -370 {lab=vdd}
+N 1560 -340 1540 -340 {lab=vbp}
+N 1540 -340 1540 -400 {lab=vbp}
+N 1600 -310 1600 -290 {lab=s3}
+N 1600 -290 1600 -270 {lab=s3}
+N 1600 -290 1650 -290 {lab=s3}
+C {devices/capa.sym} 1650 -260 0 0 {name=C7 m=1 value=4f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1650 -230 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 -240 0 0 {name=MK3[1:0]
+W=32
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
 N 1600 -240 1620 -240 {lab=vdd}
-N 1620 -240 1620 -270 {lab=vdd}
-N 1620 -270 1600 -270 {lab=vdd}
-N 1560 -240 1540 -240 {lab=vbp}
-N 1540 -240 1540 -180 {lab=vbp}
-N 1600 -210 1600 -170 {lab=s3}
-N 1600 -170 1600 -100 {lab=s3}
-N 1600 -100 1600 -80 {lab=s3}
-N 1600 -100 1700 -100 {lab=s3}
-N 1700 -100 1700 -80 {lab=s3}
-N 1600 -170 1650 -170 {lab=s3}
-C {devices/capa.sym} 1650 -140 0 0 {name=C7 m=1 value=4f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1650 -110 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 -240 0 1 {name=l69 sig_type=std_logic lab=vdd}
+N 1560 -240 1540 -240 {lab=g}
+N 1540 -240 1540 -190 {lab=g}
+N 1600 -210 1600 -100 {lab=c3}
+N 1600 -100 1600 -80 {lab=c3}
+N 1600 -100 1700 -100 {lab=c3}
+N 1700 -100 1700 -80 {lab=c3}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -80 0 0 {name=MIP3
 W=0.84
 L=0.15
@@ -430,7 +664,7 @@ N 1700 -50 1720 -50 {lab=vdd}
 C {devices/lab_pin.sym} 1720 -50 0 1 {name=l34 sig_type=std_logic lab=vdd}
 N 1700 -20 1700 0 {lab=vss}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 -240 0 0 {name=MU2[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1880 -340 0 0 {name=MU2[3:0]
 W=40
 L=8
 nf=1
@@ -438,20 +672,33 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-N 1900 -270 1900 -300 {lab=vdd}
+N 1900 -370 1900 -440 {lab=vdd}
+N 1900 -340 1920 -340 {lab=vdd}
+N 1920 -340 1920 -370 {lab=vdd}
+N 1920 -370 1900 -370 {lab=vdd}
+N 1860 -340 1840 -340 {lab=vbp}
+N 1840 -340 1840 -400 {lab=vbp}
+N 1900 -310 1900 -290 {lab=s2}
+N 1900 -290 1900 -270 {lab=s2}
+N 1900 -290 1950 -290 {lab=s2}
+C {devices/capa.sym} 1950 -260 0 0 {name=C8 m=1 value=3f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1950 -230 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 -240 0 0 {name=MK2
+W=32
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
 N 1900 -240 1920 -240 {lab=vdd}
-N 1920 -240 1920 -270 {lab=vdd}
-N 1920 -270 1900 -270 {lab=vdd}
-N 1860 -240 1840 -240 {lab=vbp}
-N 1840 -240 1840 -180 {lab=vbp}
-N 1900 -210 1900 -170 {lab=s2}
-N 1900 -170 1900 -100 {lab=s2}
-N 1900 -100 1900 -80 {lab=s2}
-N 1900 -100 2000 -100 {lab=s2}
-N 2000 -100 2000 -80 {lab=s2}
-N 1900 -170 1950 -170 {lab=s2}
-C {devices/capa.sym} 1950 -140 0 0 {name=C8 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1950 -110 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 -240 0 1 {name=l70 sig_type=std_logic lab=vdd}
+N 1860 -240 1840 -240 {lab=g}
+N 1840 -240 1840 -190 {lab=g}
+N 1900 -210 1900 -100 {lab=c2}
+N 1900 -100 1900 -80 {lab=c2}
+N 1900 -100 2000 -100 {lab=c2}
+N 2000 -100 2000 -80 {lab=c2}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -80 0 0 {name=MIP2
 W=0.84
 L=0.15
@@ -509,7 +756,7 @@ N 2000 -50 2020 -50 {lab=vdd}
 C {devices/lab_pin.sym} 2020 -50 0 1 {name=l42 sig_type=std_logic lab=vdd}
 N 2000 -20 2000 0 {lab=vss}
 C {devices/lab_pin.sym} 2000 0 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 -240 0 0 {name=MU1[1:0]
+C {sky130_fd_pr/pfet_01v8.sym} 2180 -340 0 0 {name=MU1[1:0]
 W=40
 L=8
 nf=1
@@ -517,20 +764,33 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-N 2200 -270 2200 -300 {lab=vdd}
+N 2200 -370 2200 -440 {lab=vdd}
+N 2200 -340 2220 -340 {lab=vdd}
+N 2220 -340 2220 -370 {lab=vdd}
+N 2220 -370 2200 -370 {lab=vdd}
+N 2160 -340 2140 -340 {lab=vbp}
+N 2140 -340 2140 -400 {lab=vbp}
+N 2200 -310 2200 -290 {lab=s1}
+N 2200 -290 2200 -270 {lab=s1}
+N 2200 -290 2250 -290 {lab=s1}
+C {devices/capa.sym} 2250 -260 0 0 {name=C9 m=1 value=2f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 2250 -230 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 -240 0 0 {name=MK1
+W=16
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
 N 2200 -240 2220 -240 {lab=vdd}
-N 2220 -240 2220 -270 {lab=vdd}
-N 2220 -270 2200 -270 {lab=vdd}
-N 2160 -240 2140 -240 {lab=vbp}
-N 2140 -240 2140 -180 {lab=vbp}
-N 2200 -210 2200 -170 {lab=s1}
-N 2200 -170 2200 -100 {lab=s1}
-N 2200 -100 2200 -80 {lab=s1}
-N 2200 -100 2300 -100 {lab=s1}
-N 2300 -100 2300 -80 {lab=s1}
-N 2200 -170 2250 -170 {lab=s1}
-C {devices/capa.sym} 2250 -140 0 0 {name=C9 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 2250 -110 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 -240 0 1 {name=l71 sig_type=std_logic lab=vdd}
+N 2160 -240 2140 -240 {lab=g}
+N 2140 -240 2140 -190 {lab=g}
+N 2200 -210 2200 -100 {lab=c1}
+N 2200 -100 2200 -80 {lab=c1}
+N 2200 -100 2300 -100 {lab=c1}
+N 2300 -100 2300 -80 {lab=c1}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -80 0 0 {name=MIP1
 W=0.84
 L=0.15
@@ -588,7 +848,7 @@ N 2300 -50 2320 -50 {lab=vdd}
 C {devices/lab_pin.sym} 2320 -50 0 1 {name=l50 sig_type=std_logic lab=vdd}
 N 2300 -20 2300 0 {lab=vss}
 C {devices/lab_pin.sym} 2300 0 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2480 -240 0 0 {name=MU0
+C {sky130_fd_pr/pfet_01v8.sym} 2480 -340 0 0 {name=MU0
 W=40
 L=8
 nf=1
@@ -596,20 +856,33 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-N 2500 -270 2500 -300 {lab=vdd}
+N 2500 -370 2500 -440 {lab=vdd}
+N 2500 -340 2520 -340 {lab=vdd}
+N 2520 -340 2520 -370 {lab=vdd}
+N 2520 -370 2500 -370 {lab=vdd}
+N 2460 -340 2440 -340 {lab=vbp}
+N 2440 -340 2440 -400 {lab=vbp}
+N 2500 -310 2500 -290 {lab=s0}
+N 2500 -290 2500 -270 {lab=s0}
+N 2500 -290 2550 -290 {lab=s0}
+C {devices/capa.sym} 2550 -260 0 0 {name=C10 m=1 value=2f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 2550 -230 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2480 -240 0 0 {name=MK0
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
 N 2500 -240 2520 -240 {lab=vdd}
-N 2520 -240 2520 -270 {lab=vdd}
-N 2520 -270 2500 -270 {lab=vdd}
-N 2460 -240 2440 -240 {lab=vbp}
-N 2440 -240 2440 -180 {lab=vbp}
-N 2500 -210 2500 -170 {lab=s0}
-N 2500 -170 2500 -100 {lab=s0}
-N 2500 -100 2500 -80 {lab=s0}
-N 2500 -100 2600 -100 {lab=s0}
-N 2600 -100 2600 -80 {lab=s0}
-N 2500 -170 2550 -170 {lab=s0}
-C {devices/capa.sym} 2550 -140 0 0 {name=C10 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 2550 -110 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2520 -240 0 1 {name=l72 sig_type=std_logic lab=vdd}
+N 2460 -240 2440 -240 {lab=g}
+N 2440 -240 2440 -190 {lab=g}
+N 2500 -210 2500 -100 {lab=c0}
+N 2500 -100 2500 -80 {lab=c0}
+N 2500 -100 2600 -100 {lab=c0}
+N 2600 -100 2600 -80 {lab=c0}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -80 0 0 {name=MIP0
 W=0.84
 L=0.15
