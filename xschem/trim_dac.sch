@@ -225,7 +225,7 @@ N 220 280 240 280 {lab=vss}
 C {devices/lab_pin.sym} 240 280 0 1 {name=l64 sig_type=std_logic lab=vss}
 N 220 310 220 350 {lab=nd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 380 0 0 {name=MND
-W=3.933
+W=3.943
 L=8
 nf=1
 mult=1
@@ -276,7 +276,7 @@ T {sink diode MND and 4 x W=4 sink, 64 units
 from the 250 nA copy, each under a W=8 L=2
 cascode from vcn. The diode's gate comes from
 its cascode's drain, so MND and MS sit at one
-V_DS. MND is 1.7% narrow so that the front end
+V_DS. MND is 1.4% narrow so that the front end
 nulls at code 64 at tt. Mismatch here is only
 offset, which the trim removes} -120 540 0 0 0.2 0.2 {}
 N 2560 200 2560 210 {lab=out}
