@@ -97,6 +97,7 @@ N -740 -250 -680 -250 {lab=g}
 N -600 -190 -600 -160 {lab=g}
 C {devices/capa.sym} -600 -130 0 0 {name=C11 m=1 value=20f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} -600 -100 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -600 -190 0 0 {name=l73 sig_type=std_logic lab=g}
 T {NMOS CASCODE LEVEL} -500 -620 0 0 0.4 0.4 {}
 T {MPV copies two diode devices (125 nA)
 into MNV, a long NMOS diode whose V_GS
@@ -137,6 +138,7 @@ N -430 330 160 330 {lab=vcn}
 N -300 330 -300 340 {lab=vcn}
 C {devices/capa.sym} -300 370 0 0 {name=C12 m=1 value=10f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} -300 400 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -300 330 0 0 {name=l74 sig_type=std_logic lab=vcn}
 T {REFERENCE} 0 -620 0 0 0.4 0.4 {}
 T {vbp diode, 16 x W=160 (64 unit widths)
 at 1 uA, so a unit carries 15.6 nA. Its gate
@@ -213,6 +215,7 @@ N 220 220 220 250 {lab=nref}
 N 220 100 300 100 {lab=nref}
 C {devices/capa.sym} 300 130 0 0 {name=C2 m=1 value=10f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} 300 160 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 300 100 0 1 {name=l75 sig_type=std_logic lab=nref}
 C {sky130_fd_pr/nfet_01v8.sym} 200 280 0 0 {name=MNC
 W=8
 L=2
