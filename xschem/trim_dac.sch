@@ -217,7 +217,7 @@ C {devices/capa.sym} 300 130 0 0 {name=C2 m=1 value=10f footprint=1206 device="e
 C {devices/lab_pin.sym} 300 160 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 300 100 0 1 {name=l75 sig_type=std_logic lab=nref}
 C {sky130_fd_pr/nfet_01v8.sym} 200 280 0 0 {name=MNC
-W=8
+W=16
 L=2
 nf=1
 mult=1
@@ -252,7 +252,7 @@ N 160 330 370 330 {lab=vcn}
 N 370 330 370 280 {lab=vcn}
 N 370 280 380 280 {lab=vcn}
 C {sky130_fd_pr/nfet_01v8.sym} 400 280 0 0 {name=MSC[3:0]
-W=8
+W=16
 L=2
 nf=1
 mult=1
@@ -276,7 +276,7 @@ N 420 380 440 380 {lab=vss}
 N 440 380 440 410 {lab=vss}
 N 440 410 420 410 {lab=vss}
 T {sink diode MND and 4 x W=4 sink, 64 units
-from the 250 nA copy, each under a W=8 L=2
+from the 250 nA copy, each under a W=16 L=2
 cascode from vcn. The diode's gate comes from
 its cascode's drain, so MND and MS sit at one
 V_DS. MND is 1.4% narrow so that the front end
