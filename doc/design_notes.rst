@@ -159,11 +159,17 @@ Slow start of the DAC reference
    124 us after the ramp (``startup``, ss_cold, the DAC and bias block before this change). A start-up
    kick in the bias block now pulls vbp down with tens of uA (MK) until a copy of eight DAC units (MKR)
    carries more than a sink from ibias (MKS), about half of the copy's final current. Once started,
-   the branch draws the 65 nA of MKS, and the inverter between them (MKIP, MKIN) none. ``startup``
-   settled in 37.9, 37.1 and 27.8 us at tt, ss_cold and ff_hot with the cascoded DAC that was later
-   taken out (see the DAC's drift below). With the DAC as signed off and the extracted buffer it
-   settles in 10.7, 41.7 and 10.7 us, with every final level within 0.6 nA and 2 uV of its operating
-   point (``signoff sim signoff/sugrel.toml startup --corner tt,ss_cold,ff_hot``).
+   the branch draws the 65 nA of MKS, and the inverter between them (MKIP, MKIN) none. The kick only
+   needs vbp, because the cascoded DAC (see the DAC's drift below) takes the current of its cascode
+   gate level from vbp too.
+
+   With the cascoded DAC and the extracted buffer, ``startup`` prints ``settle_us`` = 10.7, 10.7 and
+   43.6 us at tt, ss_cold and ff_hot, with every final level within 0.7 nA and 2 uV of its operating
+   point (``signoff sim signoff/sugrel.toml startup --corner CORNER``). At tt and ss_cold the printed
+   figure is the inputs' alone: the summing-node current starts within its 7.85 nA band, and the deck
+   judges a level's settling only when it starts outside it. Read from the waveform of the same deck,
+   the summing-node current leaves the band after the ramp and returns for good at 43.9, 47.9 and
+   43.4 us at tt, ss_cold and ff_hot, inside the 100 us of the row.
 
 Reference switch and trim DAC
 -----------------------------
@@ -183,32 +189,94 @@ Schematics drawn by hand
    trim_dac      circuits match uniquely (190 devices)
    ============  ======================================
 
-DAC current drifting against its diode (R12, open)
-   The summing node sits 0.35 V below VDD, so the DAC units work at a V_SD of 0.35 V while their
-   diode and the sink's PMOS copy sit at their own V_SG, and the sink's NMOS diode at its V_GS. With
-   the code held at 64 and the trim made at 27 C and 1.5 V, the DAC's current moves by +9.2 nA at 0 C
-   and 1.4 V and by -5.4 nA at 70 C and 1.6 V (the ``*_dac_shift_na`` figures of ``zero_drift``, tt;
-   +7.5 and -5.8 nA at ss_cold, +9.4 and -4.4 nA at ff_hot). It is most of what is left of ``zero_drift`` after the
-   buffer's servo, and the DAC in the sign-off is still this circuit.
+DAC current drifting against its diode (R12)
+   The summing node sits 0.35 V below VDD, so the units first worked at a V_SD of 0.35 V while their
+   diode and the sink's PMOS copy sat at their own V_SG, and the sink's NMOS diode at its V_GS. With the
+   code held at 64 and the trim made at 27 C and 1.5 V, the DAC's current moved by +9.2 nA at 0 C and
+   1.4 V and by -5.4 nA at 70 C and 1.6 V (the ``*_dac_shift_na`` figures of ``zero_drift``, tt; +7.5
+   and -5.8 nA at ss_cold, +9.4 and -4.4 nA at ff_hot). That was most of what was left of ``zero_drift``
+   after the buffer's servo.
 
-   We tried one fix, which met the drift but is not kept:
+   Every current-copying pair of the DAC now works at one drain level by construction, with
+   low-voltage cascodes on both sides of each mirror and standard devices only:
 
-   * The diode (MR) and the sink's copy (MC) each passed through a replica of a closed steering switch
-     (MOR, MOC) and a PMOS cascode (MF, MFC) whose gate g sat one V_SG under lv, a resistor copy of
-     vsum. The NMOS sink and its diode were cascoded from vcn. The drift read +1.14 and -1.24 nA at
-     tt, +0.22 and -1.22 nA at ss_cold and +1.51 and -1.22 nA at ff_hot (drift figures that
-     ``dac_steps`` printed while that cut was in; they went with it, because ``zero_drift`` reads the
-     DAC's share itself).
-   * With ``pfet_01v8`` cascodes, g sat at 0.11 V at tt, 0 C and 1.4 V (operating point of the DAC and
-     bias block) and would have to go below ground at ss_cold, because lv is only about 1.05 V there
-     and the PMOS threshold is near 1.1 V. The cut that met the drift used ``pfet_01v8_lvt`` cascodes.
-     The specification names ``nfet_01v8`` and ``pfet_01v8`` as the devices, so it was taken out.
-   * On the way it showed three failures: a second start-up state with no current (mended by a 20 nA
-     leak from g), an oscillation of the lv loop at a period of about 40 us (mended by 5 pF from g to
-     VDD), and a 35 mV drop of the steering switches at ss, 0 C (mended by the switch replicas).
+   - Each unit group, the diode MR and the sink's copy MC pass through PMOS cascodes from one gate g,
+     all at the units' current density (W=32, L=2 for four units, one per diode device). MR takes its
+     gate from its cascode's drain, so its drain sits at g + V_SG(MF), the level of every unit's drain,
+     whatever out does. The steering switches sit below the cascodes, so their drop reaches neither
+     side and no switch replica is needed.
+   - The NMOS sink MS and its diode MND are cascoded from vcn in the same way, and MND takes its gate
+     from its cascode's drain.
+   - g is a PMOS diode MG (W=1, L=9) fed with 62.5 nA by MNGD and MNG from MPG, a copy of one diode
+     device gated by vbp. MG runs at about 140 times the cascodes' current density, so g tracks the
+     PMOS devices over process and temperature and the units' V_SD rises with temperature as 4 kT/q does.
+   - vcn is a long NMOS diode MNV (W=0.5, L=20) fed with 125 nA by MPV, two diode devices.
 
-   A fix with the standard devices needs the diode's drain held at the units' level by a servo, as the
-   buffer's subtractor has, and is listed as open in ``signoff/pending``.
+   Figures from the schematic with ``signoff sim signoff/sugrel.toml BENCH --corner CORNER
+   --samples 0`` (extracted buffer in ``zero_drift``, ``trim_dc`` and ``buffer_dc``):
+
+   ==========================================  ========  ========  ========
+   figure                                      tt        ss_cold   ff_hot
+   ==========================================  ========  ========  ========
+   ``zero_drift.cold_dac_shift_na``            +0.79     +0.77     +0.81
+   ``zero_drift.hot_dac_shift_na``             -0.37     -0.37     -0.37
+   ``zero_drift.drift_na``                     1.08      -1.20     2.66
+   ``buffer_dc.residual_lsb``                  0.043     -0.045    0.157
+   ``trim_dc.offset_na``                       0.68      -0.69     2.54
+   ``dac_steps.step_max_lsb``                  1.0007    1.0008    1.0007
+   ``dac_steps.lsb_na``                        15.87     15.55     16.20
+   ``dac_steps.supply_ua``                     3.53      3.46      3.61
+   ``buffer_dc.gain``                          0.99916   0.99906   0.99919
+   ==========================================  ========  ========  ========
+
+   The 40-seed ``trim_dc`` run at tt, 1.4 V, 0 and 70 C reads ``use_pct`` up to 66.0% (sample 38 at
+   0 C) and ``dac_step_max_lsb`` up to 1.108 (sample 28 at 0 C). The DAC draws 0.27 uA more than before
+   (3.26 uA at tt), for the two bias levels.
+
+   At ss, 0 C, 1.4 V and code 127 (operating point of the DAC and bias block) the units work at 0.171 V
+   of V_SD, the diode and the copy at 0.172 V and the MSB group's cascodes at 0.182 V, all in weak
+   inversion against 4 kT/q + 50 mV = 0.144 V. MS and MND work at 0.23 V with a V_dsat of 0.068 V, and
+   MNG keeps 0.19 V of margin. At ff, 70 C, 1.6 V vsum is only 0.33 V below VDD, and the MSB group's
+   cascodes keep 0.132 V (4.5 kT/q) into out.
+
+   A 50 nA step into vbp (5% of the reference) at codes 0 and 127 moves the DAC's output monotonically,
+   without overshoot, to within 2% in 31 us, at tt and 27 C, ss and 0 C, ff and 70 C (transient of the
+   DAC and bias block with gear integration, scratch deck). The only loops are the two diode
+   connections through a cascode, and vbp's gate capacitance is their dominant pole.
+
+   Start-up has one state. With the supply at full value and every node at zero, and again with vbp
+   and g at VDD and nref and vcn at zero, the DAC and bias block reach their operating point within
+   60 us at tt, ss and ff, each at 0 C and 1.4 V and at 70 C and 1.6 V (transients from those initial
+   conditions, scratch decks). MPG is gated by vbp alone, so g is pulled down whenever the bias block
+   holds vbp low, even with every cascode off. ``startup`` then gives the figures under "Slow start of
+   the DAC reference".
+
+   The drawing was netlisted by ``make netlists`` (245 devices: 127 units, 33 unit cascodes, 16 + 16
+   in the diode, 4 + 4 in the copy, 4 + 4 in the sink, 6 in the two levels, 14 in the inverters and 14
+   switches) and compared with netgen against the netlist that the design runs used, with the kit's
+   ``sky130A_setup.tcl``: circuits match uniquely (110 devices and 61 nets after parallel devices are
+   merged).
+
+   Failures met on the way:
+
+   - With g's current taken from nref (MNG gated by the sink's diode), a second state had no current.
+     Started with g at VDD, every cascode stayed off, nref stayed at zero, and g still sat at 1.41 V
+     after 60 us (tt, 0 C, 1.4 V). A diode-connected NMOS from g to vbp pulled g only to vbp plus its
+     threshold (0.87 V), which still left the cascodes off. MPG now feeds g's level straight from vbp.
+   - With MG at W=1, L=8 the units sat at 0.136 V of V_SD at ss, 0 C, 1.4 V, under the 0.144 V that
+     weak inversion needs there. MG is now longer and carries more current.
+   - MNV at W=0.5, L=8 with 62.5 nA left MND at 0.08 V of V_DS (tt, 27 C). It is now L=20 with 125 nA,
+     and with NMOS cascodes at W=8 MS and MND still kept only 0.139 V of margin at ss, 0 C, 1.4 V, so the
+     cascodes are now W=16.
+   - MNG gated from vcn shares MNV's V_dsat of 0.14 V, and with g at 0.29 V at ss, 0 C, 1.4 V that left
+     it short of 0.15 V of margin. It now has its own diode (MNGD) in moderate inversion.
+   - Cascodes at L=1 left the units' V_SD 13 mV above the diode's (tt, 27 C), from drain-induced
+     barrier lowering: the diode's cascode drains to vbp, the units' to out. At L=2 the gap is 3 mV or
+     less, with a quarter of the gate area on g that L=4 would need.
+   - In a scratch start-up deck at the default tolerances, the summing-node current alternated by
+     about 15 nA between time points long after every node had settled (trapezoidal ringing of the
+     capacitive currents), while the node voltages matched the operating point within 0.2 uV. The
+     ``startup`` deck runs at reltol 1e-5 and ends within 0.7 nA of the operating point.
 
 Start-up judged against the operating point
    ``startup`` now runs an operating point of the same circuit first, and judges ina, inb (0.1 mV)
@@ -225,15 +293,17 @@ Device length past the models
 
 DAC bias level at ss_cold
    A W=4, L=2 diode for the DAC's 1 uA reference left vbp at 0.237 V at ss_cold, and the bias block's
-   sink under it only 0.11 V of margin. The diode is now sixteen W=153.85, L=8 devices, as long as the
-   units, so the unit current follows the diode. vbp is now 0.485 V at ss_cold (operating point of
-   the bias block with the DAC).
+   sink under it only 0.11 V of margin. The diode is now sixteen devices as long as the units (L=8),
+   W=160 in the cascoded DAC, so the unit current follows the diode. vbp is 0.48 V at ss_cold
+   (operating point of the bias block with the cascoded DAC).
 
 Trim residual at tt above 0.25 LSB
    With the DAC's sink diode 3% wide, the untrimmed offset at tt was 4.7 nA (``trim_dc.offset_na``),
    and the trimmed residual at code 64 was 0.30 LSB (``buffer_dc.residual_lsb``), over the 0.25 LSB
    that the typical budget allows. The diode is now 2.75% wide (W=4.11 against 4), which moves the
-   sink by about 5.6 nA, and the offset reads -0.9 nA at tt, or -0.06 LSB after trim.
+   sink by about 5.6 nA, and the offset reads -0.9 nA at tt, or -0.06 LSB after trim. In the cascoded
+   DAC the units carry their diode's current density exactly, and the sink's diode is 1.4% narrow
+   (W=3.943), which leaves 0.68 nA at code 64 at tt, or 0.043 LSB after trim.
 
 Clocked cells
 -------------
