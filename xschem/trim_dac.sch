@@ -315,9 +315,9 @@ N 660 -340 640 -340 {lab=vbp}
 N 640 -340 640 -400 {lab=vbp}
 N 700 -310 700 -290 {lab=s6}
 N 700 -290 700 -270 {lab=s6}
-N 700 -290 750 -290 {lab=s6}
-C {devices/capa.sym} 750 -260 0 0 {name=C4 m=1 value=18f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 750 -230 0 0 {name=l4 sig_type=std_logic lab=vss}
+N 700 -290 780 -290 {lab=s6}
+C {devices/capa.sym} 780 -260 0 0 {name=C4 m=1 value=18f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 780 -230 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 680 -240 0 0 {name=MK6[15:0]
 W=32
 L=2
@@ -407,9 +407,9 @@ N 960 -340 940 -340 {lab=vbp}
 N 940 -340 940 -400 {lab=vbp}
 N 1000 -310 1000 -290 {lab=s5}
 N 1000 -290 1000 -270 {lab=s5}
-N 1000 -290 1050 -290 {lab=s5}
-C {devices/capa.sym} 1050 -260 0 0 {name=C5 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1050 -230 0 0 {name=l12 sig_type=std_logic lab=vss}
+N 1000 -290 1080 -290 {lab=s5}
+C {devices/capa.sym} 1080 -260 0 0 {name=C5 m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1080 -230 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 980 -240 0 0 {name=MK5[7:0]
 W=32
 L=2
@@ -499,9 +499,9 @@ N 1260 -340 1240 -340 {lab=vbp}
 N 1240 -340 1240 -400 {lab=vbp}
 N 1300 -310 1300 -290 {lab=s4}
 N 1300 -290 1300 -270 {lab=s4}
-N 1300 -290 1350 -290 {lab=s4}
-C {devices/capa.sym} 1350 -260 0 0 {name=C6 m=1 value=6f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1350 -230 0 0 {name=l20 sig_type=std_logic lab=vss}
+N 1300 -290 1380 -290 {lab=s4}
+C {devices/capa.sym} 1380 -260 0 0 {name=C6 m=1 value=6f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1380 -230 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 -240 0 0 {name=MK4[3:0]
 W=32
 L=2
@@ -591,9 +591,9 @@ N 1560 -340 1540 -340 {lab=vbp}
 N 1540 -340 1540 -400 {lab=vbp}
 N 1600 -310 1600 -290 {lab=s3}
 N 1600 -290 1600 -270 {lab=s3}
-N 1600 -290 1650 -290 {lab=s3}
-C {devices/capa.sym} 1650 -260 0 0 {name=C7 m=1 value=4f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1650 -230 0 0 {name=l28 sig_type=std_logic lab=vss}
+N 1600 -290 1680 -290 {lab=s3}
+C {devices/capa.sym} 1680 -260 0 0 {name=C7 m=1 value=4f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1680 -230 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -240 0 0 {name=MK3[1:0]
 W=32
 L=2
@@ -683,9 +683,9 @@ N 1860 -340 1840 -340 {lab=vbp}
 N 1840 -340 1840 -400 {lab=vbp}
 N 1900 -310 1900 -290 {lab=s2}
 N 1900 -290 1900 -270 {lab=s2}
-N 1900 -290 1950 -290 {lab=s2}
-C {devices/capa.sym} 1950 -260 0 0 {name=C8 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1950 -230 0 0 {name=l36 sig_type=std_logic lab=vss}
+N 1900 -290 1980 -290 {lab=s2}
+C {devices/capa.sym} 1980 -260 0 0 {name=C8 m=1 value=3f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1980 -230 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 -240 0 0 {name=MK2
 W=32
 L=2
@@ -775,9 +775,9 @@ N 2160 -340 2140 -340 {lab=vbp}
 N 2140 -340 2140 -400 {lab=vbp}
 N 2200 -310 2200 -290 {lab=s1}
 N 2200 -290 2200 -270 {lab=s1}
-N 2200 -290 2250 -290 {lab=s1}
-C {devices/capa.sym} 2250 -260 0 0 {name=C9 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 2250 -230 0 0 {name=l44 sig_type=std_logic lab=vss}
+N 2200 -290 2280 -290 {lab=s1}
+C {devices/capa.sym} 2280 -260 0 0 {name=C9 m=1 value=2f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 2280 -230 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2180 -240 0 0 {name=MK1
 W=16
 L=2
@@ -867,9 +867,9 @@ N 2460 -340 2440 -340 {lab=vbp}
 N 2440 -340 2440 -400 {lab=vbp}
 N 2500 -310 2500 -290 {lab=s0}
 N 2500 -290 2500 -270 {lab=s0}
-N 2500 -290 2550 -290 {lab=s0}
-C {devices/capa.sym} 2550 -260 0 0 {name=C10 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 2550 -230 0 0 {name=l52 sig_type=std_logic lab=vss}
+N 2500 -290 2580 -290 {lab=s0}
+C {devices/capa.sym} 2580 -260 0 0 {name=C10 m=1 value=2f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 2580 -230 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2480 -240 0 0 {name=MK0
 W=8
 L=2
