@@ -251,6 +251,12 @@ DAC current drifting against its diode (R12)
    holds vbp low, even with every cascode off. ``startup`` then gives the figures under "Slow start of
    the DAC reference".
 
+   The channel at tt (``signoff sim signoff/sugrel.toml channel --corner tt``, extracted buffer) counts
+   129, 223 and 31 at zero, +1% and -1% (ideal 128, 223.05 and 31.03), with ``count_mismatch`` 0,
+   ``bit_late_ns`` 11.7, ``recovery_clocks`` 14 and ``power_uw`` 132.0. The cascodes cost time: the
+   first 0.4 ms of the zero window took 96 s on one thread, against 80 s with the former DAC, so each
+   channel transient runs about a fifth longer.
+
    The drawing was netlisted by ``make netlists`` (245 devices: 127 units, 33 unit cascodes, 16 + 16
    in the diode, 4 + 4 in the copy, 4 + 4 in the sink, 6 in the two levels, 14 in the inverters and 14
    switches) and compared with netgen against the netlist that the design runs used, with the kit's
