@@ -247,7 +247,8 @@ DAC current drifting against its diode (R12)
    Start-up has one state. With the supply at full value and every node at zero, and again with vbp
    and g at VDD and nref and vcn at zero, the DAC and bias block reach their operating point within
    60 us at tt, ss and ff, each at 0 C and 1.4 V and at 70 C and 1.6 V (transients from those initial
-   conditions, scratch decks). MPG is gated by vbp alone, so g is pulled down whenever the bias block
+   conditions, scratch decks), and operating points started from the same node sets land on the
+   same state. MPG is gated by vbp alone, so g is pulled down whenever the bias block
    holds vbp low, even with every cascode off. ``startup`` then gives the figures under "Slow start of
    the DAC reference".
 
