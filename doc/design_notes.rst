@@ -248,9 +248,9 @@ DAC current drifting against its diode (R12)
    and g at VDD and nref and vcn at zero, the DAC and bias block reach their operating point within
    60 us at tt, ss and ff, each at 0 C and 1.4 V and at 70 C and 1.6 V (transients from those initial
    conditions, scratch decks), and operating points started from the same node sets land on the
-   same state. MPG is gated by vbp alone, so g is pulled down whenever the bias block
-   holds vbp low, even with every cascode off. ``startup`` then gives the figures under "Slow start of
-   the DAC reference".
+   same state. MPG is gated by vbp alone, so g is pulled down whenever the bias block holds vbp low,
+   even with every cascode off. ``startup`` then gives the figures under "Slow start of the DAC
+   reference".
 
    The channel at tt (``signoff sim signoff/sugrel.toml channel --corner tt``, extracted buffer) counts
    129, 223 and 31 at zero, +1% and -1% (ideal 128, 223.05 and 31.03), with ``count_mismatch`` 0,
