@@ -25,7 +25,7 @@ T {MPG copies one diode device (62.5 nA) straight
 from vbp, so g is pulled down whenever vbp is
 low, even with every cascode off. MG runs at about
 140 times the cascodes' current density, which puts
-the units and the diode at 0.16 to 0.20 V of V_SD
+the units and the diode at 0.17 to 0.20 V of V_SD
 (4 kT/q + 50 mV is 0.144 V at 0 C) and leaves the
 cascodes 0.13 V or more into out} -960 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -900 -340 0 0 {name=MPG
@@ -102,7 +102,7 @@ T {NMOS CASCODE LEVEL} -500 -620 0 0 0.4 0.4 {}
 T {MPV copies two diode devices (125 nA)
 into MNV, a long NMOS diode whose V_GS
 sits about 0.2 V above the cascodes',
-so MND and MS work at 0.19 to 0.25 V} -500 -580 0 0 0.2 0.2 {}
+so MND and MS work at 0.23 to 0.26 V} -500 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -450 -340 0 0 {name=MPV[1:0]
 W=160
 L=8
