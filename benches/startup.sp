@@ -53,69 +53,15 @@ save v(ina) v(inb) v(vdd) v(vbp) i(vsum_sense)
 tran 20n 150u 0 50n uic
 
 * SETTLING
-* Each level is judged against the operating point. Its last exit from the band marks its settling
-* time, and a level still outside the band at the end settles at the end of the run, which fails.
-let error_a = abs(v(ina) - $op_ina)
-let error_b = abs(v(inb) - $op_inb)
-let error_sum = abs(i(vsum_sense) - $op_sum)
-let band_v = 1e-4
-let band_sum = 7.85e-9
+* The errors from the operating point go to scripts/startup_settle.py, which finds each level's last
+* exit from its band, wherever it starts.
+let error_a = v(ina) - $op_ina
+let error_b = v(inb) - $op_inb
+let error_sum = i(vsum_sense) - $op_sum
 let last = length(time) - 1
-let tstop = time[last]
-let measure_failures = 0
-let off_operating_point = 0
-
-let settle_a = 0
-if error_a[0] > band_v
-  let settle_a = -1
-  meas tran settle_a when error_a=1e-4 fall=last
-end
-if error_a[last] > band_v
-  let settle_a = tstop
-  let off_operating_point = off_operating_point + 1
-end
-let settle_b = 0
-if error_b[0] > band_v
-  let settle_b = -1
-  meas tran settle_b when error_b=1e-4 fall=last
-end
-if error_b[last] > band_v
-  let settle_b = tstop
-  let off_operating_point = off_operating_point + 1
-end
-let settle_sum = 0
-if error_sum[0] > band_sum
-  let settle_sum = -1
-  meas tran settle_sum when error_sum=7.85e-9 fall=last
-end
-if error_sum[last] > band_sum
-  let settle_sum = tstop
-  let off_operating_point = off_operating_point + 1
-end
-if settle_a < 0
-  let measure_failures = measure_failures + 1
-end
-if settle_b < 0
-  let measure_failures = measure_failures + 1
-end
-if settle_sum < 0
-  let measure_failures = measure_failures + 1
-end
+wrdata startup.wave error_a error_b error_sum
 
 * FIGURES
-let settle = settle_a
-if settle_b > settle
-  let settle = settle_b
-end
-if settle_sum > settle
-  let settle = settle_sum
-end
-let settle_us = 1e6*settle
-let settle_inputs_us = 1e6*settle_a
-if settle_b > settle_a
-  let settle_inputs_us = 1e6*settle_b
-end
-let settle_sum_us = 1e6*settle_sum
 let start_vdd = v(vdd)[0]
 let final_ina_error_mv = 1e3*(v(ina)[last] - $op_ina)
 let final_inb_error_mv = 1e3*(v(inb)[last] - $op_inb)
@@ -124,11 +70,6 @@ echo "start_vdd = $&start_vdd"
 echo "final_ina_error_mv = $&final_ina_error_mv"
 echo "final_inb_error_mv = $&final_inb_error_mv"
 echo "final_sum_error_na = $&final_sum_error_na"
-echo "settle_inputs_us = $&settle_inputs_us"
-echo "settle_sum_us = $&settle_sum_us"
-echo "settle_us = $&settle_us"
-echo "off_operating_point = $&off_operating_point"
-echo "measure_failures = $&measure_failures"
 .endc
 
 .end
