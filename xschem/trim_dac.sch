@@ -21,7 +21,7 @@ N -1000 -400 2440 -400 {lab=vbp}
 N -680 -190 2440 -190 {lab=g}
 N 420 200 2600 200 {lab=out}
 T {CASCODE GATE LEVEL} -960 -620 0 0 0.4 0.4 {}
-T {MPG copies one diode device (62.5 nA) straight
+T {MPG, a sixteenth of the diode (62.5 nA), straight
 from vbp, so g is pulled down whenever vbp is
 low, even with every cascode off. MG runs at about
 140 times the cascodes' current density, which puts
@@ -99,7 +99,7 @@ C {devices/capa.sym} -600 -130 0 0 {name=C11 m=1 value=20f footprint=1206 device
 C {devices/lab_pin.sym} -600 -100 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -600 -190 0 0 {name=l73 sig_type=std_logic lab=g}
 T {NMOS CASCODE LEVEL} -500 -620 0 0 0.4 0.4 {}
-T {MPV copies two diode devices (125 nA)
+T {MPV, an eighth of the diode (125 nA),
 into MNV, a long NMOS diode whose V_GS
 sits about 0.2 V above the cascodes',
 so MND and MS work at 0.23 to 0.26 V} -500 -580 0 0 0.2 0.2 {}
@@ -140,13 +140,13 @@ C {devices/capa.sym} -300 370 0 0 {name=C12 m=1 value=10f footprint=1206 device=
 C {devices/lab_pin.sym} -300 400 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -300 330 0 0 {name=l74 sig_type=std_logic lab=vcn}
 T {REFERENCE} 0 -620 0 0 0.4 0.4 {}
-T {vbp diode, 16 x W=160 (64 unit widths)
+T {vbp diode, 4 x W=640 (64 unit widths)
 at 1 uA, so a unit carries 15.6 nA. Its gate
 comes from its cascode's drain, so MR's drain
 sits at g + V_SG(MF), the level of every
 unit's drain} -60 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -340 0 0 {name=MR[15:0]
-W=160
+C {sky130_fd_pr/pfet_01v8.sym} 0 -340 0 0 {name=MR[3:0]
+W=640
 L=8
 nf=1
 mult=1
@@ -160,16 +160,16 @@ N 40 -370 20 -370 {lab=vdd}
 N -20 -340 -40 -340 {lab=vbp}
 N -40 -340 -40 -400 {lab=vbp}
 N 20 -310 20 -270 {lab=r}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MF[15:0]
-W=32
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MF[3:0]
+W=128
 L=2
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {cascodes W=32 L=2,
-one per four units} -200 -290 0 0 0.2 0.2 {}
+T {cascodes W=128 L=2,
+one per sixteen units} -200 -290 0 0 0.2 0.2 {}
 N 20 -240 40 -240 {lab=vdd}
 C {devices/lab_pin.sym} 40 -240 0 1 {name=l62 sig_type=std_logic lab=vdd}
 N -20 -240 -40 -240 {lab=g}
@@ -179,15 +179,15 @@ N 20 -150 -80 -150 {lab=vbp}
 N -80 -150 -80 -400 {lab=vbp}
 C {devices/capa.sym} -80 -120 0 0 {name=C1 m=1 value=50f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} -80 -90 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -340 0 0 {name=MC[3:0]
-W=160
+C {sky130_fd_pr/pfet_01v8.sym} 200 -340 0 0 {name=MC
+W=640
 L=8
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {copy of 4 diode devices,
+T {copy of a quarter of the diode,
 250 nA, cascoded as the
 diode is} 240 -530 0 0 0.2 0.2 {}
 N 220 -370 220 -440 {lab=vdd}
@@ -197,8 +197,8 @@ N 240 -370 220 -370 {lab=vdd}
 N 180 -340 160 -340 {lab=vbp}
 N 160 -340 160 -400 {lab=vbp}
 N 220 -310 220 -270 {lab=rc}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -240 0 0 {name=MFC[3:0]
-W=32
+C {sky130_fd_pr/pfet_01v8.sym} 200 -240 0 0 {name=MFC
+W=128
 L=2
 nf=1
 mult=1
@@ -228,7 +228,7 @@ N 220 280 240 280 {lab=vss}
 C {devices/lab_pin.sym} 240 280 0 1 {name=l64 sig_type=std_logic lab=vss}
 N 220 310 220 350 {lab=nd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 380 0 0 {name=MND
-W=3.943
+W=3.998
 L=8
 nf=1
 mult=1
@@ -279,28 +279,31 @@ T {sink diode MND and 4 x W=4 sink, 64 units
 from the 250 nA copy, each under a W=16 L=2
 cascode from vcn. The diode's gate comes from
 its cascode's drain, so MND and MS sit at one
-V_DS. MND is 1.4% narrow so that the front end
+V_DS. MND is W=3.998, so that the front end
 nulls at code 64 at tt. Mismatch here is only
 offset, which the trim removes} -120 540 0 0 0.2 0.2 {}
 N 2560 200 2560 210 {lab=out}
 C {devices/capa.sym} 2560 240 0 0 {name=C3 m=1 value=20f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} 2560 270 0 0 {name=l3 sig_type=std_logic lab=vss}
 T {BINARY GROUPS} 600 -620 0 0 0.4 0.4 {}
-T {units W=40 L=8. 320 um2 keeps the unit sigma
+T {units of W=40 L=8 (320 um2 keeps the unit sigma
 near 0.5%, as the 63 to 64 step carries the
-mismatch of all 127 units. Weak inversion at
-15.6 nA, so V_SD,sat is about 4 kT/q} 700 -580 0 0 0.2 0.2 {}
-T {cascodes at the units' current density: W=32 L=2
-per four units, W=16 and W=8 in the two smallest
-groups (one model bin for all). L=2 keeps the
+mismatch of all 127 units). A group switches as a
+whole, so its units are drawn as devices of eight
+(W=320), which keep its current and its mismatch
+and spare the simulator 109 devices. Weak
+inversion at 15.6 nA, so V_SD,sat is about 4 kT/q} 700 -580 0 0 0.2 0.2 {}
+T {cascodes at the units' current density: W=8 L=2
+per unit, drawn as W=256 per 32 units in the two
+largest groups. L=2 keeps the
 units' drains within 2 mV of the diode's, where
 L=1 left 13 mV from drain-induced barrier lowering} 1300 -580 0 0 0.2 0.2 {}
 T {steering pairs W=0.5 x units, L=0.5, below
 the cascodes, so their drop reaches neither
 the units' drains nor the diode's. An inverter
 makes each bit's complement} 1900 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 -340 0 0 {name=MU6[63:0]
-W=40
+C {sky130_fd_pr/pfet_01v8.sym} 680 -340 0 0 {name=MU6[7:0]
+W=320
 L=8
 nf=1
 mult=1
@@ -318,8 +321,8 @@ N 700 -290 700 -270 {lab=s6}
 N 700 -290 780 -290 {lab=s6}
 C {devices/capa.sym} 780 -260 0 0 {name=C4 m=1 value=18f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} 780 -230 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 680 -240 0 0 {name=MK6[15:0]
-W=32
+C {sky130_fd_pr/pfet_01v8.sym} 680 -240 0 0 {name=MK6[1:0]
+W=256
 L=2
 nf=1
 mult=1
@@ -391,8 +394,8 @@ N 800 -50 820 -50 {lab=vdd}
 C {devices/lab_pin.sym} 820 -50 0 1 {name=l10 sig_type=std_logic lab=vdd}
 N 800 -20 800 0 {lab=vss}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -340 0 0 {name=MU5[31:0]
-W=40
+C {sky130_fd_pr/pfet_01v8.sym} 980 -340 0 0 {name=MU5[3:0]
+W=320
 L=8
 nf=1
 mult=1
@@ -410,8 +413,8 @@ N 1000 -290 1000 -270 {lab=s5}
 N 1000 -290 1080 -290 {lab=s5}
 C {devices/capa.sym} 1080 -260 0 0 {name=C5 m=1 value=10f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} 1080 -230 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -240 0 0 {name=MK5[7:0]
-W=32
+C {sky130_fd_pr/pfet_01v8.sym} 980 -240 0 0 {name=MK5
+W=256
 L=2
 nf=1
 mult=1
@@ -483,8 +486,8 @@ N 1100 -50 1120 -50 {lab=vdd}
 C {devices/lab_pin.sym} 1120 -50 0 1 {name=l18 sig_type=std_logic lab=vdd}
 N 1100 -20 1100 0 {lab=vss}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -340 0 0 {name=MU4[15:0]
-W=40
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -340 0 0 {name=MU4[1:0]
+W=320
 L=8
 nf=1
 mult=1
@@ -502,8 +505,8 @@ N 1300 -290 1300 -270 {lab=s4}
 N 1300 -290 1380 -290 {lab=s4}
 C {devices/capa.sym} 1380 -260 0 0 {name=C6 m=1 value=6f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} 1380 -230 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -240 0 0 {name=MK4[3:0]
-W=32
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -240 0 0 {name=MK4
+W=128
 L=2
 nf=1
 mult=1
@@ -575,8 +578,8 @@ N 1400 -50 1420 -50 {lab=vdd}
 C {devices/lab_pin.sym} 1420 -50 0 1 {name=l26 sig_type=std_logic lab=vdd}
 N 1400 -20 1400 0 {lab=vss}
 C {devices/lab_pin.sym} 1400 0 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 -340 0 0 {name=MU3[7:0]
-W=40
+C {sky130_fd_pr/pfet_01v8.sym} 1580 -340 0 0 {name=MU3
+W=320
 L=8
 nf=1
 mult=1
@@ -594,8 +597,8 @@ N 1600 -290 1600 -270 {lab=s3}
 N 1600 -290 1680 -290 {lab=s3}
 C {devices/capa.sym} 1680 -260 0 0 {name=C7 m=1 value=4f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} 1680 -230 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 -240 0 0 {name=MK3[1:0]
-W=32
+C {sky130_fd_pr/pfet_01v8.sym} 1580 -240 0 0 {name=MK3
+W=64
 L=2
 nf=1
 mult=1
@@ -667,8 +670,8 @@ N 1700 -50 1720 -50 {lab=vdd}
 C {devices/lab_pin.sym} 1720 -50 0 1 {name=l34 sig_type=std_logic lab=vdd}
 N 1700 -20 1700 0 {lab=vss}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 -340 0 0 {name=MU2[3:0]
-W=40
+C {sky130_fd_pr/pfet_01v8.sym} 1880 -340 0 0 {name=MU2
+W=160
 L=8
 nf=1
 mult=1
@@ -759,8 +762,8 @@ N 2000 -50 2020 -50 {lab=vdd}
 C {devices/lab_pin.sym} 2020 -50 0 1 {name=l42 sig_type=std_logic lab=vdd}
 N 2000 -20 2000 0 {lab=vss}
 C {devices/lab_pin.sym} 2000 0 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 -340 0 0 {name=MU1[1:0]
-W=40
+C {sky130_fd_pr/pfet_01v8.sym} 2180 -340 0 0 {name=MU1
+W=80
 L=8
 nf=1
 mult=1
