@@ -201,16 +201,16 @@ DAC current drifting against its diode (R12)
    low-voltage cascodes on both sides of each mirror and standard devices only:
 
    - Each unit group, the diode MR and the sink's copy MC pass through PMOS cascodes from one gate g,
-     all at the units' current density (W=32, L=2 for four units, one per diode device). MR takes its
+     all at the units' current density (W=8, L=2 for each unit's W=40). MR takes its
      gate from its cascode's drain, so its drain sits at g + V_SG(MF), the level of every unit's drain,
      whatever out does. The steering switches sit below the cascodes, so their drop reaches neither
      side and no switch replica is needed.
    - The NMOS sink MS and its diode MND are cascoded from vcn in the same way, and MND takes its gate
      from its cascode's drain.
-   - g is a PMOS diode MG (W=1, L=9) fed with 62.5 nA by MNGD and MNG from MPG, a copy of one diode
-     device gated by vbp. MG runs at about 140 times the cascodes' current density, so g tracks the
+   - g is a PMOS diode MG (W=1, L=9) fed with 62.5 nA by MNGD and MNG from MPG, a sixteenth of the
+     diode, gated by vbp. MG runs at about 140 times the cascodes' current density, so g tracks the
      PMOS devices over process and temperature and the units' V_SD rises with temperature as 4 kT/q does.
-   - vcn is a long NMOS diode MNV (W=0.5, L=20) fed with 125 nA by MPV, two diode devices.
+   - vcn is a long NMOS diode MNV (W=0.5, L=20) fed with 125 nA by MPV, an eighth of the diode.
 
    Figures from the schematic with ``signoff sim signoff/sugrel.toml BENCH --corner CORNER
    --samples 0`` (extracted buffer in ``zero_drift``, ``trim_dc`` and ``buffer_dc``):
@@ -258,7 +258,7 @@ DAC current drifting against its diode (R12)
    first 0.4 ms of the zero window took 96 s on one thread, against 80 s with the former DAC, so each
    channel transient runs about a fifth longer.
 
-   The drawing was netlisted by ``make netlists`` (245 devices: 127 units, 33 unit cascodes, 16 + 16
+   Before the units were drawn in eights (below), the drawing was netlisted by ``make netlists`` (245 devices: 127 units, 33 unit cascodes, 16 + 16
    in the diode, 4 + 4 in the copy, 4 + 4 in the sink, 6 in the two levels, 14 in the inverters and 14
    switches) and compared with netgen against the netlist that the design runs used, with the kit's
    ``sky130A_setup.tcl``: circuits match uniquely (110 devices and 61 nets after parallel devices are
@@ -292,6 +292,16 @@ Start-up judged against the operating point
    transient's summing-node current stayed 3 to 7 nA from the operating point, because it is the
    difference of two 1 uA halves. The bench runs at reltol 1e-5, where it lands within 0.6 nA.
 
+Settling missed for a level that started inside its band
+   ``startup`` measured a level's settling only when the level started outside its band. The
+   summing-node current starts near zero, inside its 7.85 nA band, so at tt and ss_cold the bench
+   printed the inputs' 10.7 us while the current left the band during the ramp and came back only at
+   43.9 and 47.9 us (read from the deck's waveform with the cascoded DAC). The deck now writes the three
+   errors from the operating point, and ``scripts/startup_settle.py`` (tests in
+   ``tests/test_startup_settle.py``) takes each level's last sample outside its band, wherever it
+   starts. With the DAC as drawn now it reads 43.8, 47.8 and 43.6 us at tt, ss_cold and ff_hot
+   (``signoff sim signoff/sugrel.toml startup --corner tt,ss_cold,ff_hot``, extracted buffer).
+
 Device length past the models
    The reference switch's cascode bias sink was drawn as one W=0.42, L=40 device. The kit's models
    that the sign-off uses end at L=20, and ngspice stopped with "could not find a valid modelname".
@@ -300,8 +310,8 @@ Device length past the models
 
 DAC bias level at ss_cold
    A W=4, L=2 diode for the DAC's 1 uA reference left vbp at 0.237 V at ss_cold, and the bias block's
-   sink under it only 0.11 V of margin. The diode is now sixteen devices as long as the units (L=8),
-   W=160 in the cascoded DAC, so the unit current follows the diode. vbp is 0.48 V at ss_cold
+   sink under it only 0.11 V of margin. The diode is now as long as the units (L=8), four devices
+   of W=640 in the cascoded DAC, so the unit current follows the diode. vbp is 0.48 V at ss_cold
    (operating point of the bias block with the cascoded DAC).
 
 Trim residual at tt above 0.25 LSB
@@ -311,6 +321,9 @@ Trim residual at tt above 0.25 LSB
    sink by about 5.6 nA, and the offset reads -0.9 nA at tt, or -0.06 LSB after trim. In the cascoded
    DAC the units carry their diode's current density exactly, and the sink's diode is 1.4% narrow
    (W=3.943), which leaves 0.68 nA at code 64 at tt, or 0.043 LSB after trim.
+   With the units drawn in eights (below) the offset at code 64 moved to -16.4 nA at tt, about one
+   LSB, and the front end nulled at code 65. The sink's diode is now W=3.998, which leaves -0.13 nA
+   at code 64 at tt (``trim_dc.offset_na``), or -0.008 LSB after trim (``buffer_dc.residual_lsb``).
 
 Clocked cells
 -------------

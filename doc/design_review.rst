@@ -116,11 +116,12 @@ covers it now, or the part it lands with.
        27 C and 1.5 V kept +50 nA at 70 C and 1.6 V (zero count 160 against 128) and -23 nA at 0 C and
        1.4 V. The per-corner trim hid it.
      - high
-     - A servo in the buffer holds the subtractor's drain at the summing node's level. The DAC
-       half (units at their diode's V_SD) is open: with ``pfet_01v8`` its cascode would need a gate
-       below ground at ss_cold.
-     - ``zero_drift.drift_na`` at every corner (``zero_drift``, nominal devices) and over 40 seeds
-       at tt (``zero_drift_mismatch``, stretch, unmet); the DAC half is listed in ``signoff/pending``
+     - A servo in the buffer holds the subtractor's drain at the summing node's level. In the DAC,
+       low-voltage cascodes from one self-biased gate level hold the units, their diode, the sink's
+       copy and the NMOS sink at one drain level each.
+     - ``zero_drift.drift_na`` at every corner (``zero_drift``, nominal devices, with the buffer's and
+       the DAC's shifts printed apart) and over 40 seeds at tt (``zero_drift_mismatch``, stretch,
+       unmet and listed in ``signoff/pending``)
    * - R13
      - ``startup`` and ``fvf_loop`` loaded vbp with a small stand-in. With the real DAC the DAC current
        reached 0.5 LSB 122 us after the ramp at ss_cold, against the 100 us row, and ``startup`` judged
@@ -129,14 +130,17 @@ covers it now, or the part it lands with.
      - ``startup`` and ``fvf_loop`` load vbp with ``trim_dac``, and a kick in the bias block pulls
        vbp down until a copy of eight DAC units conducts.
      - ``startup.settle_us`` on ina, inb and the summing-node current against an operating point of
-       the same circuit, failing a final level off it (``startup``)
+       the same circuit, taking each level's last exit from its band wherever it starts and failing
+       a final level off it (``startup``); ``tests/test_startup_settle.py``
    * - R14
      - The channel transient took 23 to 27 minutes a corner, and CI took 1787 s on 8 cores before any
        extracted block or model bench was added.
      - medium
      - KLU, and the three windows as three transients in parallel processes, each with 48 clocks of
        recovery before the strain step and 16 more before the window (the worst recovery at 1.4 V and
-       above read 20 clocks, at ss_cold).
+       above read 20 clocks, at ss_cold). The DAC's binary groups are drawn as devices of eight
+       units, which keeps their current and mismatch and takes 164 devices out of every channel
+       run, and the channel bench is listed first so its runs start first.
      - ``.ci/run`` prints the time of ``make test`` (1498 s on 8 cores on a clean clone of commit
        4847ae1); the counts with KLU and the sparse solver at tt
        are within one count (design notes)
