@@ -6,7 +6,7 @@ drc off
 snap internal
 
 # GEOMETRY
-set nets {vdd vss ina inb vhold vbn out vg r rz ya yb da ea db eb vcn pa pg sp sx x pz tail pl}
+set nets {vdd vss ina inb vhold vbn out vg r rz ya yb da ea db eb vcn pa pg sp sx x pz tail pl wake}
 set pitch_spine 1.0
 set first_column 35.0
 set track_pitch 0.8
@@ -203,7 +203,7 @@ foreach {k side} {0 1 1 2 2 2 3 1 4 1 5 2 6 2 7 1} {
 }
 lappend subtractor [dummy p DP2 12.5 2 vdd] [dummy p DL1 8 4 vdd]
 lappend subtractor {p MLD 8 4 2 pl {vdd pl vdd}} {p MLX 8 4 2 pl {vdd x vdd}}
-lappend subtractor [dummy p DL2 8 4 vdd]
+lappend subtractor [dummy p DL2 8 4 vdd] {p MRS 4 1 1 pa {vdd wake}}
 
 # the mirror quad in common centroid: A2 A3 B2 B3 B3 B2 A3 A2
 set quad [list [dummy n DQ1 7.5 6 vss]]
@@ -224,7 +224,8 @@ set shifts [list {n MFR 5 1 2 r {vg vdd vg}} {n MSC 1 2 1 vbn {vss vcn}} {n MFP 
     {n MFX 5 2 4 x {sx vdd sx vdd sx}}]
 set servo [list [dummy n DE1 2 4 vss] {n MEB 2 4 2 out {tail x tail}} {n MEA 2 4 2 pa {tail vdd tail}} \
     [dummy n DE2 2 4 vss] {n MET_0 0.5 20 1 vbn {vss tail}} {n MET_1 0.5 20 1 vbn {vss tail}} \
-    {n MSD 0.5 20 1 vbn {vss pl}} {n MCL 0.5 4 1 x {pa x}}]
+    {n MSD 0.5 20 1 vbn {vss pl}} {n MCL 0.5 4 1 x {pa x}} \
+    {n MRB 0.5 20 1 vbn {vss wake}} {n MRD 1 1 1 wake {vss x}}]
 
 # ROWS
 set row_p 100.0

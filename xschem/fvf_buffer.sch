@@ -598,3 +598,49 @@ N 3150 100 3190 100 {}
 C {devices/lab_pin.sym} 3190 100 0 1 {name=l81 sig_type=std_logic lab=vss}
 T {MET: tail, two units of MSD, so each
 side of the pair carries MSD's current} 3170 180 0 0 0.2 0.2 {}
+T {Recovery: x pulled low while pa is down} 3640 -780 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3760 -600 0 0 {name=MRS
+W=4
+L=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 3780 -630 3780 -680 {}
+C {devices/lab_pin.sym} 3780 -680 0 0 {name=l84 sig_type=std_logic lab=vdd}
+N 3780 -600 3820 -600 {}
+C {devices/lab_pin.sym} 3820 -600 0 1 {name=l85 sig_type=std_logic lab=vdd}
+N 3740 -600 3700 -600 {}
+C {devices/lab_pin.sym} 3700 -600 0 0 {name=l86 sig_type=std_logic lab=pa}
+N 3780 -570 3780 -250 {}
+N 3780 -250 3780 370 {}
+C {devices/lab_pin.sym} 3780 -100 0 0 {name=l87 sig_type=std_logic lab=wake}
+N 3780 -250 3900 -250 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3920 -250 0 0 {name=MRD
+W=1
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 3940 -280 3940 -330 {}
+C {devices/lab_pin.sym} 3940 -330 0 1 {name=l88 sig_type=std_logic lab=x}
+N 3940 -220 3940 -180 {}
+C {devices/lab_pin.sym} 3940 -180 0 1 {name=l89 sig_type=std_logic lab=vss}
+N 3940 -250 3980 -250 {}
+C {devices/lab_pin.sym} 3980 -250 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3760 400 0 0 {name=MRB
+W=0.5
+L=20
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3740 400 0 0 {name=l91 sig_type=std_logic lab=vbn}
+N 3780 430 3780 470 {}
+C {devices/lab_pin.sym} 3780 470 0 0 {name=l92 sig_type=std_logic lab=vss}
+N 3780 400 3820 400 {}
+C {devices/lab_pin.sym} 3820 400 0 1 {name=l93 sig_type=std_logic lab=vss}
