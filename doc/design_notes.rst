@@ -146,6 +146,50 @@ Servo latch in the channel's start-up
    50 us on, and while window zero opens (605 to 645 us) vint stays within 0.736 to 0.940 V, against
    vth = 0.863 V. The full channel transient has not been rerun since.
 
+Recovery path
+   An overload that rails the integrator takes the summing node low, and the servo takes pa down with
+   it until M3B leaves saturation. The subtractor then sources less than M3A sinks, and at 1.3 V the
+   difference outweighs the reference current (note "Low-supply stretch row out of range"). Three
+   small devices now hold pa up. MRS, a PMOS with its gate on pa, passes the 60 nA of MRB (a copy of
+   MSD from vbn) once pa is 0.8 to 0.95 V below vdd. Its drain, wake, then turns on MRD, which pulls
+   x down, so MFX turns off and RP takes pg down until MP1 has lifted pa to MRS's trip level. There
+   M3B is back in saturation, and CX keeps x low for some microseconds after wake falls, so the fast
+   loop carries pa on to its working level.
+
+   A DC sweep of MRS alone against 60 nA, with each corner's models, gives the trip level and the
+   current that MRS leaks when pa sits at its working level:
+
+   =======  =======  =================  ==============================
+   corner   VDD (V)  pa at the trip (V)  MRS current at pa = VDD - 0.35 V
+   =======  =======  =================  ==============================
+   tt       1.3      0.42               1.4 pA
+   tt       1.5      0.62               1.6 pA
+   ss_cold  1.3      0.35               1.3 pA
+   ss_cold  1.4      0.45               1.4 pA
+   ff_hot   1.3      0.52               4.5 pA
+   ff_hot   1.6      0.82               4.8 pA
+   =======  =======  =================  ==============================
+
+   In normal operation wake therefore sits at vss, MRD's gate is at its source, and the path carries
+   leakage only. The three devices are switches that are off there, so the 0.15 V saturation margin
+   does not apply to them.
+
+   The first cut pulled pg down directly (MRD's drain on pg). Its operating point at tt and 1.3 V had
+   pa at the same 0.42 V, but x rose to 1.10 V, one clamp threshold above pa, so MRD had to sink MFX's
+   current and pg would have followed x back up as soon as wake fell. On x the pull-down meets only
+   MLX's 60 nA, and the servo then recharges CX at about 20 mV/us.
+
+   The schematic was compared with netgen against the previous netlist with the three devices added
+   by hand: 44 instances on each side (42 once the tail units and the CX units merge), 26 nets, and
+   "Circuits match uniquely". The layout places MRS at the end of the subtractor's row, in its n-well,
+   and MRB and MRD in a ring of their own after the cascodes, so the cell keeps its outline.
+
+   With the path, the extracted buffer gives the same ``buffer_dc.gain`` (0.99916, 0.99906 and 0.99919),
+   ``trim_dc.offset_na`` (-3.4, 11.7 and -17.0 nA) and ``zero_drift.drift_na`` (-8.4, 11.7 and 11.8 nA)
+   as before at tt, ss_cold and ff_hot, with ``hot_buffer_shift_na`` 0.38, 0.32 and 0.49 nA.
+   ``fvf_loop.pm_deg`` reads 67.1, 63.2 and 68.8 degrees, and ``startup.settle_us`` 10.7, 46.9 and
+   10.7 us. The start at ss_cold, where the summing current settles last, is 5.2 us slower than before.
+
 Planted faults
    ``tests/faults/quad_gates_exchanged.patch`` exchanges the gates of the first M2A and M2B units in the
    layout script, and LVS fails on it in ``signoff run signoff/fvf_buffer.toml``. Since the channel
@@ -421,13 +465,33 @@ Recovery of the whole channel from its operating point
    ``recovery_clocks`` 20 and 12, from the schematic of every cell but the extracted buffer.
 
 Low-supply stretch row out of range
-   At 1.3 V the same start does not recover in time: at tt vint was still at the upper rail at clock 40,
+   At 1.3 V the same start did not recover in time: at tt vint was still at the upper rail at clock 40,
    and at ss, 0 C, 1.3 V it was 63 mV outside its modulating range when the windows opened at clock 64
-   (``recovery_clocks`` 48). At pa near 0.2 V the servo's second level shift (MFX) holds pg near
-   0.23 V, and at 1.3 V that leaves MP1 and MP2 short of the 10 uA that M3A and M3B sink, so the
-   subtractor stays off. A wider clamp (MCL W=4, L=1) moved pa by 0.1 V and pg not at all (``op`` of
-   the tt deck at 1.3 V). The stretch row ``low_supply_stretch`` is therefore not measured, and it is
-   listed in ``signoff/pending``. At ff, 70 C, 1.3 V the channel converts (fs_err_pct 2.85% FS).
+   (``recovery_clocks`` 48). A wider clamp (MCL W=4, L=1) moved pa by 0.1 V and pg not at all (``op`` of
+   the tt deck at 1.3 V). A 400 us run of the zero window's deck at tt and 1.3 V, with the buffer's
+   device currents saved (schematic buffer), showed the cause. The servo holds pa at out, so pa fell
+   with the summing node, to 0.19 V, where M3B and its cascode leave saturation. MP1 then carried only
+   what M3B sinks at that level (10.43 uA), MP2 copied it into the summing node, and M3A, with its drain
+   at 0.26 V, sank 10.68 uA. The shortfall of 0.26 uA is larger than the 0.2 uA reference current, so
+   sum and vint stayed where they were for the whole run.
+
+   The buffer now holds pa up in that state (note "Recovery path" under Buffer and bias). In the same
+   run the operating point lands with pa at 0.42 V, MP1 and M3B at 10.75 uA and the subtractor 0.13 uA
+   ahead of M3A, the reference current lifts sum, and vint is back in its modulating range within
+   8 clocks. At ss, 0 C, 1.3 V the same deck lands with pa at 0.35 V and also recovers within 8 clocks.
+   The channel at tt and 1.3 V (``signoff sim signoff/sugrel.toml channel --corner tt --at vdd=1.3``,
+   extracted buffer) then reads:
+
+   =========  =======================  ============  ==========  ========  ==============  ===========  ===============
+   trim code  counts (zero, +1%, -1%)  zero_err_pct  fs_err_pct  power_uw  count_mismatch  bit_late_ns  recovery_clocks
+   =========  =======================  ============  ==========  ========  ==============  ===========  ===============
+   63         133, 228, 36             2.60          2.58        109.7     0               16.6         7
+   =========  =======================  ============  ==========  ========  ==============  ===========  ===============
+
+   ``low_supply_stretch`` is met with 0.42% FS to spare. Every count is about five above its ideal
+   (128, 223.05 and 31.03), which is the trim residual at 1.3 V: the search left 0.50 LSB (7.7 nA) at
+   code 63, half a step. At ff, 70 C, 1.3 V the channel converted before the change (fs_err_pct
+   2.85% FS).
 
 Counter image missing
    A channel run in a tree where ``make rtl`` had not run read "the counter is not ready" in every

@@ -224,8 +224,8 @@ set shifts [list {n MFR 5 1 2 r {vg vdd vg}} {n MSC 1 2 1 vbn {vss vcn}} {n MFP 
     {n MFX 5 2 4 x {sx vdd sx vdd sx}}]
 set servo [list [dummy n DE1 2 4 vss] {n MEB 2 4 2 out {tail x tail}} {n MEA 2 4 2 pa {tail vdd tail}} \
     [dummy n DE2 2 4 vss] {n MET_0 0.5 20 1 vbn {vss tail}} {n MET_1 0.5 20 1 vbn {vss tail}} \
-    {n MSD 0.5 20 1 vbn {vss pl}} {n MCL 0.5 4 1 x {pa x}} \
-    {n MRB 0.5 20 1 vbn {vss wake}} {n MRD 1 1 1 wake {vss x}}]
+    {n MSD 0.5 20 1 vbn {vss pl}} {n MCL 0.5 4 1 x {pa x}}]
+set recovery [list {n MRB 0.5 20 1 vbn {vss wake}} {n MRD 1 1 1 wake {vss x}}]
 
 # ROWS
 set row_p 100.0
@@ -233,7 +233,7 @@ set row_n1 72.0
 set row_n2 45.0
 set row_r 10.0
 draw_row [list [list p vhold $replica] [list p ina $follower_a] [list p inb $follower_b] [list p vdd $subtractor]] $row_p 0 1
-draw_row [list [list n vss $quad] [list n vss $cascodes]] $row_n1 1 2
+draw_row [list [list n vss $quad] [list n vss $cascodes] [list n vss $recovery]] $row_n1 1 2
 draw_row [list [list n vss $sinks] [list n vss $shifts] [list n vss $servo]] $row_n2 2 3
 
 set x $first_column
