@@ -159,16 +159,16 @@ Recovery path
    A DC sweep of MRS alone against 60 nA, with each corner's models, gives the trip level and the
    current that MRS leaks when pa sits at its working level:
 
-   =======  =======  =================  ==============================
+   =======  =======  ==================  ================================
    corner   VDD (V)  pa at the trip (V)  MRS current at pa = VDD - 0.35 V
-   =======  =======  =================  ==============================
-   tt       1.3      0.42               1.4 pA
-   tt       1.5      0.62               1.6 pA
-   ss_cold  1.3      0.35               1.3 pA
-   ss_cold  1.4      0.45               1.4 pA
-   ff_hot   1.3      0.52               4.5 pA
-   ff_hot   1.6      0.82               4.8 pA
-   =======  =======  =================  ==============================
+   =======  =======  ==================  ================================
+   tt       1.3      0.42                1.4 pA
+   tt       1.5      0.62                1.6 pA
+   ss_cold  1.3      0.35                1.3 pA
+   ss_cold  1.4      0.45                1.4 pA
+   ff_hot   1.3      0.52                4.5 pA
+   ff_hot   1.6      0.82                4.8 pA
+   =======  =======  ==================  ================================
 
    In normal operation wake therefore sits at vss, MRD's gate is at its source, and the path carries
    leakage only. The three devices are switches that are off there, so the 0.15 V saturation margin
@@ -182,13 +182,27 @@ Recovery path
    The schematic was compared with netgen against the previous netlist with the three devices added
    by hand: 44 instances on each side (42 once the tail units and the CX units merge), 26 nets, and
    "Circuits match uniquely". The layout places MRS at the end of the subtractor's row, in its n-well,
-   and MRB and MRD in a ring of their own after the cascodes, so the cell keeps its outline.
+   and MRB and MRD in a ring of their own after the cascodes. ``signoff run signoff/fvf_buffer.toml``
+   passes with them.
 
-   With the path, the extracted buffer gives the same ``buffer_dc.gain`` (0.99916, 0.99906 and 0.99919),
-   ``trim_dc.offset_na`` (-3.4, 11.7 and -17.0 nA) and ``zero_drift.drift_na`` (-8.4, 11.7 and 11.8 nA)
-   as before at tt, ss_cold and ff_hot, with ``hot_buffer_shift_na`` 0.38, 0.32 and 0.49 nA.
-   ``fvf_loop.pm_deg`` reads 67.1, 63.2 and 68.8 degrees, and ``startup.settle_us`` 10.7, 46.9 and
-   10.7 us. The start at ss_cold, where the summing current settles last, is 5.2 us slower than before.
+   The path moves none of the buffer's figures. On the extracted buffer at tt, ss_cold and ff_hot,
+   against the same benches run on the cell without it:
+
+   ==================================  ==========================  ==========================
+   figure                              with the path               without
+   ==================================  ==========================  ==========================
+   ``buffer_dc.gain``                  0.99916, 0.99906, 0.99919   0.99916, 0.99906, 0.99919
+   ``trim_dc.offset_na``               -3.4, 11.7, -17.0           -3.4, 11.7, -17.1
+   ``zero_drift.drift_na``             -8.41, 11.67, 11.84         -8.41, 11.67, 11.84
+   ``zero_drift.hot_buffer_shift_na``  0.381, 0.319, 0.488         0.381, 0.318, 0.488
+   ``fvf_loop.pm_deg``                 67.3, 63.4, 69.0            67.4, 63.5, 69.1
+   ``startup.settle_us``               10.7, 42.0, 10.7            10.7, 41.7, 10.7
+   ``buffer_alone.gain``               0.99914, 0.99903, 0.99919   0.99903 to 0.99922
+   ==================================  ==========================  ==========================
+
+   With MRB and MRD first placed at the end of the servo's row, that row set the cell's width
+   (48,340 um2), and ``startup.settle_us`` read 46.9 us at ss_cold. In their own ring beside the
+   cascodes the cell is 44,373 um2.
 
 Planted faults
    ``tests/faults/quad_gates_exchanged.patch`` exchanges the gates of the first M2A and M2B units in the
