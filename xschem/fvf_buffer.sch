@@ -644,13 +644,15 @@ N 3780 430 3780 470 {}
 C {devices/lab_pin.sym} 3780 470 0 0 {name=l92 sig_type=std_logic lab=vss}
 N 3780 400 3820 400 {}
 C {devices/lab_pin.sym} 3820 400 0 1 {name=l93 sig_type=std_logic lab=vss}
-T {MRS: passes MRB's current once pa falls
-0.8 to 0.95 V below vdd. At the working pa,
-0.35 V below vdd, it carries a few pA} 3840 -700 0 0 0.2 0.2 {}
-T {MRD: while wake is high it pulls x, and with
-it pg, down, so pa stays above the level where
-M3B leaves saturation and the subtractor again
-sources what M3A sinks. W=1, L=1 sinks MLX's
-60 nA at half a volt of wake} 4000 -200 0 0 0.2 0.2 {}
+T {MRS: passes MRB's current once pa
+falls 0.8 to 0.95 V below vdd. At the
+working pa, 0.35 V below vdd, it
+carries a few pA} 3840 -720 0 0 0.2 0.2 {}
+T {MRD: while wake is high it pulls x,
+and with it pg, down, so pa stays above
+the level where M3B leaves saturation
+and the subtractor again sources what
+M3A sinks. W=1, L=1 sinks MLX's 60 nA
+at half a volt of wake} 3800 -140 0 0 0.2 0.2 {}
 T {MRB: 60 nA from vbn, as MSD,
 holds wake at vss while MRS is off} 3700 500 0 0 0.2 0.2 {}
