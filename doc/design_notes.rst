@@ -476,7 +476,10 @@ Recovery of the whole channel from its operating point
    (``signoff sim signoff/sugrel.toml channel --corner ss_cold``). The strain now steps at clock 48
    and the window opens at clock 64, twice the worst recovery at 1.4 V and above. With that, the
    counts at ss_cold are 126, 227 and 24 (code 63) and at ff_hot 128, 216 and 37 (code 65), with
-   ``recovery_clocks`` 20 and 12, from the schematic of every cell but the extracted buffer.
+   ``recovery_clocks`` 20 and 12, from the schematic of every cell but the extracted buffer. With the
+   buffer's recovery path (note "Recovery path" under Buffer and bias) the tt run recovers in 6 clocks
+   and reads 126, 221 and 29 at code 64, as before (``signoff sim signoff/sugrel.toml channel --corner
+   tt -j 1``, extracted buffer).
 
 Low-supply stretch row out of range
    At 1.3 V the same start did not recover in time: at tt vint was still at the upper rail at clock 40,
@@ -493,8 +496,8 @@ Low-supply stretch row out of range
    run the operating point lands with pa at 0.42 V, MP1 and M3B at 10.75 uA and the subtractor 0.13 uA
    ahead of M3A, the reference current lifts sum, and vint is back in its modulating range within
    8 clocks. At ss, 0 C, 1.3 V the same deck lands with pa at 0.35 V and also recovers within 8 clocks.
-   The channel at tt and 1.3 V (``signoff sim signoff/sugrel.toml channel --corner tt --at vdd=1.3``,
-   extracted buffer) then reads:
+   The channel at tt and 1.3 V (``signoff sim signoff/sugrel.toml channel --corner tt -j 1``, which
+   also runs the stretch row's point, extracted buffer) then reads:
 
    =========  =======================  ============  ==========  ========  ==============  ===========  ===============
    trim code  counts (zero, +1%, -1%)  zero_err_pct  fs_err_pct  power_uw  count_mismatch  bit_late_ns  recovery_clocks
