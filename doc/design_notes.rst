@@ -507,8 +507,18 @@ Low-supply stretch row out of range
 
    ``low_supply_stretch`` is met with 0.42% FS to spare. Every count is about five above its ideal
    (128, 223.05 and 31.03), which is the trim residual at 1.3 V: the search left 0.50 LSB (7.7 nA) at
-   code 63, half a step. At ff, 70 C, 1.3 V the channel converted before the change (fs_err_pct
+   code 63, half a step. At ss, 0 C, 1.3 V, which is no row, the channel now converts as well
+   (``--corner ss_cold --at vdd=1.3 -j 1``, extracted buffer): counts 130, 230 and 28 at code 63,
+   ``fs_err_pct`` 0.79% FS, ``recovery_clocks`` 7, ``count_mismatch`` 0, ``bit_late_ns`` 24.9 and
+   ``power_uw`` 111.3. At ff, 70 C, 1.3 V the channel converted before the change (fs_err_pct
    2.85% FS).
+
+   Two budgets are short at 1.3 V. At tt, M2A, M2B, M3A and M3B keep 0.148 V of saturation margin
+   against the plan's 0.15 V (operating point of the trim circuit at code 64, schematic). vcn was not
+   moved, since the drain level of the mirror quad also sets the buffer's part of the zero drift, which
+   has 0.16 nA to spare at ff_hot. At ss, 0 C, 1.3 V the servo reaches the end of its range (x at
+   0.32 V, MFX off) and leaves pa 45 mV below out while the channel modulates (window deck, schematic
+   buffer).
 
 Counter image missing
    A channel run in a tree where ``make rtl`` had not run read "the counter is not ready" in every
