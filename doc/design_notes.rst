@@ -185,8 +185,10 @@ Recovery path
    and MRB and MRD in a ring of their own after the cascodes. ``signoff run signoff/fvf_buffer.toml``
    passes with them.
 
-   The path moves none of the buffer's figures. On the extracted buffer at tt, ss_cold and ff_hot,
-   against the same benches run on the cell without it:
+   The path moves none of the buffer's figures. The table gives them on the extracted buffer at tt,
+   ss_cold and ff_hot. In the last column ``zero_drift``, ``fvf_loop`` and ``startup`` were rerun on
+   the cell without the path, and the other figures are those recorded before (note "Figures on the
+   extracted buffer" and the Results section of the project overview).
 
    ==================================  ==========================  ==========================
    figure                              with the path               without
