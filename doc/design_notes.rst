@@ -146,6 +146,66 @@ Servo latch in the channel's start-up
    50 us on, and while window zero opens (605 to 645 us) vint stays within 0.736 to 0.940 V, against
    vth = 0.863 V. The full channel transient has not been rerun since.
 
+Recovery path
+   An overload that rails the integrator takes the summing node low, and the servo takes pa down with
+   it until M3B leaves saturation. The subtractor then sources less than M3A sinks, and at 1.3 V the
+   difference outweighs the reference current (note "Low-supply stretch row out of range"). Three
+   small devices now hold pa up. MRS, a PMOS with its gate on pa, passes the 60 nA of MRB (a copy of
+   MSD from vbn) once pa is 0.8 to 0.95 V below vdd. Its drain, wake, then turns on MRD, which pulls
+   x down, so MFX turns off and RP takes pg down until MP1 has lifted pa to MRS's trip level. There
+   M3B is back in saturation, and CX keeps x low for some microseconds after wake falls, so the fast
+   loop carries pa on to its working level.
+
+   A DC sweep of MRS alone against 60 nA, with each corner's models, gives the trip level and the
+   current that MRS leaks when pa sits at its working level:
+
+   =======  =======  ==================  ================================
+   corner   VDD (V)  pa at the trip (V)  MRS current at pa = VDD - 0.35 V
+   =======  =======  ==================  ================================
+   tt       1.3      0.42                1.4 pA
+   tt       1.5      0.62                1.6 pA
+   ss_cold  1.3      0.35                1.3 pA
+   ss_cold  1.4      0.45                1.4 pA
+   ff_hot   1.3      0.52                4.5 pA
+   ff_hot   1.6      0.82                4.8 pA
+   =======  =======  ==================  ================================
+
+   In normal operation wake therefore sits at vss, MRD's gate is at its source, and the path carries
+   leakage only. The three devices are switches that are off there, so the 0.15 V saturation margin
+   does not apply to them.
+
+   The first cut pulled pg down directly (MRD's drain on pg). Its operating point at tt and 1.3 V had
+   pa at the same 0.42 V, but x rose to 1.10 V, one clamp threshold above pa, so MRD had to sink MFX's
+   current and pg would have followed x back up as soon as wake fell. On x the pull-down meets only
+   MLX's 60 nA, and the servo then recharges CX at about 20 mV/us.
+
+   The schematic was compared with netgen against the previous netlist with the three devices added
+   by hand: 44 instances on each side (42 once the tail units and the CX units merge), 26 nets, and
+   "Circuits match uniquely". The layout places MRS at the end of the subtractor's row, in its n-well,
+   and MRB and MRD in a ring of their own after the cascodes. ``signoff run signoff/fvf_buffer.toml``
+   passes with them.
+
+   The path moves none of the buffer's figures. The table gives them on the extracted buffer at tt,
+   ss_cold and ff_hot. In the last column ``zero_drift``, ``fvf_loop`` and ``startup`` were rerun on
+   the cell without the path, and the other figures are those recorded before (note "Figures on the
+   extracted buffer" and the Results section of the project overview).
+
+   ==================================  ==========================  ==========================
+   figure                              with the path               without
+   ==================================  ==========================  ==========================
+   ``buffer_dc.gain``                  0.99916, 0.99906, 0.99919   0.99916, 0.99906, 0.99919
+   ``trim_dc.offset_na``               -3.4, 11.7, -17.0           -3.4, 11.7, -17.1
+   ``zero_drift.drift_na``             -8.41, 11.67, 11.84         -8.41, 11.67, 11.84
+   ``zero_drift.hot_buffer_shift_na``  0.381, 0.319, 0.488         0.381, 0.318, 0.488
+   ``fvf_loop.pm_deg``                 67.3, 63.4, 69.0            67.4, 63.5, 69.1
+   ``startup.settle_us``               10.7, 42.0, 10.7            10.7, 41.7, 10.7
+   ``buffer_alone.gain``               0.99914, 0.99903, 0.99919   0.99903 to 0.99922
+   ==================================  ==========================  ==========================
+
+   With MRB and MRD first placed at the end of the servo's row, that row set the cell's width
+   (48,340 um2), and ``startup.settle_us`` read 46.9 us at ss_cold. In their own ring beside the
+   cascodes the cell is 44,373 um2.
+
 Planted faults
    ``tests/faults/quad_gates_exchanged.patch`` exchanges the gates of the first M2A and M2B units in the
    layout script, and LVS fails on it in ``signoff run signoff/fvf_buffer.toml``. Since the channel
@@ -508,16 +568,49 @@ Recovery of the whole channel from its operating point
    (``signoff sim signoff/sugrel.toml channel --corner ss_cold``). The strain now steps at clock 48
    and the window opens at clock 64, twice the worst recovery at 1.4 V and above. With that, the
    counts at ss_cold are 126, 227 and 24 (code 63) and at ff_hot 128, 216 and 37 (code 65), with
-   ``recovery_clocks`` 20 and 12, from the schematic of every cell but the extracted buffer.
+   ``recovery_clocks`` 20 and 12, from the schematic of every cell but the extracted buffer. With the
+   buffer's recovery path (note "Recovery path" under Buffer and bias) the tt run recovers in 6 clocks
+   and reads 126, 221 and 29 at code 64, as before (``signoff sim signoff/sugrel.toml channel --corner
+   tt -j 1``, extracted buffer).
 
 Low-supply stretch row out of range
-   At 1.3 V the same start does not recover in time: at tt vint was still at the upper rail at clock 40,
+   At 1.3 V the same start did not recover in time: at tt vint was still at the upper rail at clock 40,
    and at ss, 0 C, 1.3 V it was 63 mV outside its modulating range when the windows opened at clock 64
-   (``recovery_clocks`` 48). At pa near 0.2 V the servo's second level shift (MFX) holds pg near
-   0.23 V, and at 1.3 V that leaves MP1 and MP2 short of the 10 uA that M3A and M3B sink, so the
-   subtractor stays off. A wider clamp (MCL W=4, L=1) moved pa by 0.1 V and pg not at all (``op`` of
-   the tt deck at 1.3 V). The stretch row ``low_supply_stretch`` is therefore not measured, and it is
-   listed in ``signoff/pending``. At ff, 70 C, 1.3 V the channel converts (fs_err_pct 2.85% FS).
+   (``recovery_clocks`` 48). A wider clamp (MCL W=4, L=1) moved pa by 0.1 V and pg not at all (``op`` of
+   the tt deck at 1.3 V). A 400 us run of the zero window's deck at tt and 1.3 V, with the buffer's
+   device currents saved (schematic buffer), showed the cause. The servo holds pa at out, so pa fell
+   with the summing node, to 0.19 V, where M3B and its cascode leave saturation. MP1 then carried only
+   what M3B sinks at that level (10.43 uA), MP2 copied it into the summing node, and M3A, with its drain
+   at 0.26 V, sank 10.68 uA. The shortfall of 0.26 uA is larger than the 0.2 uA reference current, so
+   sum and vint stayed where they were for the whole run.
+
+   The buffer now holds pa up in that state (note "Recovery path" under Buffer and bias). In the same
+   run the operating point lands with pa at 0.42 V, MP1 and M3B at 10.75 uA and the subtractor 0.13 uA
+   ahead of M3A, the reference current lifts sum, and vint is back in its modulating range within
+   8 clocks. At ss, 0 C, 1.3 V the same deck lands with pa at 0.35 V and also recovers within 8 clocks.
+   The channel at tt and 1.3 V (``signoff sim signoff/sugrel.toml channel --corner tt -j 1``, which
+   also runs the stretch row's point, extracted buffer) then reads:
+
+   =========  =======================  ============  ==========  ========  ==============  ===========  ===============
+   trim code  counts (zero, +1%, -1%)  zero_err_pct  fs_err_pct  power_uw  count_mismatch  bit_late_ns  recovery_clocks
+   =========  =======================  ============  ==========  ========  ==============  ===========  ===============
+   63         133, 228, 36             2.60          2.58        109.7     0               16.6         7
+   =========  =======================  ============  ==========  ========  ==============  ===========  ===============
+
+   ``low_supply_stretch`` is met with 0.42% FS to spare. Every count is about five above its ideal
+   (128, 223.05 and 31.03), which is the trim residual at 1.3 V: the search left 0.50 LSB (7.7 nA) at
+   code 63, half a step. At ss, 0 C, 1.3 V, which is no row, the channel now converts as well
+   (``--corner ss_cold --at vdd=1.3 -j 1``, extracted buffer): counts 130, 230 and 28 at code 63,
+   ``fs_err_pct`` 0.79% FS, ``recovery_clocks`` 7, ``count_mismatch`` 0, ``bit_late_ns`` 24.9 and
+   ``power_uw`` 111.3. At ff, 70 C, 1.3 V the channel converted before the change (fs_err_pct
+   2.85% FS).
+
+   Two budgets are short at 1.3 V. At tt, M2A, M2B, M3A and M3B keep 0.148 V of saturation margin
+   against the plan's 0.15 V (operating point of the trim circuit at code 64, schematic). vcn was not
+   moved, since the drain level of the mirror quad also sets the buffer's part of the zero drift, which
+   has 0.16 nA to spare at ff_hot. At ss, 0 C, 1.3 V the servo reaches the end of its range (x at
+   0.32 V, MFX off) and leaves pa 45 mV below out while the channel modulates (window deck, schematic
+   buffer).
 
 Counter image missing
    A channel run in a tree where ``make rtl`` had not run read "the counter is not ready" in every
