@@ -229,7 +229,8 @@ Slow start of the DAC reference
    figure is the inputs' alone: the summing-node current starts within its 7.85 nA band, and the deck
    judges a level's settling only when it starts outside it. Read from the waveform of the same deck,
    the summing-node current leaves the band after the ramp and returns for good at 43.9, 47.9 and
-   43.4 us at tt, ss_cold and ff_hot, inside the 100 us of the row.
+   43.4 us at tt, ss_cold and ff_hot, inside the 100 us of the row. The bench now reads that figure itself (note
+   "Settling missed for a level that started inside its band").
 
 Reference switch and trim DAC
 -----------------------------
@@ -351,6 +352,44 @@ Start-up judged against the operating point
    the run settles at the end, 150 us, which fails the row. With the default tolerances the
    transient's summing-node current stayed 3 to 7 nA from the operating point, because it is the
    difference of two 1 uA halves. The bench runs at reltol 1e-5, where it lands within 0.6 nA.
+
+DAC units drawn in eights
+   Device evaluation takes about 70% of a channel transient (ngspice's ``rusage``), and the DAC held
+   most of the devices. The first 100 clocks of the zero window at tt, on one thread with other runs
+   keeping the machine at a load of 5 to 9, took 235 s of CPU with the former DAC (180 devices, one
+   per unit), 136 s with no DAC in the deck and 171 s with the units merged into devices of eight, at
+   the same 48,000 time points. Each binary group switches as a whole, so a device of eight units
+   (W=320) carries the group's share of current, and its threshold spread, which scales as
+   1/sqrt(W L), is that of the eight units' sum. The cascoded DAC is therefore drawn with MU6[7:0],
+   MU5[3:0] and MU4[1:0] of W=320, MU3 of W=320, MU2 of 160, MU1 of 80 and MU0 of 40, the unit
+   cascodes in proportion (W=8, L=2 for each unit's W=40), the diode and its cascodes as four devices
+   of W=640 and 128, and the sink's copy as one of each. The NMOS sink keeps its four W=4 devices,
+   because its width sets the null. The DAC is now 81 devices instead of 245. netgen merges the units
+   but not the series stacks of the diode and its copy (16 and 4 stacks against 4 and 1), so the
+   comparison with the former drawing fails on those two stacks alone.
+
+   Figures from the schematic, extracted buffer where a bench holds it (``signoff sim
+   signoff/sugrel.toml BENCH --corner tt,ss_cold,ff_hot --samples 0``):
+
+   ==========================================  ========  ========  ========
+   figure                                      tt        ss_cold   ff_hot
+   ==========================================  ========  ========  ========
+   ``zero_drift.cold_dac_shift_na``            +0.07     +0.07     +0.08
+   ``zero_drift.hot_dac_shift_na``             -0.02     -0.02     -0.02
+   ``zero_drift.drift_na``                     -0.45     -0.34     -0.74
+   ``trim_dc.offset_na``                       -0.13     -0.34     0.21
+   ``buffer_dc.residual_lsb``                  -0.008    -0.023    0.013
+   ``dac_steps.step_max_lsb``                  1.022     1.021     1.024
+   ``dac_steps.step_min_lsb``                  0.943     0.945     0.940
+   ==========================================  ========  ========  ========
+
+   The steps now spread by 6% of an LSB, against 0.1% before, because the groups' devices differ in
+   width (the models' threshold and mobility terms in 1/W), still well inside the plan's 0.5 LSB. The
+   40-seed ``trim_dc`` run at tt, 1.4 V, 0 and 70 C reads ``use_pct`` up to 67.0% (sample 38 at 0 C)
+   and ``dac_step_max_lsb`` up to 1.080 (sample 2 at 0 C). At tt the channel counts 127, 224 and 31
+   with ``fs_err_pct`` 0.50 and ``count_mismatch`` 0 (``signoff sim signoff/sugrel.toml channel
+   --corner tt``, before the buffer's recovery path), and its three transients took 11.0 minutes at a
+   load of about 8, against 15.3 minutes for the former DAC at a similar load.
 
 Settling missed for a level that started inside its band
    ``startup`` measured a level's settling only when the level started outside its band. The
@@ -623,6 +662,13 @@ Operating point reached by true gmin stepping
    completed", and the log check failed the run on the word "failed". ``scripts/spice.py`` now passes a
    failed stepping method only when a later line reports a completed one, and tests cover the recovered
    case, a run where every method failed, and a completion that came before the failure.
+
+   With the cascoded DAC and the buffer's recovery path, the channel's operating point at ff_hot
+   failed both gmin methods and completed by source stepping. The pattern of failed methods left out
+   "True gmin", so the check failed that run on the second warning although the operating point had
+   converged (clean-clone CI run of commit bc997a6). It now lists every method ngspice names, and a test
+   covers a source-stepping recovery after both gmin methods failed, and a true gmin failure with no
+   completion after it.
 
 Window check narrower than the modulating range
    The channel's window check first allowed vint from 0.15 V below vth to 0.32 V above it, read from

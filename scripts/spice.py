@@ -66,7 +66,7 @@ def read_figures(text, expected):
 
 # A failed stepping method is only a warning when a later method completes the operating point. With no
 # completion after it, the operating point failed, and ngspice would go on from a transient start.
-STEPPING_FAILED = re.compile(r"^\s*Warning: (Dynamic gmin|gmin|Source) stepping failed\s*$", re.IGNORECASE)
+STEPPING_FAILED = re.compile(r"^\s*Warning: (True gmin|Dynamic gmin|gmin|Source) stepping failed\s*$", re.IGNORECASE)
 STEPPING_DONE = re.compile(r"^\s*Note: (True gmin|Dynamic gmin|gmin|Source) stepping completed\s*$", re.IGNORECASE)
 
 

@@ -366,7 +366,8 @@ class Logs(unittest.TestCase):
 
     def test_stepping_failure_passes_only_when_a_later_method_completes(self):
         spice.check_log((CASES / "log_gmin_recovered.txt").read_text())
-        for name in ["log_gmin_failed.txt", "log_gmin_completed_before.txt"]:
+        spice.check_log((CASES / "log_source_recovered.txt").read_text())
+        for name in ["log_gmin_failed.txt", "log_gmin_completed_before.txt", "log_true_gmin_failed.txt"]:
             with self.assertRaises(spice.SimulationError):
                 spice.check_log((CASES / name).read_text())
 
