@@ -84,6 +84,10 @@ Drift from mismatch
    ``--samples 40``), so the stretch row is not met. The buffer's part has a sigma of 17.5 nA at 70 C. It
    is the mirrors' random offset, about 140 nA (sigma of the untrimmed null, 9 codes), which scales with
    absolute temperature in weak inversion, so 12% of it remains between 27 and 70 C.
+   With the cascoded DAC drawn in eights and the buffer's recovery path, the clean-clone CI run of
+   commit bc997a6 read -48.5 to +80.7 nA over 40 seeds, 25 of them outside 12 nA. The
+   nominal drift is now under 1 nA at every corner, so what is left is mismatch, and the row stays
+   listed as unmet.
 
 Hand-drawn schematic (R15)
    The buffer is now drawn by hand in xschem with wires (``doc/fvf_buffer_schematic.png``, made by

@@ -137,12 +137,13 @@ covers it now, or the part it lands with.
        extracted block or model bench was added.
      - medium
      - KLU, and the three windows as three transients in parallel processes, each with 48 clocks of
-       recovery before the strain step and 16 more before the window (the worst recovery at 1.4 V and
-       above read 20 clocks, at ss_cold). The DAC's binary groups are drawn as devices of eight
+       recovery before the strain step and 16 more before the window (the worst recovery read 20
+       clocks at ss_cold before the buffer's recovery path, and 13 at ff_hot in the CI run of commit
+       7662f02). The DAC's binary groups are drawn as devices of eight
        units, which keeps their current and mismatch and takes 164 devices out of every channel
        run, and the channel bench is listed first so its runs start first.
-     - ``.ci/run`` prints the time of ``make test`` (1498 s on 8 cores on a clean clone of commit
-       4847ae1); the counts with KLU and the sparse solver at tt
+     - ``.ci/run`` prints the time of ``make test`` (1166 s on 8 cores on a clean clone of commit
+       7662f02); the counts with KLU and the sparse solver at tt
        are within one count (design notes)
    * - R15
      - Every leaf schematic was a grid of devices with net labels and no wire, and three were written

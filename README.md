@@ -29,7 +29,7 @@ moved to SKY130 and a lower supply.
 ## Results
 
 Every figure below comes from the `signoff run signoff/sugrel.toml` that `.ci/run` made on a clean clone
-of commit 4847ae1, with an empty HOME. In every bench the buffer is its extracted layout (capacitance
+of commit 7662f02, with an empty HOME. In every bench the buffer is its extracted layout (capacitance
 only) and every other cell is its schematic with junction areas. Corners are tt (1.5 V, 27 C), ss_cold
 (ss, 1.4 V, 0 C) and ff_hot (ff, 1.6 V, 70 C). The worst corner is given where a row holds at every
 corner.
@@ -37,27 +37,27 @@ corner.
 | figure | value | limit | corner | source |
 |---|---|---|---|---|
 | buffer difference-current gain (`buffer_dc.gain`) | 0.99906 | 0.98 to 1.02 | ss_cold | extracted buffer |
-| buffer gain, 20 seeds at tt (`buffer_dc.gain`) | 0.99473 | 0.98 to 1.02 | tt, sample 10 | extracted buffer; `signoff sim signoff/sugrel.toml buffer_dc --corner tt`, after the CI run |
-| buffer nonlinearity after trim (`buffer_dc.nl_pct`) | 0.0002% FS | 0.3% FS (stretch 0.15%) | ss_cold | extracted buffer |
-| follower loop phase margin (`fvf_loop.pm_deg`) | 63.5 deg | 60 deg or more | ss_cold | extracted buffer |
-| buffer alone, gain (`buffer_alone.gain`, `signoff/fvf_buffer.toml`) | 0.99903 to 0.99922 | 0.98 to 1.02 | every corner | extracted buffer |
-| untrimmed null, 40 seeds at 1.4 V, 0 and 70 C (`trim_dc.use_pct`) | 65.7% of the trim range | 80% | tt, sample 38 at 0 C | schematic, extracted buffer |
-| zero-pressure count error after trim (`channel.zero_err_pct`) | -1.04% FS | ±4% FS | tt and ss_cold | schematic, extracted buffer |
-| count error at +1%, typical (`channel.fs_err_pct`) | -1.07% FS | ±3% FS | tt | schematic, extracted buffer |
-| count error at +1%, every corner (`channel.fs_err_pct`) | -1.07% FS | ±5% FS | tt | schematic, extracted buffer |
-| count error at +1% and 1.3 V (stretch) | not measured: the loop does not recover in time | ±3% FS | tt | schematic, extracted buffer |
-| counter against the bitstream (`channel.count_mismatch`) | 0 counts | 0 | every corner | schematic, extracted buffer |
+| buffer gain, 20 seeds at tt (`buffer_dc.gain`) | 0.99317 | 0.98 to 1.02 | tt, sample 5 | extracted buffer |
+| buffer nonlinearity after trim (`buffer_dc.nl_pct`) | 0.0001% FS | 0.3% FS (stretch 0.15%) | every corner | extracted buffer |
+| follower loop phase margin (`fvf_loop.pm_deg`) | 63.4 deg | 60 deg or more | ss_cold | extracted buffer |
+| buffer alone, gain (`buffer_alone.gain`, `signoff/fvf_buffer.toml`) | 0.99903 to 0.99919 | 0.98 to 1.02 | every corner | extracted buffer |
+| untrimmed null, 40 seeds at 1.4 V, 0 and 70 C (`trim_dc.use_pct`) | 50.8% of the trim range | 80% | tt, sample 7 at 0 C | schematic, extracted buffer |
+| zero-pressure count error after trim (`channel.zero_err_pct`) | 0% FS | ±4% FS | every corner | schematic, extracted buffer |
+| count error at +1%, typical (`channel.fs_err_pct`) | 0.50% FS | ±3% FS | tt | schematic, extracted buffer |
+| count error at +1%, every corner (`channel.fs_err_pct`) | 0.50% FS | ±5% FS | tt | schematic, extracted buffer |
+| count error at +1% and 1.3 V (stretch) | -0.55% FS | ±3% FS | tt | schematic, extracted buffer |
+| counter against the bitstream (`channel.count_mismatch`) | 0 counts | 0 | every corner and 1.3 V | schematic, extracted buffer |
 | change of bit from the fall of phi1 (`channel.bit_late_ns`) | 19.3 ns | 100 ns | ss_cold | schematic, extracted buffer |
-| power over a conversion (`channel.power_uw`) | 131.6 uW | 220 uW | tt | schematic, extracted buffer |
-| zero drift after one trim at 27 C and 1.5 V (`zero_drift.drift_na`) | 11.84 nA | ±12 nA | ff_hot | schematic, extracted buffer |
-| zero drift, 40 seeds at tt (stretch) | -71.7 nA | ±12 nA | tt, sample 38 | schematic, extracted buffer |
+| power over a conversion (`channel.power_uw`) | 131.9 uW | 220 uW | tt | schematic, extracted buffer |
+| zero drift after one trim at 27 C and 1.5 V (`zero_drift.drift_na`) | -0.74 nA | ±12 nA | ff_hot | schematic, extracted buffer |
+| zero drift, 40 seeds at tt (stretch, unmet) | +80.7 nA | ±12 nA | tt, sample 6 | schematic, extracted buffer |
 | integrator phase margin (`ota_loop.pm_deg`) | 94.9 deg | 60 deg or more | ff_hot | schematic |
-| start-up with the DAC as load (`startup.settle_us`) | 41.7 us | 100 us | ss_cold | schematic, extracted buffer |
+| start-up with the DAC as load (`startup.settle_us`) | 47.9 us | 100 us | ss_cold | schematic, extracted buffer |
 | channel INL on the model (`model.inl_pct`) | not built | 0.5% FS | | model |
 | model against transistors (`model.count_diff`) | not built | ±4 counts | | model |
-| largest DAC step, 40 seeds (`trim_dc.dac_step_max_lsb`) | 1.099 LSB | 1.2 LSB | tt, sample 21 at 70 C | schematic, extracted buffer |
-| largest DAC step, nominal (`dac_steps.step_max_lsb`) | 1.003 LSB | 1.2 LSB | ss_cold | schematic |
-| untrimmed offset (`trim_dc.offset_na`) | -17.1 nA | ±650 nA | ff_hot | schematic, extracted buffer |
+| largest DAC step, 40 seeds (`trim_dc.dac_step_max_lsb`) | 1.134 LSB | 1.2 LSB | tt, sample 12 at 0 C | schematic, extracted buffer |
+| largest DAC step, nominal (`dac_steps.step_max_lsb`) | 1.024 LSB | 1.2 LSB | ff_hot | schematic |
+| untrimmed offset (`trim_dc.offset_na`) | -0.34 nA | ±650 nA | ss_cold | schematic, extracted buffer |
 | reference balance (`ref_switch.balance_na`) | -0.020 nA | ±0.5 nA | ff_hot | schematic |
 | OTA DC gain (`ota_loop.dc_gain_db`) | 90.5 dB | 60 dB or more | ss_cold | schematic |
 | OTA input pair margin (`ota_loop.pair_margin_v`) | 0.362 V | 0.1 V or more | ff_hot | schematic |
@@ -66,23 +66,24 @@ corner.
 
 `signoff run signoff/fvf_buffer.toml` ended SIGNOFF PASS in the same run: zero DRC errors in the kit's
 KLayout deck and in Magic's rules, an LVS match, the extraction, and the planted layout fault caught by
-LVS (44,160 um2). In `signoff/sugrel.toml` the planted buffer fault (M3A 5% wider, in the schematic and the
+LVS (44,373 um2). In `signoff/sugrel.toml` the planted buffer fault (M3A 5% wider, in the schematic and the
 layout) failed `buffer_gain`.
 
 The trim procedure chose these codes, and the channel's 256-clock counts followed (the ideal counts are
-about 31, 128 and 223 at -1%, zero and +1%). The table is `doc/trim_codes.csv`.
+about 31, 128 and 223 at -1%, zero and +1%). `doc/trim_codes.csv` holds the same table, gathered by
+`scripts/collect_trim.py` from the channel runs of that CI run.
 
 | corner | trim code | residual (LSB) | count at -1% | count at zero | count at +1% | power (uW) |
 |---|---|---|---|---|---|---|
-| tt | 64 | -0.22 | 29 | 126 | 221 | 131.6 |
-| ss_cold | 63 | -0.20 | 24 | 126 | 227 | 122.3 |
-| ff_hot | 65 | -0.05 | 37 | 128 | 216 | 140.3 |
+| tt | 64 | -0.008 | 30 | 128 | 224 | 131.9 |
+| ss_cold | 64 | -0.023 | 25 | 128 | 228 | 122.7 |
+| ff_hot | 64 | 0.014 | 38 | 128 | 216 | 140.6 |
+| tt at 1.3 V | 64 | -0.030 | 31 | 128 | 222 | 110.1 |
 
 Not yet met or not built, each listed in `signoff/pending`: the model and its two rows, the counter's
-bench, reset test and flow, the trim DAC's half of the zero-drift fix (its unit groups at their diode's
-V_SD), the 1.3 V stretch row, the 40-seed zero-drift stretch row and the datasheet. Each block's shortest
-bench also ran at the crossing corners (`make crossings`, outside CI), and all 48 rows were met there
-(`doc/crossings.csv`).
+bench, reset test and flow, the 40-seed zero-drift stretch row and the datasheet. Each block's shortest
+bench also ran at the crossing corners (`make crossings`, outside CI), with the results in
+`doc/crossings.csv`.
 
 ## Blocks
 
@@ -105,8 +106,13 @@ device, and repeated units as vector instances. The buffer is also drawn in Magi
 | `sugrel` | SPICE top, `spice/sugrel.spice` | vdd vss ina inb vhold ibias irefp irefn clk t6..t0 bit |
 | `sugrel_counter` | SystemVerilog, `rtl/sugrel_counter.sv` | clk rst_n start long bit → code[9:0] ready |
 
-The buffer's subtractor drain is held at the summing node's level by a servo, so the zero stays put after
-one trim over temperature and supply. The comparator ends in an SR latch that holds each decision through
+The buffer's subtractor drain is held at the summing node's level by a servo, and in the trim DAC
+low-voltage cascodes from one self-biased gate level hold the units, their diode and the sink's mirrors
+at one drain level each, so the zero stays put after one trim over temperature and supply. A small
+recovery path in the buffer (MRS, MRB, MRD) pulls the servo's node down while the subtractor's drain sits
+far below its working level, so the channel comes back from a railed integrator at 1.3 V. The DAC's
+binary groups are drawn as devices of eight units, which keep each group's current and mismatch and
+shorten every channel run. The comparator ends in an SR latch that holds each decision through
 the reset phase, and the flip-flop is a static master-slave flop of clocked inverters. The buffer's layout
 places the mirror quad in common centroid (A2 A3 B2 B3 B3 B2 A3 A2), MP1 and MP2 interdigitated, and the
 sinks as MSA MSB MSR MSB MSA, with dummies at the ends of each array and guard rings.
@@ -137,8 +143,7 @@ make pictures   # the schematic and layout pictures in doc/
 make test       # signoff run on every configuration in signoff/, then the project's own tests
 ```
 
-`.ci/run` installs what is missing, calls `make test` and prints its time. On a clean clone of commit 4847ae1 with an empty
-HOME, `make test` took 1498 s (25 min) on 8 cores. A later clean-clone run of commit 31b8aa0, which adds the
-20-seed gain row, passed in 1805 s, just over the 30-minute aim. The channel at four conditions (three corners and the
-1.3 V stretch row), each as three window transients side by side, takes most of it.
+`.ci/run` installs what is missing, calls `make test` and prints its time. On a clean clone of commit 7662f02
+with an empty HOME, `make test` took 1166 s (19.4 min) on 8 cores. The channel at four conditions (three
+corners and the 1.3 V stretch row), each as three window transients side by side, takes most of it.
 
