@@ -66,8 +66,9 @@ def read_figures(text, expected):
 
 # A failed stepping method is only a warning when a later method completes the operating point. With no
 # completion after it, the operating point failed, and ngspice would go on from a transient start.
-STEPPING_FAILED = re.compile(r"^\s*Warning: (True gmin|Dynamic gmin|gmin|Source) stepping failed\s*$", re.IGNORECASE)
-STEPPING_DONE = re.compile(r"^\s*Note: (True gmin|Dynamic gmin|gmin|Source) stepping completed\s*$", re.IGNORECASE)
+STEPPING_METHODS = "(True gmin|Dynamic gmin|gmin|Source)"
+STEPPING_FAILED = re.compile(rf"^\s*Warning: {STEPPING_METHODS} stepping failed\s*$", re.IGNORECASE)
+STEPPING_DONE = re.compile(rf"^\s*Note: {STEPPING_METHODS} stepping completed\s*$", re.IGNORECASE)
 
 
 def check_log(text):

@@ -10,8 +10,6 @@ SIGNALS = [("ina", BAND_VOLTS), ("inb", BAND_VOLTS), ("sum", BAND_AMPS)]
 
 def settling(times, errors, band):
     """Last time an error lies outside its band, wherever it starts: 0 if never, the run's end if it ends outside."""
-    if band <= 0:
-        raise measure.MeasurementError(f"band {band}")
     return measure.last_excursion(times, errors, -band, band, times[-1])
 
 
