@@ -146,6 +146,7 @@ make test       # signoff run on every configuration in signoff/, then the proje
 `.ci/run` installs what is missing, calls `make test` and prints its time. On a clean clone of commit 7662f02
 with an empty HOME, `make test` took 1166 s (19.4 min) on 8 cores. A later clean-clone run of commit 1d2d949,
 which changes only the log check's pattern list and the settling post's band check, gave the same verdicts
-and figures in 1343 s. The channel at four conditions (three corners and the 1.3 V stretch row), each as
+in 1343 s, and the same channel counts, zero drift, start-up times and stretch figures (the figures
+compared between the two runs). The channel at four conditions (three corners and the 1.3 V stretch row), each as
 three window transients side by side, takes most of it.
 
