@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists rtl layout channel trim crossings test unit clean pictures
+.PHONY: all netlists rtl layout channel trim crossings test unit clean pictures counter flow
 
 all: netlists rtl layout
 
@@ -44,6 +44,16 @@ rtl: build/rtl/sugrel_counter.vvp
 build/rtl/sugrel_counter.vvp: rtl/sugrel_counter_cosim.sv rtl/sugrel_counter.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+# COUNTER
+# The Icarus benches, each in its own folder under build/
+counter:
+	python3 scripts/counter_sim.py counter_bench
+	python3 scripts/counter_sim.py counter_reset
+
+# The stock OpenROAD flow on three cores, then timing at the slow and fast corners
+flow:
+	bash flow/counter.sh build/flow
 
 # CHANNEL AND TRIM
 channel: all
