@@ -11,7 +11,8 @@ DERATE_EARLY = 0.95
 DERATE_LATE = 1.05
 
 SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$")
-DERATE = re.compile(r"^set_timing_derate\s+(-early|-late)\s+(?:(-cell_delay|-net_delay)\s+)?(\S+)\s*$")
+EDGES = ("-early", "-late")
+KINDS = ("-cell_delay", "-net_delay")
 
 
 class FlowReportError(Exception):
@@ -100,21 +101,21 @@ def check_derate(path):
     """The constraints as the timer held them must derate cells and nets by 5% at least, early and late."""
     derates = {}
     for line in read_text(path).splitlines():
-        if not line.startswith("set_timing_derate"):
+        words = line.split()
+        if not words or words[0] != "set_timing_derate":
             continue
-        match = DERATE.match(line.strip())
-        if not match:
-            raise FlowReportError(f"{path}: unreadable derate: {line.strip()}")
-        edge, kind, value = match.groups()
+        flags = set(words[1:-1])
         try:
-            factor = float(value)
+            factor = float(words[-1])
         except ValueError:
             raise FlowReportError(f"{path}: unreadable derate: {line.strip()}") from None
-        kinds = [kind] if kind else ["-cell_delay", "-net_delay"]
-        for name in kinds:
-            derates[(edge, name)] = factor
-    for edge in ("-early", "-late"):
-        for kind in ("-cell_delay", "-net_delay"):
+        if len(flags) != len(words) - 2 or not flags <= set(EDGES + KINDS):
+            raise FlowReportError(f"{path}: derate of a kind not read here: {line.strip()}")
+        for edge in [flag for flag in EDGES if flag in flags] or EDGES:
+            for kind in [flag for flag in KINDS if flag in flags] or KINDS:
+                derates[(edge, kind)] = factor
+    for edge in EDGES:
+        for kind in KINDS:
             factor = derates.get((edge, kind))
             if factor is None:
                 raise FlowReportError(f"{path}: no {edge} {kind} derate")
