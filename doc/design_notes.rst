@@ -704,3 +704,133 @@ d_cosim port order
 Vector length in a control block
    ``echo`` of ``length()`` inside a control block gave an error in ngspice 45. ``buffer_dc`` reads the
    sweep length through a vector.
+
+Counter
+-------
+
+The counter (``rtl/sugrel_counter.sv``) counts the ones of the bitstream over 256 clocks (long = 0) or
+1024 clocks (long = 1). Its behaviour as the channel uses it, and as ``counter_bench`` holds it:
+
+=============================  ===================================================================
+case                           behaviour
+=============================  ===================================================================
+window                         opens at the rising edge that samples start high, and counts the
+                               bit at each of the next 256 or 1024 rising edges; the bit at the
+                               opening edge is not counted
+end of window                  code and ready change at the last counted edge; code then holds
+                               until the next window ends, and ready falls when the next one opens
+saturation                     a count above 1023 reads 1023 (1024 ones in a long window)
+start during a window          ignored, up to and including the last counted edge
+start high at the end          a window opens at the edge after the last counted one, so windows
+                               run back to back and ready is high for one clock
+long during a window           ignored; long is sampled with start
+reset (rst_n low)              code 0 and ready 0 at once, no window open; a new start is needed
+=============================  ===================================================================
+
+Reset is asynchronous in both directions, so the controller that drives rst_n must release it away
+from a rising edge of clk, as the channel bench does (a quarter period after an edge). The flow
+times that release as a recovery check.
+
+Counter bench
+   ``benches/counter_bench.sv``, run by ``scripts/counter_sim.py counter_bench``, drives one counter
+   with bitstreams that the bench writes (zeros, ones, alternate, a 16-bit LFSR, ones only at the
+   first and last counted edges, ones only at the opening edge and at the edge after the window, all
+   ones but one) and runs ``sugrel_model`` on the same clock and controls with its own bitstream. The
+   reference is a plain count of the ones at the rising edges that the bench expects to be counted,
+   taken from what it sent (or, for the model, from the model's ``bitstream`` port), saturated at
+   1023. After every edge of a window it checks ready low and the code held, and after the last edge
+   ready high and the code equal to the reference. The sequence covers 256- and 1024-clock windows,
+   windows back to back, start raised inside a window and over its last clocks, long flipped inside
+   a window, reset inside a 256- and a 1024-clock window (code and ready cleared at once, then no
+   window for the window's length and 8 clocks more), saturation, and the model at zero, +1% and -1%
+   strain. Every failed check is listed, and ``failures`` is the last figure. An unknown model bit at
+   a sampling edge is a failure, and a watchdog stops a sequence that runs past 20,000 clocks with no
+   figure.
+
+Reset test
+   ``benches/counter_reset.sv``, run by ``scripts/counter_sim.py counter_reset``, starts the counter
+   with every input unknown (the clock too), starts the clock, asserts rst_n with start, long and
+   bitstream still unknown, then drives them to legal levels, releases reset and runs one 256-clock
+   window on an LFSR bitstream. From the assertion of reset on it counts the output bits that are X or
+   Z 1 ns after every clock edge (``unknown_outputs``). A run in which ready did not rise exactly once
+   stops with no figure.
+
+Flow
+   ``flow/counter.sh`` runs the stock ORFS flow (``make finish drc``) for sky130hd in a folder of its
+   own (the bench's run folder, or ``build/flow`` from ``make flow``) on three cores, with
+   ``flow/config.mk`` and ``flow/counter.sdc``. OpenROAD then times the final database with its SPEF at
+   each corner in a session of its own (``flow/sta.tcl``), and ``scripts/flow_report.py`` reads the
+   detailed router's DRC report, KLayout's DRC database and the two timing reports. It fails with no
+   figure when a report is missing or unreadable, when a corner's report names another corner, when
+   ``check_setup`` reports anything, or when the constraints as the timer wrote them back lack a 5%
+   derate, early or late, on cells or nets.
+
+   =====================  ===============================================================
+   setting                value
+   =====================  ===============================================================
+   corners                slow: ``ss_n40C_1v40``, fast: ``ff_n40C_1v65`` (they bracket 1.4 to
+                          1.6 V and 0 to 70 C)
+   floorplan              die 90 x 90 um, core 70 x 70 um, placement density 0.5
+   repair                 hold and setup margins 0.1 ns; after the tree the SDC is read again
+                          with propagated clocks and timing is repaired (``flow/post_cts.tcl``)
+   clock                  10,000 ns, uncertainty 0.2 ns setup and 0.05 ns hold
+   start, long, rst_n     input delay 2,500 ns min, 7,500 ns max (a quarter period from an edge)
+   bitstream              input delay 4,500 ns min, 5,500 ns max (changes near the fall of phi1)
+   code, ready            output delay 0 min, 2,000 ns max, 10 fF
+   drivers                ``sky130_fd_sc_hd__buf_2`` on every input
+   derate                 0.95 early and 1.05 late, on cells and on nets
+   DRC                    the stock KLayout deck, run from a copy set to one thread
+   =====================  ===============================================================
+
+   The SPEF comes from the flow's one OpenRCX rule set, so both corners are timed on nominal
+   parasitics. The slack margins are far larger than the spread of the wires of a block this size.
+
+Figures
+   Each from ``signoff sim signoff/sugrel.toml BENCH --corner tt`` (the benches have no corners).
+
+   ==================================  ==========  ===========================================
+   figure                              value       run
+   ==================================  ==========  ===========================================
+   ``counter_bench.failures``          0           counter_bench, on a stand-in model (below)
+   ``counter_reset.unknown_outputs``   0           counter_reset, 550 samples
+   ``counter_flow.drc_violations``     0           counter_flow (router 0, KLayout 0)
+   ``counter_flow.setup_slack_ns``     2495.618    counter_flow, slow corner (fast: 2499.063)
+   ``counter_flow.hold_slack_ns``      0.328       counter_flow, fast corner (slow: 1.545)
+   ==================================  ==========  ===========================================
+
+   The flow and its DRC take 73 to 82 s of wall time on three cores, and the two timing sessions a
+   few seconds more. The worst setup path runs from start, and the worst hold path is a register's
+   own feedback.
+
+   The model was not yet committed when these runs were made, so ``counter_bench`` ran on a small
+   first-order charge-balance stand-in with the model's ports, kept outside the project. It counted
+   128, 223 and 31 in 256 clocks at zero, +1% and -1%.
+
+Bench checked against slips
+   On scratch copies of the RTL, with the same stand-in model, outside CI:
+
+   - the end-of-window test inverted (``tests/faults/window_one_clock.patch``, each window one clock
+     long): 34,534 failures, also through ``signoff sim`` on a patched copy of the project,
+   - a 255-clock short window: 64 failures,
+   - the code cleared when a window opens: 20,992 failures,
+   - the saturation removed: 1 failure (the 1024 ones read 0),
+   - the code left out of the reset (reset test): ``unknown_outputs`` 5,330.
+
+Timing report section broke the first flow run
+   The first run of ``flow/counter.sh`` ended after the flow with "wrong # args" in ``flow/sta.tcl``,
+   whose last report section passed an empty ``puts`` through ``uplevel``. The section was dropped.
+
+String patterns in Icarus
+   The first counter bench chose its patterns by a ``case`` on strings. Icarus 13 compiled it, and
+   vvp printed "%cmp/u operand width mismatch" for every bit filled, so every pattern came out zero,
+   and the watchdog (then 12,000 clocks) stopped the sequence, which takes 14,586 clocks. The patterns
+   are now an enum and the watchdog is at 20,000 clocks.
+
+Run folder of the Icarus runner
+   With a relative ``--out`` folder, vvp ran in that folder and could not open the image under the
+   same relative path. The runner now resolves the folder first.
+
+Derate order in the written SDC
+   OpenSTA writes a derate that covers only cells as ``set_timing_derate -cell_delay -early``, kind
+   before edge. A trial ``write_sdc`` showed it before the parser first ran, and the parser now reads
+   the flags in any order and refuses any flag that it does not know.
