@@ -783,7 +783,7 @@ Flow
    =====================  ===============================================================
 
    The SPEF comes from the flow's one OpenRCX rule set, so both corners are timed on nominal
-   parasitics. The slack margins are far larger than the spread of the wires of a block this size.
+   parasitics, not on maximum RC at the slow corner and minimum RC at the fast one.
 
 Figures
    Each from ``signoff sim signoff/sugrel.toml BENCH --corner tt`` (the benches have no corners).
@@ -803,14 +803,17 @@ Figures
    own feedback.
 
    The model was not yet committed when these runs were made, so ``counter_bench`` ran on a small
-   first-order charge-balance stand-in with the model's ports, kept outside the project. It counted
-   128, 223 and 31 in 256 clocks at zero, +1% and -1%.
+   first-order charge-balance stand-in with the model's ports, kept outside the project, and again on
+   a working copy of ``model/sugrel_model.sv`` of that time, with its nominal parameters. Both read 0
+   failures over 58,332 checks and 14,586 clocks, and counted 128, 223 and 31 in 256 clocks at zero,
+   +1% and -1%.
 
 Bench checked against slips
    On scratch copies of the RTL, with the same stand-in model, outside CI:
 
    - the end-of-window test inverted (``tests/faults/window_one_clock.patch``, each window one clock
-     long): 34,534 failures, also through ``signoff sim`` on a patched copy of the project,
+     long): 34,534 failures, also through ``signoff sim`` on a patched copy of the project, and 33,154
+     on the model's working copy,
    - a 255-clock short window: 64 failures,
    - the code cleared when a window opens: 20,992 failures,
    - the saturation removed: 1 failure (the 1024 ones read 0),
