@@ -89,8 +89,8 @@ module counter_bench;
   endfunction
 
   // PATTERNS
-  // pattern[0] is sent at the start edge and pattern[clocks + 1] at the edge after the window, so a
-  // window that is one clock early or late counts a bit that the reference does not
+  // pattern[0] is sent at the start edge, so a window that opens a clock early counts a bit that the
+  // reference does not; one that ends a clock late fails the ready check at the last edge
   typedef enum {ZEROS, ONES, ALTERNATE, RANDOM, ENDS, OUTSIDE, ONE_ZERO} kind_t;
 
   logic pattern[0:1025];
@@ -108,8 +108,8 @@ module counter_bench;
         ONES:      pattern[k] = 1'b1;
         ALTERNATE: pattern[k] = k[0];
         RANDOM:    pattern[k] = next_random();
-        ENDS:      pattern[k] = (k == 0 || k == 1 || k == clocks || k == clocks + 1);
-        OUTSIDE:   pattern[k] = (k == 0 || k == clocks + 1);
+        ENDS:      pattern[k] = (k == 0 || k == 1 || k == clocks);
+        OUTSIDE:   pattern[k] = (k == 0);
         ONE_ZERO:  pattern[k] = (k != clocks / 2);
       endcase
     end

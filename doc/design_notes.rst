@@ -734,8 +734,8 @@ times that release as a recovery check.
 Counter bench
    ``benches/counter_bench.sv``, run by ``scripts/counter_sim.py counter_bench``, drives one counter
    with bitstreams that the bench writes (zeros, ones, alternate, a 16-bit LFSR, ones only at the
-   first and last counted edges, ones only at the opening edge and at the edge after the window, all
-   ones but one) and runs ``sugrel_model`` on the same clock and controls with its own bitstream. The
+   opening edge and the first and last counted edges, a one only at the opening edge, all ones but
+   one) and runs ``sugrel_model`` on the same clock and controls with its own bitstream. The
    reference is a plain count of the ones at the rising edges that the bench expects to be counted,
    taken from what it sent (or, for the model, from the model's ``bitstream`` port), saturated at
    1023. After every edge of a window it checks ready low and the code held, and after the last edge
@@ -798,8 +798,8 @@ Figures
    ``counter_flow.hold_slack_ns``      0.328       counter_flow, fast corner (slow: 1.545)
    ==================================  ==========  ===========================================
 
-   The flow and its DRC take 73 to 82 s of wall time on three cores, and the two timing sessions a
-   few seconds more. The worst setup path runs from start, and the worst hold path is a register's
+   The flow and its DRC take 73 to 87 s of wall time on three cores, and the whole bench about 90 s
+   (``make flow``: 89 s). The worst setup path runs from start, and the worst hold path is a register's
    own feedback.
 
    The model was not yet committed when these runs were made, so ``counter_bench`` ran on a small

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Takes sugrel_counter through the stock OpenROAD flow, times it at each corner and prints the figures.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -27,14 +26,17 @@ fi
 echo "flow_seconds = $(( $(date +%s) - start ))"
 
 # TIMING AT EACH CORNER
+# Each corner's Liberty as the flow's configuration gives it
 results="$work/results/sky130hd/sugrel_counter/base"
-libs="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
-declare -A liberty=(
-  [slow]="$libs/sky130_fd_sc_hd__ss_n40C_1v40.lib"
-  [fast]="$libs/sky130_fd_sc_hd__ff_n40C_1v65.lib"
-)
 for corner in slow fast; do
-  if ! STA_CORNER=$corner STA_LIBERTY="${liberty[$corner]}" STA_RESULTS="$results" \
+  variable="${corner^^}_LIB_FILES"
+  liberty=$(make -s -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    PROJECT_ROOT="$root" "print-$variable" | sed -n "s/^$variable: //p")
+  if [ ! -f "$liberty" ]; then
+    echo "counter.sh: no single Liberty file for the $corner corner (got '$liberty')" >&2
+    exit 1
+  fi
+  if ! STA_CORNER=$corner STA_LIBERTY="$liberty" STA_RESULTS="$results" \
       STA_REPORT="$work/sta_$corner.rpt" COUNTER_SDC="$root/flow/counter.sdc" \
       openroad -no_init -no_splash -exit -threads 1 "$root/flow/sta.tcl" > "$work/sta_$corner.log" 2>&1; then
     tail -20 "$work/sta_$corner.log"

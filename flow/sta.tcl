@@ -1,4 +1,3 @@
-# Sign-off timing of the routed counter at one corner, from the final database and its SPEF
 foreach name {STA_CORNER STA_LIBERTY STA_RESULTS STA_REPORT COUNTER_SDC} {
   if {![info exists ::env($name)]} {
     puts stderr "sta.tcl: $name is not set"
