@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists rtl layout channel trim crossings test unit clean pictures counter flow
+.PHONY: all netlists rtl layout channel trim crossings test unit clean pictures
 
 all: netlists rtl layout
 
@@ -45,16 +45,6 @@ build/rtl/sugrel_counter.vvp: rtl/sugrel_counter_cosim.sv rtl/sugrel_counter.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-# COUNTER
-# The Icarus benches, each in its own folder under build/
-counter:
-	python3 scripts/counter_sim.py counter_bench
-	python3 scripts/counter_sim.py counter_reset
-
-# The stock OpenROAD flow on three cores, then timing at the slow and fast corners
-flow:
-	bash flow/counter.sh build/flow
-
 # CHANNEL AND TRIM
 channel: all
 	signoff sim signoff/sugrel.toml channel --corner tt
@@ -70,6 +60,18 @@ trim-%: all
 # Outside CI: each block's shortest bench at the corners of crossings/sugrel_crossings.toml
 crossings: all
 	python3 scripts/crossings.py
+
+# COUNTER
+# The Icarus benches, each in its own folder under build/, and the stock OpenROAD flow on three
+# cores with timing at the slow and fast corners
+.PHONY: counter flow
+
+counter:
+	python3 scripts/counter_sim.py counter_bench
+	python3 scripts/counter_sim.py counter_reset
+
+flow:
+	bash flow/counter.sh build/flow
 
 # TESTS
 unit:

@@ -5,9 +5,9 @@ module counter_bench;
 
   // The window opens at the rising edge that samples start (edge 0) and counts the bit at each of the
   // next 256 or 1024 rising edges. The code and ready change at the last of them, and the code is held
-  // until the next window ends. Start is ignored while a window is open, and a window that ends while
-  // start is high is followed at once by the next one. Reset clears code and ready at once and leaves
-  // no window open: the counter then waits for a new start.
+  // until the next window ends. Start is ignored while a window is open, up to and including its last
+  // edge, and start high at the edge after it opens the next window at once. Reset clears code and
+  // ready at once and leaves no window open: the counter then waits for a new start.
 
   localparam real PERIOD = 10000.0;            // 100 kHz (ns)
   localparam int MAX_CLOCKS = 20000;           // watchdog
