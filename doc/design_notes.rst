@@ -802,18 +802,18 @@ Figures
    (``make flow``: 89 s). The worst setup path runs from start, and the worst hold path is a register's
    own feedback.
 
-   The model was not yet committed when these runs were made, so ``counter_bench`` ran on a small
-   first-order charge-balance stand-in with the model's ports, kept outside the project, and again on
-   a working copy of ``model/sugrel_model.sv`` of that time, with its nominal parameters. Both read 0
-   failures over 58,332 checks and 14,586 clocks, and counted 128, 223 and 31 in 256 clocks at zero,
-   +1% and -1%.
+   The bench was written before the model landed. It ran first on a small first-order charge-balance
+   stand-in with the model's ports, kept outside the project, and then, through ``signoff sim``, on a
+   copy of the project with ``model/sugrel_model.sv`` merged in, at the model's nominal parameters.
+   Both read 0 failures over 58,332 checks and 14,586 clocks, and counted 128, 223 and 31 in 256 clocks
+   at zero, +1% and -1%.
 
 Bench checked against slips
-   On scratch copies of the RTL, with the same stand-in model, outside CI:
+   On scratch copies of the RTL, with the stand-in model unless a line says otherwise, outside CI:
 
    - the end-of-window test inverted (``tests/faults/window_one_clock.patch``, each window one clock
-     long): 34,534 failures, also through ``signoff sim`` on a patched copy of the project, and 33,154
-     on the model's working copy,
+     long): 34,534 failures on the stand-in, and 33,154 through ``signoff sim`` on a patched copy of
+     the project with the model merged in,
    - a 255-clock short window: 64 failures,
    - the code cleared when a window opens: 20,992 failures,
    - the saturation removed: 1 failure (the 1024 ones read 0),
