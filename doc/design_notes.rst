@@ -791,7 +791,7 @@ Figures
    ==================================  ==========  ===========================================
    figure                              value       run
    ==================================  ==========  ===========================================
-   ``counter_bench.failures``          0           counter_bench, on a stand-in model (below)
+   ``counter_bench.failures``          0           counter_bench, model merged in (below)
    ``counter_reset.unknown_outputs``   0           counter_reset, 550 samples
    ``counter_flow.drc_violations``     0           counter_flow (router 0, KLayout 0)
    ``counter_flow.setup_slack_ns``     2495.618    counter_flow, slow corner (fast: 2499.063)
