@@ -113,6 +113,25 @@ while code < 127
   let code = code + 1
 end
 
+* CURRENT BY CODE
+* For the datasheet's plot: code and current (A) in dac_codes.txt
+let code_number = vector(128)
+let code_current = base + 0*code_number
+let code = 0
+while code < 128
+  let rest = code
+  let b = 0
+  while b < 7
+    if rest - 2*floor(rest/2) = 1
+      let code_current[code] = code_current[code] + weight[b]
+    end
+    let rest = floor(rest/2)
+    let b = b + 1
+  end
+  let code = code + 1
+end
+wrdata dac_codes.txt code_number code_current
+
 * FIGURES
 let lsb_na = lsb*1e9
 let step_max_lsb = step_max/lsb
