@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists rtl layout channel trim crossings test unit clean pictures
+.PHONY: all netlists rtl layout channel trim crossings test unit clean pictures plots
 
 all: netlists rtl layout
 
@@ -44,6 +44,13 @@ rtl: build/rtl/sugrel_counter.vvp
 build/rtl/sugrel_counter.vvp: rtl/sugrel_counter_cosim.sv rtl/sugrel_counter.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+# DATASHEET PLOTS
+# From the run folders of a whole signoff run, or from others given as PLOT_RUNS
+PLOT_RUNS ?= build/signoff/sugrel
+
+plots:
+	python3 scripts/datasheet_plots.py $(PLOT_RUNS) doc
 
 # CHANNEL AND TRIM
 channel: all

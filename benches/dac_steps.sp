@@ -130,6 +130,7 @@ while code < 128
   end
   let code = code + 1
 end
+setscale code_number
 wrdata dac_codes.txt code_number code_current
 
 * FIGURES

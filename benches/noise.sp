@@ -48,8 +48,9 @@ xdac vdd 0 vbp t6 t5 t4 t3 t2 t1 t0 sum trim_dac
 xswitch vdd 0 irefp irefn bit bitb sum vdump ref_switch
 
 * INTEGRATOR
-* C_INT as in the channel. The 1 TH inductor carries the held bit's net current at DC and sets the
-* operating point, and its impedance is 300 times that of C_INT at 0.1 Hz, the lowest frequency read.
+* C_INT as in the channel. The 1 TH inductor carries the held bit's net current and sets the operating
+* point. Every current into sum sees the same feedback, so the inductor does not move the input-referred
+* figure, and it only takes an eighth of the OTA's own noise current at 0.1 Hz, where that term is negligible.
 xota vdd 0 sum vsum vint vbn_ota ota
 xcint1 sum vint sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4 mult=1
 xcint2 sum vint sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4 mult=1
@@ -97,7 +98,7 @@ noise v(vint) itest dec 40 0.1 1meg 1
 let f = noise1.frequency
 let high = noise1.inoise_spectrum^2
 let low = noise3.inoise_spectrum^2
-let density = high*(high >= low) + low*(low > high)
+let density = high*(high ge low) + low*(low gt high)
 let points = length(f)
 
 * SHARES
@@ -114,13 +115,13 @@ let reference = op1.v(reference_level)
 let df = f[1,points-1] - f[0,points-2]
 
 let x = pi*f*256*period
-let power = density*((sin(x)/x)^2*(x < 4*pi) + 0.5/x^2*(x >= 4*pi))
+let power = density*((sin(x)/x)^2*(x lt 4*pi) + 0.5/x^2*(x ge 4*pi))
 let area = mean((power[1,points-1] + power[0,points-2])*df/2)*(points - 1)
 let noise_256_na = sqrt(area)*1e9
 let noise_256_counts = noise_256_na/(2e9*reference/256)
 
 let x = pi*f*1024*period
-let power = density*((sin(x)/x)^2*(x < 4*pi) + 0.5/x^2*(x >= 4*pi))
+let power = density*((sin(x)/x)^2*(x lt 4*pi) + 0.5/x^2*(x ge 4*pi))
 let area = mean((power[1,points-1] + power[0,points-2])*df/2)*(points - 1)
 let noise_1024_na = sqrt(area)*1e9
 let noise_1024_counts = noise_1024_na/(2e9*reference/1024)

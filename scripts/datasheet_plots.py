@@ -262,12 +262,6 @@ class Panel:
         if name:
             self.legend.append((name, color, "hollow" if hollow else "point", None))
 
-    def bars(self, xs, ys, color, width):
-        for a, b in zip(xs, ys):
-            left, right = self.x(a - width / 2), self.x(a + width / 2)
-            top, base = sorted([self.y(b), self.y(max(self.y_range[0], 0))])
-            self.items.append(f'<rect x="{left:.1f}" y="{top:.1f}" width="{right - left:.1f}" height="{base - top:.1f}" fill="{color}"/>')
-
     def svg(self):
         parts = [f'<rect x="{self.left}" y="{self.top}" width="{self.right - self.left}" height="{self.bottom - self.top}" fill="none" stroke="#333"/>']
         for value in ticks(*self.x_range):
@@ -374,8 +368,7 @@ def plot_buffer(runs, folder):
 
 
 def plot_nulls(runs, folder):
-    path = find(runs, "values.csv")
-    samples = read_mismatch_nulls(path)
+    path, samples = mismatch_samples(runs)
     panel = Panel("sample", "untrimmed null, % of trim range", (-1, max(sample_of(where) for where, _ in samples) + 1),
                   (0, 100), 56, 380)
     panel.line([-1, 1000], [80, 80], "#c0392b", "limit 80%", "6,4")
@@ -389,13 +382,26 @@ def plot_nulls(runs, folder):
                   f"trim_dc mismatch run at tt, schematic with extracted buffer; {path}", Path(folder, "datasheet_nulls.png"), 490)
 
 
+def mismatch_samples(runs):
+    """The first values.csv among the run folders that holds the mismatch row, and its samples."""
+    tables = [Path(run, "spec", "values.csv") for run in runs if Path(run, "spec", "values.csv").is_file()]
+    if not tables:
+        raise measure.MeasurementError(f"no spec/values.csv in {', '.join(str(run) for run in runs)}")
+    for table in tables:
+        if NULL_ROW in {row["row"] for row in read_csv(table, ["row", "where", "value"])}:
+            return table, read_mismatch_nulls(table)
+    raise measure.MeasurementError(f"no values of {NULL_ROW} in {', '.join(str(table) for table in tables)}")
+
+
 def plot_dac(runs, folder):
     path = find(runs, "dac_steps", "tt", "dac_codes.txt")
     steps = dac_steps_lsb(read_dac_codes(path))
     codes = list(range(1, DAC_CODES))
-    panel = Panel("code (step from code - 1)", "step (LSB)", (0, 128), (0, 1.4), 56, 380)
-    panel.bars(codes, steps, "#1f5fa8", 0.7)
+    panel = Panel("code (step from code - 1)", "step (LSB)", (0, 128), (min(0.8, min(steps) - 0.05), max(1.3, max(steps) + 0.05)), 56, 380)
     panel.line([0, 128], [1.2, 1.2], "#c0392b", "limit 1.2 LSB", "6,4")
+    panel.line([0, 128], [1.0, 1.0], "#888", None, "2,3", width=1)
+    panel.line(codes, steps, "#9bb7d9", width=1)
+    panel.points(codes, steps, "#1f5fa8", "step, mean step = 1 LSB", size=2.5)
     worst, step = largest(steps)
     write_picture([panel], f"Trim DAC steps by code (largest {step:.3f} LSB at code {codes[worst]})",
                   f"schematic, nominal devices; run {run_name(path)}", Path(folder, "datasheet_dac_steps.png"), 490)

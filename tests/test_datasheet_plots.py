@@ -168,6 +168,19 @@ class RunFolders(unittest.TestCase):
         self.assertIn("plot_counts", output.getvalue())
         self.assertEqual(list((folder / "plots").iterdir()), [])
 
+    def test_values_table_that_holds_the_row(self):
+        folders = [Path(tempfile.mkdtemp()) for _ in range(3)]
+        for folder in folders:
+            self.addCleanup(shutil.rmtree, folder)
+            (folder / "spec").mkdir()
+        shutil.copy(CASES / "plots_values_no_row.csv", folders[0] / "spec" / "values.csv")
+        shutil.copy(CASES / "plots_values.csv", folders[2] / "spec" / "values.csv")
+        path, samples = plots.mismatch_samples(folders)
+        self.assertEqual(path, folders[2] / "spec" / "values.csv")
+        self.assertEqual(len(samples), 4)
+        with self.assertRaises(measure.MeasurementError):
+            plots.mismatch_samples(folders[:2])
+
     def test_first_folder_holding_the_file(self):
         first, second = Path(tempfile.mkdtemp()), Path(tempfile.mkdtemp())
         self.addCleanup(shutil.rmtree, first)

@@ -1,0 +1,211 @@
+# Sugrel pressure-sensor front end
+
+Sugrel is the front end of an implantable pressure monitor, a SKY130 hard macro for 1.4 to 1.6 V and
+0 to 70 C. It reads one active piezoresistor against an unstrained 10 kOhm reference on the same sensor
+die by current-mode sensing. A differential buffer of PMOS flipped voltage followers holds both element
+pins 150 mV below VDD and passes their difference current (±150 nA for ±1% strain) to a summing node,
+where a 7-bit trim DAC cancels the offset. A continuous-time charge-balance integrator with a ±200 nA
+reference turns the difference into a first-order bitstream, and a 10-bit counter reads it over 256 or
+1024 clocks of a 100 kHz clock. The channel draws 132 uW at 1.5 V, sensor current included. The circuit
+follows "Low-Voltage Current-Sensing CMOS Interface Circuit for Piezo-Resistive Pressure Sensor"
+(A. Thanachayanont and S. Sangtong, ETRI Journal 29(1), 2007), Sections III and IV.
+
+The IP is not signed off. Its last whole sign-off run ended SIGNOFF OPEN: every binding row on
+transistors is met, and the model, the counter's bench and flow, and the zero-drift stretch row under
+mismatch are still open.
+
+## Pins
+
+The analog channel is the SPICE cell `sugrel`, and the counter is the SystemVerilog module
+`sugrel_counter`, whose `bitstream` input takes the channel's `bit`.
+
+| pin | direction | level or current | function |
+|---|---|---|---|
+| `vdd` | supply | 1.4 to 1.6 V | supply of the channel and of the sensor elements |
+| `vss` | supply | 0 V | ground |
+| `ina` | analog input | held at `vhold`, about 15 uA in | active element's pin; the element runs from VDD to this pin |
+| `inb` | analog input | held at `vhold`, about 15 uA in | reference element's pin |
+| `vhold` | analog input | VDD − 150 mV, 1.3 uA | hold level of both element pins, from a source of 100 Ohm or less |
+| `ibias` | current input | 2 uA sourced into the pin | master bias |
+| `irefp` | current input | 200 nA sourced into the pin, pin at most VDD − 0.1 V | positive reference, sourced into the summing node while bit = 0 |
+| `irefn` | current input | 200 nA sunk from the pin, pin at least 0.2 V | negative reference, sunk from the summing node while bit = 1 |
+| `clk` | digital input | 0 / VDD, 100 kHz | modulator clock |
+| `t6` .. `t0` | digital inputs | 0 / VDD, static | trim code, `t6` the most significant bit |
+| `bit` | digital output | 0 / VDD, 2 pF load | bitstream; changes within 100 ns after the fall of phi1 and is read on the rising edge of `clk` |
+
+| counter pin | direction | function |
+|---|---|---|
+| `clk` | input | the channel's clock; every action is on its rising edge |
+| `rst_n` | input | asynchronous reset, active low |
+| `start` | input | sampled on the rising edge of `clk`; opens a window at the next edge |
+| `long` | input | 1: 1024-clock window, 0: 256-clock window |
+| `bitstream` | input | the channel's `bit` |
+| `code[9:0]` | output | count of ones in the last window, saturating at 1023 |
+| `ready` | output | asserted when `code` holds the count of a finished window |
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply | 1.4 to 1.6 V (1.5 V typical), through 1 Ohm in the testbenches |
+| temperature | 0 to 70 C |
+| clock | 100 kHz, 5 ns edges, from a 1 kOhm source |
+| bias current | 2 uA into `ibias`, source of 1 GOhm and 1 pF |
+| reference currents | 200 nA each, sources of 10 GOhm and 1 pF returned to their own rail |
+| hold drop | 150 mV below VDD, through 100 Ohm |
+| sensor elements | 10 kOhm each, ±1% baseline tolerance, temperature coefficient 2e-3 /K shared by both, ±1% strain on the active one |
+| pin loads | 2 pF on `ina` and on `inb`, 2 pF on `bit` |
+| trim pins | driven through 1 kOhm |
+
+The corners used throughout are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, 0 C, high resistors and
+capacitors) and ff_hot (ff, 1.6 V, 70 C, low resistors and capacitors).
+
+## Transfer function
+
+The summing node receives I_in = I_reference − I_active, positive when strain raises the active
+element. The loop settles at a ones density of (1 + I_in / 200 nA) / 2, so an n-clock count is
+
+    N = n / 2 × (1 + I_in / 200 nA)
+
+A 256-clock count reads about 31, 128 and 223 at −1%, zero and +1% strain, which is 1.56 nA a count and
+192 counts over full scale. A 1024-clock count has four times the counts, at 0.39 nA a count.
+
+## Electrical characteristics
+
+Every figure below comes from the `signoff run signoff/sugrel.toml` that CI made on a clean clone of
+commit 7662f02, except where the run column names another. In every bench the buffer is its extracted
+layout (capacitance only) and every other cell is its schematic with junction areas. Where a row holds
+at every corner, the worst corner is given. Limits are the specification's, and rows marked "own" are
+the project's own.
+
+| figure | value | limit | corner | source | run |
+|---|---|---|---|---|---|
+| buffer difference-current gain (`buffer_dc.gain`) | 0.99906 | 0.98 to 1.02 | ss_cold | extracted buffer | CI 7662f02 |
+| buffer gain, 20 seeds (own, `buffer_dc.gain`) | 0.99317 | 0.98 to 1.02 | tt, sample 5 | extracted buffer | CI 7662f02 |
+| buffer nonlinearity after trim (`buffer_dc.nl_pct`) | 0.0001% FS | 0.3% FS | every corner | extracted buffer | CI 7662f02 |
+| buffer nonlinearity, stretch | 0.0001% FS | 0.15% FS | every corner | extracted buffer | CI 7662f02 |
+| follower loop phase margin (`fvf_loop.pm_deg`) | 63.4 deg | 60 deg or more | ss_cold | extracted buffer | CI 7662f02 |
+| buffer alone, gain (`buffer_alone.gain`) | 0.99903 to 0.99919 | 0.98 to 1.02 | every corner | extracted buffer | CI 7662f02 |
+| untrimmed null, 40 seeds at 1.4 V, 0 and 70 C (`trim_dc.use_pct`) | 50.8% of the trim range | 80% | tt, sample 7 at 0 C | schematic, extracted buffer | CI 7662f02 |
+| untrimmed offset (own, `trim_dc.offset_na`) | −0.34 nA | ±650 nA | ss_cold | schematic, extracted buffer | CI 7662f02 |
+| zero-pressure error after trim (`channel.zero_err_pct`) | 0% FS | ±4% FS | every corner | schematic, extracted buffer | CI 7662f02 |
+| zero-pressure error at typical (own) | 0% FS | ±2.2% FS | tt | schematic, extracted buffer | CI 7662f02 |
+| count error at +1%, typical (`channel.fs_err_pct`) | 0.50% FS | ±3% FS | tt | schematic, extracted buffer | CI 7662f02 |
+| count error at +1%, every corner (`channel.fs_err_pct`) | 0.50% FS | ±5% FS | tt | schematic, extracted buffer | CI 7662f02 |
+| count error at +1% and 1.3 V, stretch | −0.55% FS | ±3% FS | tt | schematic, extracted buffer | CI 7662f02 |
+| power over a conversion (`channel.power_uw`) | 131.9 uW | 220 uW | tt | schematic, extracted buffer | CI 7662f02 |
+| counter against the bitstream (own, `channel.count_mismatch`) | 0 counts | 0 | every corner and 1.3 V | schematic, extracted buffer | CI 7662f02 |
+| change of bit from the fall of phi1 (own, `channel.bit_late_ns`) | 19.3 ns | 100 ns | ss_cold | schematic, extracted buffer | CI 7662f02 |
+| integrator phase margin (`ota_loop.pm_deg`) | 94.9 deg | 60 deg or more | ff_hot | schematic | CI 7662f02 |
+| OTA DC gain (own, `ota_loop.dc_gain_db`) | 90.5 dB | 60 dB or more | ss_cold | schematic | CI 7662f02 |
+| OTA input pair margin (own, `ota_loop.pair_margin_v`) | 0.362 V | 0.1 V or more | ff_hot | schematic | CI 7662f02 |
+| start-up with the DAC as load (`startup.settle_us`) | 47.9 us | 100 us | ss_cold | schematic, extracted buffer | CI 7662f02 |
+| largest DAC step, nominal (own, `dac_steps.step_max_lsb`) | 1.024 LSB | 1.2 LSB | ff_hot | schematic | CI 7662f02 |
+| largest DAC step, 40 seeds (own, `trim_dc.dac_step_max_lsb`) | 1.134 LSB | 1.2 LSB | tt, sample 12 at 0 C | schematic, extracted buffer | CI 7662f02 |
+| reference balance (own, `ref_switch.balance_na`) | −0.020 nA | ±0.5 nA | ff_hot | schematic | CI 7662f02 |
+| wrong decisions of the clocked cells (own, `clocked_check.decision_errors`) | 0 | 0 | every corner | schematic | CI 7662f02 |
+| bit delay after phi1 falls (own, `clocked_check.bit_delay_ns`) | 35.4 ns | 1000 ns | ss_cold | schematic | CI 7662f02 |
+| zero drift after one trim (own, `zero_drift.drift_na`) | −0.74 nA | ±12 nA | ff_hot | schematic, extracted buffer | CI 7662f02 |
+| zero drift, 40 seeds (own, stretch, unmet) | +80.7 nA | ±12 nA | tt, sample 6 | schematic, extracted buffer | CI 7662f02 |
+| channel INL over 1024 clocks (`model.inl_pct`) | not yet run | 0.5% FS | | model | |
+| model against transistors, 256 clocks at +1% (`model.count_diff`) | not yet run | ±4 counts | | model | |
+| counter's self-checking bench (`counter_bench.failures`) | not yet run | 0 | | logic | |
+| counter's reset test (`counter_reset.unknown_outputs`) | not yet run | 0 | | logic | |
+| counter's routing (`counter_flow.drc_violations`) | not yet run | 0 | | logic | |
+| counter's setup slack, 5% derate (`counter_flow.setup_slack_ns`) | not yet run | 0 ns or more | | logic | |
+| counter's hold slack, 5% derate (`counter_flow.hold_slack_ns`) | not yet run | 0 ns or more | | logic | |
+| input-referred noise, 256 clocks (estimate, no row) | NOISE_256 | none | NOISE_256_CORNER | schematic, extracted buffer | `noise` bench, see below |
+
+The buffer's layout passes `signoff run signoff/fvf_buffer.toml` with zero DRC errors in the kit's
+KLayout deck and in Magic's rules and an LVS match.
+
+![fvf_buffer layout](fvf_buffer_layout.png)
+
+## Counts and curves
+
+The curves below were made by `scripts/datasheet_plots.py` (`make plots`) from `signoff sim` runs of
+this project at commit COMMIT, with the buffer extracted and the other cells as schematics.
+
+| run | command |
+|---|---|
+| channel | `signoff sim signoff/sugrel.toml channel --corner CORNER --samples 0 --out build/runs/channel_CORNER`, for tt, ss_cold and ff_hot |
+| buffer_dc | `signoff sim signoff/sugrel.toml buffer_dc --corner tt,ss_cold,ff_hot --samples 0 --out build/runs/buffer_dc` |
+| dac_steps | `signoff sim signoff/sugrel.toml dac_steps --corner tt,ss_cold,ff_hot --out build/runs/dac_steps` |
+| trim_dc | `signoff sim signoff/sugrel.toml trim_dc --corner tt --samples 40 --at vdd=1.4 --out build/runs/trim_dc_mismatch` |
+| noise | `signoff sim signoff/sugrel.toml noise --corner CORNER --out build/runs/noise_CORNER` |
+
+The channel runs gave the same trim codes and counts as the CI run.
+
+| corner | trim code | residual (LSB) | count at −1% | count at zero | count at +1% | ideal at +1% | power (uW) |
+|---|---|---|---|---|---|---|---|
+| tt | 64 | −0.008 | 30 | 128 | 224 | 223.0 | 131.9 |
+| ss_cold | 64 | −0.023 | 25 | 128 | 228 | 228.5 | 122.7 |
+| ff_hot | 64 | FF_RESIDUAL | FF_MINUS | FF_ZERO | FF_PLUS | 215.5 | FF_POWER |
+
+![Count against input](datasheet_counts.png)
+
+The counts follow the ideal line within a count or two at every corner. The input current of a given
+strain falls with temperature with the elements' coefficient, so the +1% count is lower at ff_hot (70 C)
+than at ss_cold (0 C). The model's 1024-clock counts are drawn on the same axes once a model run exists.
+
+![Buffer residual](datasheet_buffer_residual.png)
+
+BUFFER_TEXT
+
+![Untrimmed nulls](datasheet_nulls.png)
+
+NULLS_TEXT
+
+![DAC steps](datasheet_dac_steps.png)
+
+DAC_TEXT
+
+![Channel waveforms](datasheet_waves.png)
+
+The integrator ramps down while bit = 0 and the reference sources 200 nA, and ramps up faster while
+bit = 1. bit changes only just after a fall of phi1 and holds for a whole period.
+
+## Trim procedure
+
+The offset at the summing node is trimmed once at each corner, with zero pressure on the active
+element. `make trim` runs the procedure at tt, ss_cold and ff_hot (`scripts/trim.py`, called from the
+channel bench) and writes the codes to `doc/trim_codes.csv`.
+
+1. A DC bench holds the summing node at vsum, as the integrator does, and holds bit at 1 and then at 0.
+2. The summing-node current is read with every trim bit off and with each bit alone. Because the node
+   is held, the bits add, so these eight operating points give the current of all 128 codes.
+3. The current at each code is averaged over the two bit states. The average is the balance at a ones
+   density of 0.5, so it cancels the buffer's offset and any difference of the two reference currents
+   together.
+4. The code nearest zero and its two neighbours are run again directly, and the one with the smallest
+   average is chosen.
+5. The chosen code is confirmed by one 256-clock count of the channel's transient at zero strain,
+   which must read 128 within the zero-error limit.
+
+| corner | trim code | residual (LSB) | count at zero |
+|---|---|---|---|
+| tt | 64 | −0.008 | 128 |
+| ss_cold | 64 | −0.023 | 128 |
+| ff_hot | 64 | 0.014 | 128 |
+
+A user applies the code of `doc/trim_codes.csv` to `t6` .. `t0` as static levels, `t6` the most
+significant bit. Each code step moves the summing-node current by 15.6 nA (one LSB at tt), and code 64
+is the DAC's mid-scale, where its output is zero. A part with other elements is trimmed the same way,
+with its own elements at zero pressure, and the code is stored wherever the system keeps its
+calibration.
+
+## Zero drift after one trim
+
+The `zero_drift` bench trims at 27 C and 1.5 V, keeps that code, and reads the summing-node current,
+averaged over the two bit states, at 0 C and 1.4 V and at 70 C and 1.6 V. On nominal devices the drift
+is within 1 nA at every corner (−0.74 nA at ff_hot against ±12 nA), so one trim serves the whole range.
+
+Under mismatch it does not. Over 40 seeds at tt the drift spread from −48.5 to +80.7 nA, and 25 seeds
+lay outside ±12 nA (clean-clone CI run of commit bc997a6). This is the stretch row `zero_drift_mismatch`,
+and it is unmet. The cause is the buffer mirrors' random offset, about 140 nA before trim, which scales
+with absolute temperature in weak inversion, so about 12% of it is left between 27 and 70 C. A part that
+must hold its zero over temperature to a count should be trimmed at its working temperature.
+
+## Noise
+
+NOISE_TEXT
