@@ -130,6 +130,12 @@ echo "noise_256_na = $&noise_256_na"
 echo "noise_256_counts = $&noise_256_counts"
 echo "noise_1024_na = $&noise_1024_na"
 echo "noise_1024_counts = $&noise_1024_counts"
+
+* DENSITY TABLE
+* For the datasheet's plot: frequency (Hz) and the worse state's density (A/sqrt(Hz)) in noise_density.txt
+let density_root = sqrt(density)
+setscale f
+wrdata noise_density.txt density_root
 .endc
 
 .end

@@ -173,6 +173,17 @@ def largest(values):
     return index, values[index]
 
 
+def read_noise_density(path):
+    """Frequency (Hz) and input-referred density (pA/sqrt(Hz)) from the noise bench's noise_density.txt."""
+    rows = read_numbers(path, 2)
+    frequencies = [row[0] for row in rows]
+    if len(rows) < 2 or any(high <= low for low, high in zip(frequencies, frequencies[1:])):
+        raise measure.MeasurementError(f"{path}: the frequencies do not rise")
+    if any(row[0] <= 0 or row[1] <= 0 for row in rows):
+        raise measure.MeasurementError(f"{path} holds a frequency or density that is not positive")
+    return frequencies, [1e12 * row[1] for row in rows]
+
+
 def read_waves(path):
     return measure.read_waveforms(path, len(WAVES))
 
@@ -219,6 +230,10 @@ def ticks(low, high, count=6):
     return values
 
 
+def decades(low, high):
+    return list(range(math.ceil(low - 1e-9), math.floor(high + 1e-9) + 1))
+
+
 def label(value):
     return f"{value:g}"
 
@@ -232,9 +247,10 @@ def padded(values, fraction=0.06):
 
 
 class Panel:
-    def __init__(self, xlabel, ylabel, x_range, y_range, top, height, width=PICTURE_WIDTH, legend_outside=False):
+    def __init__(self, xlabel, ylabel, x_range, y_range, top, height, width=PICTURE_WIDTH, legend_outside=False, logarithmic=False):
         self.xlabel, self.ylabel = xlabel, ylabel
         self.x_range, self.y_range = x_range, y_range
+        self.logarithmic = logarithmic  # both axes hold log10 of the values
         self.legend_outside = legend_outside
         self.left, self.right = 80, width - (100 if legend_outside else 20)
         self.top, self.bottom = top, top + height
@@ -264,14 +280,17 @@ class Panel:
 
     def svg(self):
         parts = [f'<rect x="{self.left}" y="{self.top}" width="{self.right - self.left}" height="{self.bottom - self.top}" fill="none" stroke="#333"/>']
-        for value in ticks(*self.x_range):
+        x_ticks, y_ticks = (decades(*self.x_range), decades(*self.y_range)) if self.logarithmic else (
+            ticks(*self.x_range), ticks(*self.y_range, count=5))
+        shown = (lambda value: label(10 ** value)) if self.logarithmic else label
+        for value in x_ticks:
             position = self.x(value)
             parts.append(f'<line x1="{position:.1f}" y1="{self.top}" x2="{position:.1f}" y2="{self.bottom}" stroke="#ddd"/>')
-            parts.append(f'<text x="{position:.1f}" y="{self.bottom + 16}" text-anchor="middle">{label(value)}</text>')
-        for value in ticks(*self.y_range, count=5):
+            parts.append(f'<text x="{position:.1f}" y="{self.bottom + 16}" text-anchor="middle">{shown(value)}</text>')
+        for value in y_ticks:
             position = self.y(value)
             parts.append(f'<line x1="{self.left}" y1="{position:.1f}" x2="{self.right}" y2="{position:.1f}" stroke="#ddd"/>')
-            parts.append(f'<text x="{self.left - 6}" y="{position + 4:.1f}" text-anchor="end">{label(value)}</text>')
+            parts.append(f'<text x="{self.left - 6}" y="{position + 4:.1f}" text-anchor="end">{shown(value)}</text>')
         middle = (self.top + self.bottom) / 2
         parts.append(f'<text x="{(self.left + self.right) / 2}" y="{self.bottom + 36}" text-anchor="middle">{escape(self.xlabel)}</text>')
         parts.append(f'<text x="18" y="{middle}" text-anchor="middle" transform="rotate(-90 18 {middle})">{escape(self.ylabel)}</text>')
@@ -379,7 +398,7 @@ def plot_nulls(runs, folder):
         panel.points([item[0] for item in chosen], [item[1] for item in chosen], color, f"{temperature:g} C, 1.4 V", hollow=index > 0)
     _, worst = largest([value for _, value in samples])
     write_picture([panel], f"Untrimmed null over {len({sample_of(w) for w, _ in samples})} seeds (worst {worst:.1f}%)",
-                  f"trim_dc mismatch run at tt, schematic with extracted buffer; {path}", Path(folder, "datasheet_nulls.png"), 490)
+                  f"trim_dc mismatch run at tt, baseline +1%, schematic with extracted buffer; run {path.parent.parent}", Path(folder, "datasheet_nulls.png"), 490)
 
 
 def mismatch_samples(runs):
@@ -424,7 +443,26 @@ def plot_waves(runs, folder):
                   f"transistors, buffer extracted; run {run_name(path)}", Path(folder, "datasheet_waves.png"), 620)
 
 
-PLOTS = [plot_counts, plot_buffer, plot_nulls, plot_dac, plot_waves]
+def plot_noise(runs, folder):
+    curves, sources = {}, []
+    for corner in CORNERS:
+        path = find(runs, "noise", corner, "noise_density.txt")
+        frequencies, density = read_noise_density(path)
+        curves[corner] = ([math.log10(value) for value in frequencies], [math.log10(value) for value in density])
+        sources.append(run_name(path))
+    xs = [value for x, _ in curves.values() for value in x]
+    ys = [value for _, y in curves.values() for value in y]
+    panel = Panel("frequency (Hz)", "input-referred current noise (pA/sqrt(Hz))", (min(xs), max(xs)),
+                  (math.floor(min(ys)), math.ceil(max(ys))), 56, 380, logarithmic=True)
+    for corner, (x, y) in curves.items():
+        panel.line(x, y, COLORS[corner], corner)
+    bandwidth = math.log10(1e5 / 512)
+    panel.line([bandwidth, bandwidth], list(panel.y_range), "#888", "fclk/512, a 256-clock count", "6,4", width=1)
+    write_picture([panel], "Noise at the summing node, worse bit state (.noise estimate)",
+                  "schematic with extracted buffer; runs " + ", ".join(sources), Path(folder, "datasheet_noise.png"), 490)
+
+
+PLOTS = [plot_counts, plot_buffer, plot_nulls, plot_dac, plot_waves, plot_noise]
 
 
 def main(arguments):

@@ -96,6 +96,19 @@ class MismatchNulls(unittest.TestCase):
             plots.temperature_of("tt vdd=1.4 sample 3")
 
 
+class NoiseDensity(unittest.TestCase):
+    def test_density_in_pa(self):
+        frequencies, density = plots.read_noise_density(CASES / "plots_noise_density.txt")
+        self.assertEqual(frequencies, [0.1, 1.0, 10.0])
+        for found, expected in zip(density, [1500, 500, 200]):
+            self.assertAlmostEqual(found, expected, delta=1e-6)
+
+    def test_falling_garbled_or_missing_fails(self):
+        for name in ["plots_noise_falling.txt", "plots_noise_garbled.txt", "plots_absent.txt", "plots_sweep_good.txt"]:
+            with self.assertRaises(measure.MeasurementError, msg=name):
+                plots.read_noise_density(CASES / name)
+
+
 class Largest(unittest.TestCase):
     def test_both_orders(self):
         self.assertEqual(plots.largest([1.5, 0.75]), (0, 1.5))
