@@ -704,3 +704,61 @@ d_cosim port order
 Vector length in a control block
    ``echo`` of ``length()`` inside a control block gave an error in ngspice 45. ``buffer_dc`` reads the
    sweep length through a vector.
+
+Noise estimate
+--------------
+
+Method
+   ngspice has no periodic noise analysis, and its devices make no noise in a transient, so the
+   channel's noise is an estimate from ``.noise`` (``benches/noise.sp``, bench ``noise``, figures only).
+   The deck holds the bias block, the buffer, the trim DAC at code 64, the reference switch with bit
+   held, and the OTA with the eight C_INT plates, loaded as in ``spice/sugrel.spice``. A 1 TH inductor
+   from vint to sum sets the operating point. Every current into sum sees the same feedback, so the
+   inductor does not change the input-referred figure. An AC test current into sum (0 A at DC) refers
+   the noise at vint to a summing-node current. Both bit states are run, and the worse density at each
+   frequency is kept. It is weighted by sinc²(f n / fclk) for an n-clock count and integrated from
+   0.1 Hz to 1 MHz. Above 4 / T the lobes are finer than the 40 points a decade, and their mean
+   1 / (2 (pi f T)²) stands in.
+
+Sensor elements made no noise
+   The benches' sensor elements are behavioural current sources, which are silent in ``.noise`` (a B
+   source in a small deck gave no noise vector). The noise deck draws each element as a plain 10 kOhm
+   resistor with tc1 = 2e-3, which ngspice gives thermal noise. At 100 Hz and tt the active element read
+   1.284 pA/sqrt(Hz) at the summing node, against 1.288 pA/sqrt(Hz) for 4kT/R at 27 C, and the deck
+   prints the elements' share of the density (``sensor_share_100hz_pct``, 0.058% at tt). All 104 body
+   and head pieces of the ``res_high_po`` resistors in the deck made non-zero noise in the tt run.
+
+Solver and control-block syntax
+   ``.option sparse`` is set in the deck, because KLU breaks ``.noise``. The first tt run failed with
+   ``Error: RHS ... invalid`` and left files named after the expression: ``<`` and ``>`` in a ``let``
+   line are redirections in a control block. The comparisons are now written ``lt``, ``ge`` and ``gt``.
+
+Check of the integral
+   A trapezoid sum in Python over the density that the deck writes (``noise_density.txt``) gave the same
+   1.699 nA rms as the deck at tt for 256 clocks. Extending the density below 0.1 Hz on its own slope
+   (1/f^0.89 in power) to 0.01 Hz would add 8% at 256 clocks and 11% at 1024 clocks.
+
+Results
+   ``signoff sim signoff/sugrel.toml noise --corner tt,ss_cold,ff_hot``, schematic with the extracted
+   buffer:
+
+   =======  ============  ===============  =============  ================
+   corner   256 clk (nA)  256 clk (count)  1024 clk (nA)  1024 clk (count)
+   =======  ============  ===============  =============  ================
+   tt       1.699         1.087            1.455          3.725
+   ss_cold  1.765         1.130            1.512          3.870
+   ff_hot   1.579         1.010            1.352          3.462
+   =======  ============  ===============  =============  ================
+
+   The density at tt is 562 pA/sqrt(Hz) at 1 Hz, 75 pA/sqrt(Hz) at 100 Hz and at least 10.4 pA/sqrt(Hz)
+   near 42 kHz. It is the buffer's flicker noise. At 100 Hz the follower sinks give 34%, the NMOS
+   mirrors 49%, the PMOS subtractor 10%, the followers 6% and the trim DAC 1.6%, which was found by
+   grouping the per-device densities of the tt run by gate net and size. Halving the figure would take
+   about four times the gate area in the sinks and mirrors. No noise limit is given for the channel, so
+   the sizes stay.
+
+DAC table for the datasheet
+   ``dac_steps`` now also writes the current at every code to ``dac_codes.txt``. The first version
+   wrote a single line, because ``wrdata`` follows the length of the plot's scale, which in an operating
+   point's plot is one point. ``setscale`` on the code vector before ``wrdata`` gives all 128 rows. The
+   printed figures did not change (tt, ss_cold and ff_hot, compared line by line).

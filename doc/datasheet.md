@@ -25,23 +25,23 @@ The analog channel is the SPICE cell `sugrel`, and the counter is the SystemVeri
 | `vss` | supply | 0 V | ground |
 | `ina` | analog input | held at `vhold`, about 15 uA in | active element's pin; the element runs from VDD to this pin |
 | `inb` | analog input | held at `vhold`, about 15 uA in | reference element's pin |
-| `vhold` | analog input | VDD − 150 mV, 1.3 uA | hold level of both element pins, from a source of 100 Ohm or less |
+| `vhold` | analog input | VDD − 150 mV, from 100 Ohm or less | hold level of both element pins, taken by the followers' replica |
 | `ibias` | current input | 2 uA sourced into the pin | master bias |
 | `irefp` | current input | 200 nA sourced into the pin, pin at most VDD − 0.1 V | positive reference, sourced into the summing node while bit = 0 |
 | `irefn` | current input | 200 nA sunk from the pin, pin at least 0.2 V | negative reference, sunk from the summing node while bit = 1 |
 | `clk` | digital input | 0 / VDD, 100 kHz | modulator clock |
 | `t6` .. `t0` | digital inputs | 0 / VDD, static | trim code, `t6` the most significant bit |
-| `bit` | digital output | 0 / VDD, 2 pF load | bitstream; changes within 100 ns after the fall of phi1 and is read on the rising edge of `clk` |
+| `bit` | digital output | 0 / VDD, 2 pF load | bitstream; changes just after the falling edge of `clk` (within 100 ns of the internal phi1 falling) and is read on the rising edge |
 
 | counter pin | direction | function |
 |---|---|---|
 | `clk` | input | the channel's clock; every action is on its rising edge |
 | `rst_n` | input | asynchronous reset, active low |
-| `start` | input | sampled on the rising edge of `clk`; opens a window at the next edge |
-| `long` | input | 1: 1024-clock window, 0: 256-clock window |
-| `bitstream` | input | the channel's `bit` |
+| `start` | input | sampled on a rising edge of `clk` while no window is open; the window's samples are taken at the edges that follow |
+| `long` | input | 1: 1024-clock window, 0: 256-clock window, sampled with `start` |
+| `bitstream` | input | the channel's `bit`, sampled on each rising edge of `clk` in the window |
 | `code[9:0]` | output | count of ones in the last window, saturating at 1023 |
-| `ready` | output | asserted when `code` holds the count of a finished window |
+| `ready` | output | asserted with `code` at the end of a window, cleared when the next window starts |
 
 ## Operating conditions
 
@@ -114,7 +114,8 @@ the project's own.
 | counter's routing (`counter_flow.drc_violations`) | not yet run | 0 | | logic | |
 | counter's setup slack, 5% derate (`counter_flow.setup_slack_ns`) | not yet run | 0 ns or more | | logic | |
 | counter's hold slack, 5% derate (`counter_flow.hold_slack_ns`) | not yet run | 0 ns or more | | logic | |
-| input-referred noise, 256 clocks (estimate, no row) | NOISE_256 | none | NOISE_256_CORNER | schematic, extracted buffer | `noise` bench, see below |
+| input-referred noise of a 256-clock count (estimate, no row) | 1.77 nA rms, 1.13 counts | none | ss_cold | schematic, extracted buffer | `noise` bench, see Noise |
+| input-referred noise of a 1024-clock count (estimate, no row) | 1.51 nA rms, 3.87 counts | none | ss_cold | schematic, extracted buffer | `noise` bench, see Noise |
 
 The buffer's layout passes `signoff run signoff/fvf_buffer.toml` with zero DRC errors in the kit's
 KLayout deck and in Magic's rules and an LVS match.
@@ -124,7 +125,9 @@ KLayout deck and in Magic's rules and an LVS match.
 ## Counts and curves
 
 The curves below were made by `scripts/datasheet_plots.py` (`make plots`) from `signoff sim` runs of
-this project at commit COMMIT, with the buffer extracted and the other cells as schematics.
+this project on the tree of commit b79c6a8, with the buffer extracted and the other cells as schematics.
+Each plot names its run in its subtitle. `make plots` makes the same plots from the folder of a whole
+sign-off run, and `make plots PLOT_RUNS="..."` from other folders.
 
 | run | command |
 |---|---|
@@ -132,15 +135,16 @@ this project at commit COMMIT, with the buffer extracted and the other cells as 
 | buffer_dc | `signoff sim signoff/sugrel.toml buffer_dc --corner tt,ss_cold,ff_hot --samples 0 --out build/runs/buffer_dc` |
 | dac_steps | `signoff sim signoff/sugrel.toml dac_steps --corner tt,ss_cold,ff_hot --out build/runs/dac_steps` |
 | trim_dc | `signoff sim signoff/sugrel.toml trim_dc --corner tt --samples 40 --at vdd=1.4 --out build/runs/trim_dc_mismatch` |
-| noise | `signoff sim signoff/sugrel.toml noise --corner CORNER --out build/runs/noise_CORNER` |
+| noise | `signoff sim signoff/sugrel.toml noise --corner tt,ss_cold,ff_hot --out build/runs/noise` |
 
-The channel runs gave the same trim codes and counts as the CI run.
+The channel runs gave the same trim codes, counts and power as the CI run. The ideal count at −1% is
+31.0 at tt, 25.5 at ss_cold and 37.9 at ff_hot.
 
 | corner | trim code | residual (LSB) | count at −1% | count at zero | count at +1% | ideal at +1% | power (uW) |
 |---|---|---|---|---|---|---|---|
 | tt | 64 | −0.008 | 30 | 128 | 224 | 223.0 | 131.9 |
 | ss_cold | 64 | −0.023 | 25 | 128 | 228 | 228.5 | 122.7 |
-| ff_hot | 64 | FF_RESIDUAL | FF_MINUS | FF_ZERO | FF_PLUS | 215.5 | FF_POWER |
+| ff_hot | 64 | 0.014 | 38 | 128 | 216 | 215.5 | 140.6 |
 
 ![Count against input](datasheet_counts.png)
 
@@ -150,20 +154,32 @@ than at ss_cold (0 C). The model's 1024-clock counts are drawn on the same axes 
 
 ![Buffer residual](datasheet_buffer_residual.png)
 
-BUFFER_TEXT
+The buffer's sum current departs from its best-fit line by less than 0.4 pA over ±150 nA at every
+corner, against 900 pA for the 0.3% FS limit (`buffer_dc` at tt, ss_cold and ff_hot, extracted buffer).
+The gain was 0.99916, 0.99906 and 0.99919. The small steps near −100 nA at ff_hot are the solver's
+tolerance, not the circuit.
 
 ![Untrimmed nulls](datasheet_nulls.png)
 
-NULLS_TEXT
+Before trim, with the active element's baseline at +1%, the nulling code of every one of 40 seeds lies
+within 50.8% of the trim range from its centre at 0 C and within 41.6% at 70 C, against 80% (`trim_dc`
+at tt and 1.4 V, schematic with the extracted buffer). The untrimmed offset spreads over −542 to +350 nA
+at 0 C (sigma 175 nA), and the hold offset between `ina` and `inb` over −2.1 to +1.3 mV (sigma 0.71 mV).
+The same run gave a largest DAC step of 1.134 LSB over the 80 samples, against 1.2 LSB.
 
 ![DAC steps](datasheet_dac_steps.png)
 
-DAC_TEXT
+On nominal devices the trim DAC's steps lie between 0.943 and 1.022 LSB at tt, with an LSB of
+15.61 nA (`dac_steps`, schematic). The pattern repeats every eight codes, and the smallest steps are
+the carries into bit 3 and above. At ss_cold and ff_hot the largest step is 1.021 and 1.024 LSB, and
+the LSB is 15.31 and 15.91 nA.
 
 ![Channel waveforms](datasheet_waves.png)
 
-The integrator ramps down while bit = 0 and the reference sources 200 nA, and ramps up faster while
-bit = 1. bit changes only just after a fall of phi1 and holds for a whole period.
+At +1% the input adds about 149 nA to the summing node. While bit = 0 the reference adds 200 nA more, and
+vint falls steeply. While bit = 1 the reference takes 200 nA away, and vint climbs slowly until it
+crosses vth. bit changes only just after a fall of phi1 and holds for a whole period (`channel` at tt,
+the last ten clocks of the +1% window).
 
 ## Trim procedure
 
@@ -208,4 +224,38 @@ must hold its zero over temperature to a count should be trimmed at its working 
 
 ## Noise
 
-NOISE_TEXT
+The figures below are an estimate. ngspice has no periodic noise analysis and its devices make no noise
+in a transient, so the clocked loop's noise cannot be simulated directly. The `noise` bench
+(`benches/noise.sp`) instead runs a `.noise` analysis of the parts that carry the signal current at their
+DC operating point: the bias block, the buffer with both sensor elements as 10 kOhm resistors with their
+temperature coefficient, the trim DAC at code 64, the reference switch with bit held, and the OTA with
+C_INT in feedback. A test current into the summing node refers the noise at vint to a current there.
+Each bit state is run, and the worse density at each frequency is kept.
+
+A count of n clocks averages the input current over a rectangular window of n / fclk, so the density is
+weighted by sinc²(f n / fclk) and integrated from 0.1 Hz to 1 MHz. The noise bandwidth of the window is
+fclk / 2n (195 Hz for 256 clocks, 49 Hz for 1024). Noise below 0.1 Hz is counted as drift of the zero.
+Taking the lower limit to 0.01 Hz instead would raise the figures by about 8% (256 clocks) and 11%
+(1024 clocks) at tt.
+
+| corner | 256 clocks (nA rms) | 256 clocks (counts rms) | 1024 clocks (nA rms) | 1024 clocks (counts rms) |
+|---|---|---|---|---|
+| tt | 1.70 | 1.09 | 1.46 | 3.73 |
+| ss_cold | 1.77 | 1.13 | 1.51 | 3.87 |
+| ff_hot | 1.58 | 1.01 | 1.35 | 3.46 |
+
+A count is 1.56 nA at 256 clocks and 0.39 nA at 1024 clocks. From `signoff sim signoff/sugrel.toml noise
+--corner tt,ss_cold,ff_hot --out build/runs/noise` on the tree of commit b79c6a8, schematic with the
+extracted buffer.
+
+![Noise density](datasheet_noise.png)
+
+The noise is flicker noise of the buffer. At 100 Hz and tt the buffer makes 98% of the density, the
+trim DAC 1.6% and the sensor elements 0.06%, and the OTA, bias and reference switch are negligible.
+Of the total, the follower sinks (MSA, MSB) give 34%, the NMOS mirrors (M2A, M3A, M2B, M3B) 49%, the
+PMOS subtractor (MP1, MP2) 10% and the followers (M1A, M1B) 6%. The density falls as about 1/f^0.9 in
+power and flattens only above 20 kHz, so a longer window gains little. A 256-clock count scatters by
+about one count rms, the size of its quantisation step. A 1024-clock count scatters by about 3.7 counts
+rms (0.5% of its 768-count span), so a single 1024-clock reading resolves no better than that, and
+averaging several readings helps only slowly against flicker noise. The channel INL row is judged on
+the model, which carries no noise.
