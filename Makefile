@@ -46,11 +46,13 @@ build/rtl/sugrel_counter.vvp: rtl/sugrel_counter_cosim.sv rtl/sugrel_counter.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 # DATASHEET PLOTS
-# From the run folders of a whole signoff run, or from others given as PLOT_RUNS
+# From the folder of a whole signoff run, or from others given as PLOT_RUNS. No row runs the noise
+# bench, so it runs here first, into its own folder because signoff sim empties the folder it writes.
 PLOT_RUNS ?= build/signoff/sugrel
 
 plots:
-	python3 scripts/datasheet_plots.py $(PLOT_RUNS) doc
+	signoff sim signoff/sugrel.toml noise --corner tt,ss_cold,ff_hot -j 3 --out build/plots/noise
+	python3 scripts/datasheet_plots.py $(PLOT_RUNS) build/plots/noise doc
 
 # CHANNEL AND TRIM
 channel: all

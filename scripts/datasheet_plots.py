@@ -333,20 +333,23 @@ def write_picture(panels, title, subtitle, target, height):
 
 # PLOTS
 def plot_counts(runs, folder):
-    panel = Panel("input current, active element's change (nA)", "256-clock count", (-170, 170), (0, 256), 56, 400)
+    panel = Panel("", "256-clock count", (-170, 170), (0, 256), 56, 300)
+    errors = []
     sources = []
     ideal_drawn = False
     for corner in CORNERS:
         path = find(runs, "channel", corner, "trim.csv")
         record = read_trim_counts(path)
         settings = read_header(path.parent / "header.spice")
+        reference = 1e9 * settings["iref"]
         currents = [1e9 * input_current(strain, settings) for strain in WINDOWS.values()]
         counts = [record["counts"][name] for name in WINDOWS]
         if not ideal_drawn:
             span = [-170, 170]
-            panel.line(span, [128 * (1 + 1e-9 * value / settings["iref"]) for value in span], "#888", "ideal, 128 (1 + I/Iref)", "6,4")
+            panel.line(span, [128 * (1 + value / reference) for value in span], "#888", "ideal, 128 (1 + I/Iref)", "6,4")
             ideal_drawn = True
         panel.points(currents, counts, COLORS[corner], f"{corner}, trim code {record['code']}: {' '.join(str(c) for c in counts)}")
+        errors.append(("points", corner, currents, [count - 128 * (1 + value / reference) for count, value in zip(counts, currents)]))
         sources.append(run_name(path))
 
         model = find(runs, "model", corner, "model_sweep.csv", required=False)
@@ -354,10 +357,22 @@ def plot_counts(runs, folder):
             print(f"no model_sweep.csv for {corner}: the model's counts are left out")
             continue
         inputs, counts_1024 = read_model_sweep(model)
-        panel.line(inputs, [count / 4 for count in counts_1024], COLORS[corner], f"model {corner}, 1024-clock count / 4", width=1.2)
+        scaled = [count / 4 for count in counts_1024]
+        panel.line(inputs, scaled, COLORS[corner], f"model {corner}, 1024-clock count / 4", width=1.2)
+        errors.append(("line", corner, inputs, [count - 128 * (1 + value / reference) for count, value in zip(scaled, inputs)]))
         sources.append(run_name(model))
-    write_picture([panel], "Channel count against input at -1%, 0 and +1% strain",
-                  "transistors, buffer extracted; runs " + ", ".join(sources), Path(folder, "datasheet_counts.png"), 520)
+
+    values = [value for _, _, _, ys in errors for value in ys]
+    bottom = Panel("input current, change of the active element's current (nA)", "count - ideal", (-170, 170),
+                   (min(-2.0, min(values) - 0.5), max(2.0, max(values) + 0.5)), 380, 150)
+    bottom.line([-170, 170], [0, 0], "#888", None, "6,4", width=1)
+    for kind, corner, xs, ys in errors:
+        if kind == "points":
+            bottom.points(xs, ys, COLORS[corner])
+        else:
+            bottom.line(xs, ys, COLORS[corner], width=1.2)
+    write_picture([panel, bottom], "Channel count against input at -1%, 0 and +1% strain",
+                  "transistors, buffer extracted; runs " + ", ".join(sources), Path(folder, "datasheet_counts.png"), 580)
 
 
 def input_current(strain, settings):

@@ -138,7 +138,7 @@ sign-off run, and `make plots PLOT_RUNS="..."` from other folders.
 | noise | `signoff sim signoff/sugrel.toml noise --corner tt,ss_cold,ff_hot --out build/runs/noise` |
 
 The channel runs gave the same trim codes, counts and power as the CI run. The ideal count at −1% is
-31.0 at tt, 25.5 at ss_cold and 37.9 at ff_hot.
+31.0 at tt, 25.5 at ss_cold and 38.7 at ff_hot.
 
 | corner | trim code | residual (LSB) | count at −1% | count at zero | count at +1% | ideal at +1% | power (uW) |
 |---|---|---|---|---|---|---|---|
@@ -148,9 +148,10 @@ The channel runs gave the same trim codes, counts and power as the CI run. The i
 
 ![Count against input](datasheet_counts.png)
 
-The counts follow the ideal line within a count or two at every corner. The input current of a given
-strain falls with temperature with the elements' coefficient, so the +1% count is lower at ff_hot (70 C)
-than at ss_cold (0 C). The model's 1024-clock counts are drawn on the same axes once a model run exists.
+Every count lies within 1.03 counts of the ideal line (lower panel), which is about the one count of
+quantisation. The input current of a given strain falls with temperature with the elements'
+coefficient, so the +1% count is lower at ff_hot (70 C) than at ss_cold (0 C). The model's 1024-clock
+counts, divided by four, are drawn on the same axes once a model run exists.
 
 ![Buffer residual](datasheet_buffer_residual.png)
 
