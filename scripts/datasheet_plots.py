@@ -16,6 +16,8 @@ HEADER_PARAMETERS = ["vdd", "hold_drop", "rsensor", "sensor_tc", "iref", "fclk"]
 WAVES = ["v(clk)", "v(bit)", "v(xchannel.phi1)", "v(xchannel.vint)", "v(xchannel.vth)"]
 WAVE_CLOCKS = 10
 NULL_ROW = "trim_range_mismatch"
+DRIFT_ROW = "zero_drift_mismatch"
+DRIFT_LIMIT_NA = 12.0
 DAC_CODES = 128
 PICTURE_WIDTH = 900
 
@@ -247,11 +249,12 @@ def padded(values, fraction=0.06):
 
 
 class Panel:
-    def __init__(self, xlabel, ylabel, x_range, y_range, top, height, width=PICTURE_WIDTH, legend_outside=False, logarithmic=False):
+    def __init__(self, xlabel, ylabel, x_range, y_range, top, height, width=PICTURE_WIDTH, legend_outside=False, logarithmic=False,
+                 legend_low=False):
         self.xlabel, self.ylabel = xlabel, ylabel
         self.x_range, self.y_range = x_range, y_range
         self.logarithmic = logarithmic  # both axes hold log10 of the values
-        self.legend_outside = legend_outside
+        self.legend_outside, self.legend_low = legend_outside, legend_low
         self.left, self.right = 80, width - (100 if legend_outside else 20)
         self.top, self.bottom = top, top + height
         self.items, self.legend = [], []
@@ -298,12 +301,13 @@ class Panel:
                      f'viewBox="{self.left} {self.top} {self.right - self.left} {self.bottom - self.top}" overflow="hidden">')
         parts += self.items
         parts.append("</svg>")
+        first = self.bottom - 18 * len(self.legend) - 4 if self.legend_low and not self.legend_outside else self.top
         if self.legend and not self.legend_outside:
             longest = max(len(name) for name, _, _, _ in self.legend)
-            parts.append(f'<rect x="{self.left + 4}" y="{self.top + 4}" width="{44 + 7.5 * longest:.0f}" height="{18 * len(self.legend) + 4}" '
+            parts.append(f'<rect x="{self.left + 4}" y="{first + 4}" width="{44 + 7.5 * longest:.0f}" height="{18 * len(self.legend) + 4}" '
                          'fill="white" fill-opacity="0.85" stroke="#bbb"/>')
         for index, (name, color, kind, dash) in enumerate(self.legend):
-            y = self.top + 16 + 18 * index
+            y = first + 16 + 18 * index
             x = self.right + 8 if self.legend_outside else self.left + 12
             if kind == "line":
                 pattern = f' stroke-dasharray="{dash}"' if dash else ""
@@ -416,15 +420,32 @@ def plot_nulls(runs, folder):
                   f"trim_dc mismatch run at tt, baseline +1%, schematic with extracted buffer; run {path.parent.parent}", Path(folder, "datasheet_nulls.png"), 490)
 
 
-def mismatch_samples(runs):
-    """The first values.csv among the run folders that holds the mismatch row, and its samples."""
+def mismatch_samples(runs, row_name=NULL_ROW):
+    """The first values.csv among the run folders that holds a mismatch row, and that row's samples."""
     tables = [Path(run, "spec", "values.csv") for run in runs if Path(run, "spec", "values.csv").is_file()]
     if not tables:
         raise measure.MeasurementError(f"no spec/values.csv in {', '.join(str(run) for run in runs)}")
     for table in tables:
-        if NULL_ROW in {row["row"] for row in read_csv(table, ["row", "where", "value"])}:
-            return table, read_mismatch_nulls(table)
-    raise measure.MeasurementError(f"no values of {NULL_ROW} in {', '.join(str(table) for table in tables)}")
+        if row_name in {row["row"] for row in read_csv(table, ["row", "where", "value"])}:
+            return table, read_mismatch_nulls(table, row_name)
+    raise measure.MeasurementError(f"no values of {row_name} in {', '.join(str(table) for table in tables)}")
+
+
+def plot_drift(runs, folder):
+    path, samples = mismatch_samples(runs, DRIFT_ROW)
+    numbers = [sample_of(where) for where, _ in samples]
+    values = [value for _, value in samples]
+    outside = sum(1 for value in values if abs(value) > DRIFT_LIMIT_NA)
+    # room below the lowest sample for the legend
+    low, high = padded(values + [-20, 20], 0.1)
+    panel = Panel("sample", "zero drift after one trim (nA)", (-1, max(numbers) + 1), (low - 0.25 * (high - low), high), 56, 380,
+                  legend_low=True)
+    panel.line([-1, 1000], [DRIFT_LIMIT_NA, DRIFT_LIMIT_NA], "#c0392b", f"stretch limit ±{DRIFT_LIMIT_NA:g} nA", "6,4")
+    panel.line([-1, 1000], [-DRIFT_LIMIT_NA, -DRIFT_LIMIT_NA], "#c0392b", None, "6,4")
+    panel.points(numbers, values, "#1f5fa8", "worse of 0 C, 1.4 V and 70 C, 1.6 V")
+    write_picture([panel], f"Zero drift over {len(samples)} seeds, trimmed at 27 C and 1.5 V ({outside} outside, {'unmet' if outside else 'met'})",
+                  f"zero_drift mismatch run at tt, schematic with extracted buffer; run {path.parent.parent}",
+                  Path(folder, "datasheet_drift.png"), 490)
 
 
 def plot_dac(runs, folder):
@@ -477,7 +498,7 @@ def plot_noise(runs, folder):
                   "schematic with extracted buffer; runs " + ", ".join(sources), Path(folder, "datasheet_noise.png"), 490)
 
 
-PLOTS = [plot_counts, plot_buffer, plot_nulls, plot_dac, plot_waves, plot_noise]
+PLOTS = [plot_counts, plot_buffer, plot_nulls, plot_drift, plot_dac, plot_waves, plot_noise]
 
 
 def main(arguments):

@@ -193,6 +193,9 @@ class RunFolders(unittest.TestCase):
         self.assertEqual(len(samples), 4)
         with self.assertRaises(measure.MeasurementError):
             plots.mismatch_samples(folders[:2])
+        path, drift = plots.mismatch_samples(folders, "zero_drift_mismatch")
+        self.assertEqual(path, folders[2] / "spec" / "values.csv")
+        self.assertEqual([(plots.sample_of(where), value) for where, value in drift], [(1, 11.943), (2, -18.731)])
 
     def test_first_folder_holding_the_file(self):
         first, second = Path(tempfile.mkdtemp()), Path(tempfile.mkdtemp())

@@ -136,6 +136,7 @@ sign-off run, and `make plots PLOT_RUNS="..."` from other folders.
 | dac_steps | `signoff sim signoff/sugrel.toml dac_steps --corner tt,ss_cold,ff_hot --out build/runs/dac_steps` |
 | trim_dc | `signoff sim signoff/sugrel.toml trim_dc --corner tt --samples 40 --at vdd=1.4 --out build/runs/trim_dc_mismatch` |
 | noise | `signoff sim signoff/sugrel.toml noise --corner tt,ss_cold,ff_hot --out build/runs/noise` |
+| zero_drift | `signoff sim signoff/sugrel.toml zero_drift --corner tt --samples 40 --out build/runs/zero_drift_mismatch` |
 
 The channel runs gave the same trim codes, counts and power as the CI run. The ideal count at −1% is
 31.0 at tt, 25.5 at ss_cold and 38.7 at ff_hot.
@@ -214,14 +215,21 @@ calibration.
 ## Zero drift after one trim
 
 The `zero_drift` bench trims at 27 C and 1.5 V, keeps that code, and reads the summing-node current,
-averaged over the two bit states, at 0 C and 1.4 V and at 70 C and 1.6 V. On nominal devices the drift
-is within 1 nA at every corner (−0.74 nA at ff_hot against ±12 nA), so one trim serves the whole range.
+averaged over the two bit states, at 0 C and 1.4 V and at 70 C and 1.6 V. The figure is the worse of
+the two. On nominal devices it is −0.45 nA at tt, −0.34 nA at ss_cold and −0.74 nA at ff_hot, against
+±12 nA, so one trim serves the whole range (`signoff sim signoff/sugrel.toml zero_drift --corner
+tt,ss_cold,ff_hot --samples 0`, schematic with the extracted buffer, the same as the CI run).
 
-Under mismatch it does not. Over 40 seeds at tt the drift spread from −48.5 to +80.7 nA, and 25 seeds
-lay outside ±12 nA (clean-clone CI run of commit bc997a6). This is the stretch row `zero_drift_mismatch`,
-and it is unmet. The cause is the buffer mirrors' random offset, about 140 nA before trim, which scales
-with absolute temperature in weak inversion, so about 12% of it is left between 27 and 70 C. A part that
-must hold its zero over temperature to a count should be trimmed at its working temperature.
+Under mismatch it does not. Over 40 seeds at tt the drift spreads from −48.5 to +80.7 nA (sigma
+25.2 nA), and 25 seeds lie outside ±12 nA (`signoff sim signoff/sugrel.toml zero_drift --corner tt
+--samples 40`, the same figures as the clean-clone CI run of commit bc997a6). This is the stretch row
+`zero_drift_mismatch`, and it is unmet. Most of it is the buffer's part (sigma 20.4 nA at 70 C against
+2.9 nA for the DAC). The buffer mirrors' random offset, about 140 nA before trim, scales with absolute
+temperature in weak inversion, so about 12% of it is left between 27 and 70 C (design notes, "Drift
+from mismatch"). A part that must hold its zero over temperature to a count should be trimmed at its
+working temperature.
+
+![Zero drift over 40 seeds](datasheet_drift.png)
 
 ## Noise
 
