@@ -64,8 +64,13 @@ ldc vint sum 1T
 csum sum 0 50f
 cvint vint 0 30f
 
-* COMPARATOR INPUT
-ccompare vint 0 20f
+* COMPARATOR AS LOAD
+* Held in its reset phase (phi2 high), so its latch stays defined at the operating point
+xcompare vdd 0 vth vint phi1 phi2 decision decisionb vbn_cmp comparator
+vphi1 phi1_source 0 0
+rphi1 phi1_source phi1 1k
+vphi2 phi2_source 0 {vdd}
+rphi2 phi2_source phi2 1k
 
 * TEST CURRENT
 * Output noise at vint over the gain from itest gives the noise as a current into the summing node.
@@ -101,8 +106,8 @@ let low = noise3.inoise_spectrum^2
 let density = high*(high ge low) + low*(low gt high)
 let points = length(f)
 
-* SHARES
-* The sensor elements and the poly resistors must make noise, or the estimate leaves them out.
+* SENSOR SHARE
+* Zero if the elements make no noise. Point 120 is 100 Hz at 40 points a decade from 0.1 Hz.
 let sensor = (noise1.onoise_ractive^2 + noise1.onoise_rreference^2)/noise1.onoise_spectrum^2
 let sensor_share_pct = 100*sensor[120]
 echo "sensor_share_100hz_pct = $&sensor_share_pct"
