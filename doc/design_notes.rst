@@ -712,9 +712,10 @@ Method
    ngspice has no periodic noise analysis, and its devices make no noise in a transient, so the
    channel's noise is an estimate from ``.noise`` (``benches/noise.sp``, bench ``noise``, figures only).
    The deck holds the bias block, the buffer, the trim DAC at code 64, the reference switch with bit
-   held, and the OTA with the eight C_INT plates, loaded as in ``spice/sugrel.spice``. A 1 TH inductor
-   from vint to sum sets the operating point. Every current into sum sees the same feedback, so the
-   inductor does not change the input-referred figure. An AC test current into sum (0 A at DC) refers
+   held, and the OTA with the eight C_INT plates and the wire loads of ``spice/sugrel.spice``. The
+   comparator, held in its reset phase, loads vint. A 1 TH inductor from vint to sum sets the operating
+   point. Every current into sum sees the same feedback, so the inductor does not change the
+   input-referred figure. An AC test current into sum (0 A at DC) refers
    the noise at vint to a summing-node current. Both bit states are run, and the worse density at each
    frequency is kept. It is weighted by sinc²(f n / fclk) for an n-clock count and integrated from
    0.1 Hz to 1 MHz. Above 4 / T the lobes are finer than the 40 points a decade, and their mean
@@ -725,8 +726,9 @@ Sensor elements made no noise
    source in a small deck gave no noise vector). The noise deck draws each element as a plain 10 kOhm
    resistor with tc1 = 2e-3, which ngspice gives thermal noise. At 100 Hz and tt the active element read
    1.284 pA/sqrt(Hz) at the summing node, against 1.288 pA/sqrt(Hz) for 4kT/R at 27 C, and the deck
-   prints the elements' share of the density (``sensor_share_100hz_pct``, 0.058% at tt). All 104 body
-   and head pieces of the ``res_high_po`` resistors in the deck made non-zero noise in the tt run.
+   prints the elements' share of the density (``sensor_share_100hz_pct``, 0.058% at tt). All 108 body
+   and head pieces of the ``res_high_po`` resistors in the deck (bias, buffer, OTA and comparator) made
+   non-zero noise in the tt run.
 
 Solver and control-block syntax
    ``.option sparse`` is set in the deck, because KLU breaks ``.noise``. The first tt run failed with
@@ -747,7 +749,7 @@ Results
    =======  ============  ===============  =============  ================
    tt       1.699         1.087            1.455          3.725
    ss_cold  1.765         1.130            1.512          3.870
-   ff_hot   1.579         1.010            1.352          3.462
+   ff_hot   1.578         1.010            1.352          3.462
    =======  ============  ===============  =============  ================
 
    The density at tt is 562 pA/sqrt(Hz) at 1 Hz, 75 pA/sqrt(Hz) at 100 Hz and at least 10.4 pA/sqrt(Hz)

@@ -125,7 +125,7 @@ KLayout deck and in Magic's rules and an LVS match.
 ## Counts and curves
 
 The curves below were made by `scripts/datasheet_plots.py` (`make plots`) from `signoff sim` runs of
-this project on the tree of commit b79c6a8, with the buffer extracted and the other cells as schematics.
+this project on the tree of commit dac478a, with the buffer extracted and the other cells as schematics.
 Each plot names its run in its subtitle. `make plots` makes the same plots from the folder of a whole
 sign-off run, and `make plots PLOT_RUNS="..."` from other folders.
 
@@ -238,7 +238,7 @@ in a transient, so the clocked loop's noise cannot be simulated directly. The `n
 (`benches/noise.sp`) instead runs a `.noise` analysis of the parts that carry the signal current at their
 DC operating point: the bias block, the buffer with both sensor elements as 10 kOhm resistors with their
 temperature coefficient, the trim DAC at code 64, the reference switch with bit held, and the OTA with
-C_INT in feedback. A test current into the summing node refers the noise at vint to a current there.
+C_INT in feedback and the comparator as its load. A test current into the summing node refers the noise at vint to a current there.
 Each bit state is run, and the worse density at each frequency is kept.
 
 A count of n clocks averages the input current over a rectangular window of n / fclk, so the density is
@@ -254,7 +254,7 @@ Taking the lower limit to 0.01 Hz instead would raise the figures by about 8% (2
 | ff_hot | 1.58 | 1.01 | 1.35 | 3.46 |
 
 A count is 1.56 nA at 256 clocks and 0.39 nA at 1024 clocks. From `signoff sim signoff/sugrel.toml noise
---corner tt,ss_cold,ff_hot --out build/runs/noise` on the tree of commit b79c6a8, schematic with the
+--corner tt,ss_cold,ff_hot --out build/runs/noise` on the tree of commit dac478a, schematic with the
 extracted buffer.
 
 ![Noise density](datasheet_noise.png)
