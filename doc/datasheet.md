@@ -10,8 +10,8 @@ reference turns the difference into a first-order bitstream, and a 10-bit counte
 follows "Low-Voltage Current-Sensing CMOS Interface Circuit for Piezo-Resistive Pressure Sensor"
 (A. Thanachayanont and S. Sangtong, ETRI Journal 29(1), 2007), Sections III and IV.
 
-The IP is not signed off. Its last whole sign-off run ended SIGNOFF OPEN: every binding row on
-transistors is met, and the model, the counter's bench and flow, and the zero-drift stretch row under
+The IP is not signed off. Its last whole sign-off run ended SIGNOFF OPEN. Every binding row on
+transistors is met, while the model, the counter's bench and flow, and the zero-drift stretch row under
 mismatch are still open.
 
 ## Pins
@@ -23,7 +23,7 @@ The analog channel is the SPICE cell `sugrel`, and the counter is the SystemVeri
 |---|---|---|---|
 | `vdd` | supply | 1.4 to 1.6 V | supply of the channel and of the sensor elements |
 | `vss` | supply | 0 V | ground |
-| `ina` | analog input | held at `vhold`, about 15 uA in | active element's pin; the element runs from VDD to this pin |
+| `ina` | analog input | held at `vhold`, about 15 uA in | pin of the active element, which runs from VDD to this pin |
 | `inb` | analog input | held at `vhold`, about 15 uA in | reference element's pin |
 | `vhold` | analog input | VDD − 150 mV, from 100 Ohm or less | hold level of both element pins, taken by the followers' replica |
 | `ibias` | current input | 2 uA sourced into the pin | master bias |
@@ -31,13 +31,13 @@ The analog channel is the SPICE cell `sugrel`, and the counter is the SystemVeri
 | `irefn` | current input | 200 nA sunk from the pin, pin at least 0.2 V | negative reference, sunk from the summing node while bit = 1 |
 | `clk` | digital input | 0 / VDD, 100 kHz | modulator clock |
 | `t6` .. `t0` | digital inputs | 0 / VDD, static | trim code, `t6` the most significant bit |
-| `bit` | digital output | 0 / VDD, 2 pF load | bitstream; changes just after the falling edge of `clk` (within 100 ns of the internal phi1 falling) and is read on the rising edge |
+| `bit` | digital output | 0 / VDD, 2 pF load | bitstream, which changes just after the falling edge of `clk` (within 100 ns of the internal phi1 falling) and is read on the rising edge |
 
 | counter pin | direction | function |
 |---|---|---|
-| `clk` | input | the channel's clock; every action is on its rising edge |
+| `clk` | input | the channel's clock, whose rising edge every action follows |
 | `rst_n` | input | asynchronous reset, active low |
-| `start` | input | sampled on a rising edge of `clk` while no window is open; the window's samples are taken at the edges that follow |
+| `start` | input | sampled on a rising edge of `clk` while no window is open, after which the window's samples are taken at the edges that follow |
 | `long` | input | 1: 1024-clock window, 0: 256-clock window, sampled with `start` |
 | `bitstream` | input | the channel's `bit`, sampled on each rising edge of `clk` in the window |
 | `code[9:0]` | output | count of ones in the last window, saturating at 1023 |
