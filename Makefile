@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists rtl layout channel trim crossings test unit clean pictures
+.PHONY: all netlists rtl layout channel trim crossings test unit clean pictures plots
 
 all: netlists rtl layout
 
@@ -44,6 +44,15 @@ rtl: build/rtl/sugrel_counter.vvp
 build/rtl/sugrel_counter.vvp: rtl/sugrel_counter_cosim.sv rtl/sugrel_counter.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+# DATASHEET PLOTS
+# From the folder of a whole signoff run, or from others given as PLOT_RUNS. No row runs the noise
+# bench, so it runs here first, into its own folder because signoff sim empties the folder it writes.
+PLOT_RUNS ?= build/signoff/sugrel
+
+plots:
+	signoff sim signoff/sugrel.toml noise --corner tt,ss_cold,ff_hot -j 3 --out build/plots/noise
+	python3 scripts/datasheet_plots.py $(PLOT_RUNS) build/plots/noise doc
 
 # CHANNEL AND TRIM
 channel: all
