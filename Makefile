@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists rtl layout channel trim crossings test unit clean pictures
+.PHONY: all netlists rtl layout channel model trim crossings test unit clean pictures
 
 all: netlists rtl layout
 
@@ -39,15 +39,23 @@ doc/%_schematic.png: xschem/%.sch scripts/svg_to_png.py
 		--command 'xschem zoom_full; xschem print svg $(CURDIR)/build/doc/$*.svg 2800 1100; xschem exit closewindow force' $<
 	python3 scripts/svg_to_png.py build/doc/$*.svg $@ 1500
 
-rtl: build/rtl/sugrel_counter.vvp
+rtl: build/rtl/sugrel_counter.vvp build/model/model_sweep.vvp
 
 build/rtl/sugrel_counter.vvp: rtl/sugrel_counter_cosim.sv rtl/sugrel_counter.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+# the real-number model with its sweep bench, on the counter's RTL
+build/model/model_sweep.vvp: model/model_sweep.sv model/sugrel_model.sv rtl/sugrel_counter.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
 # CHANNEL AND TRIM
 channel: all
 	signoff sim signoff/sugrel.toml channel --corner tt
+
+model: all
+	signoff sim signoff/sugrel.toml model --corner tt
 
 trim: $(CORNERS:%=trim-%)
 	python3 scripts/collect_trim.py build/trim doc/trim_codes.csv $(CORNERS)
