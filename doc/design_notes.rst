@@ -520,6 +520,146 @@ Clocked cells drawn by hand (R15)
    The comparator and the flop were redrawn together with the R10 change, so their drawings were
    matched against the netlists that the design runs used, not against the former schematics.
 
+Real-number model
+-----------------
+
+``model/sugrel_model.sv`` models the channel with real-valued currents and voltages, and counts its
+bitstream with the counter's RTL. Every current is counted into the summing node:
+
+- buffer: G_buf (I_inb - I_ina) + I_off
+- trim DAC: I_dac0 + the sum of I_k over the set bits t_k
+- reference: +k_p I_refp while bit = 0, -k_n I_refn while bit = 1
+
+The integrator keeps w, the charge on C_INT over C_INT, referred to the OTA's balance level v_bal.
+C_INT dw/dt = -(I_sum - g s), where s is the summing node's distance from vsum and g its
+conductance. Inside the swing vint = v_bal + w / (1 + 1/A) and s = -(vint - v_bal) / A. At either end
+of the swing vint stops and the summing node takes the rest of w (s = vint - v_bal - w), so charge is
+kept and leaks only through g. Each region is a linear equation, which the model solves exactly from
+one event to the next (bit changes, decisions and input changes), so a 1024-clock window takes a few
+milliseconds. The latch decides bit = (vint < vth + offset) when phi1 rises, t_phi1r after the rise
+of clk, and bit follows t_phi1f + t_bit after the fall of clk.
+
+Parameters
+   ``scripts/model.py`` (bench ``model``) derives every parameter at the corner it runs at and writes
+   them to ``model_parameters.txt`` in its run folder, which the model reads through
+   ``+params=PATH``. Without the plusarg the model takes the plan's nominal values.
+
+   ========================  ==================================================================
+   parameter                 deck in the model bench, and how it is read
+   ========================  ==================================================================
+   ``buffer_gain``           ``model_dc``: buffer output current at +1% and -1% strain over the
+                             change of the measured element currents (inb - ina)
+   ``buffer_offset_na``      ``model_dc``: buffer output at zero strain
+   ``dac_zero_na``,          ``model_dc``: DAC output at code 0, and each bit alone less code 0
+   ``dac_bit0_na`` to
+   ``dac_bit6_na``
+   ``ref_p_gain``,           ``model_dc``: summing-node current less buffer and DAC in the two held
+   ``ref_n_gain``            bit states, over the bench's 200 nA
+   ``sum_conductance_ns``    ``model_dc``: summing-node current with the node 10 mV above and below
+                             vsum, both bit states averaged
+   ``vth_v``                 ``model_dc``: the bias block's vth
+   ``c_int_pf``              ``model_cint``: AC current through C_INT's plates, copied from the
+                             channel top
+   ``ota_gain_db``           ``model_ota``: open-loop gain at 1 mHz, OTA biased by the bias block
+   ``ota_balance_v``         ``model_ota``: output with the loop closed at DC and inp at vsum
+   ``ota_swing_low_v``,      ``model_ota``: output levels where the incremental gain falls to
+   ``ota_swing_high_v``      20 dB, from a DC sweep of the output's distance from its balance
+   ``comparator_offset_mv``  ``model_clocked``: clockgen, comparator and flip-flop, vint stepped
+                             to ±0.25 to ±2.75 mV around vth
+   ``phi1_rise_ns``,         ``model_clocked``: mean delay from the clk edge to phi1's edge
+   ``phi1_fall_ns``
+   ``bit_delay_ns``          ``model_clocked``: mean delay from phi1's fall to the change of bit
+   ========================  ==================================================================
+
+   The clip level is taken at 20 dB, where the output has all but stopped following its input. The
+   project's own swing row (``ota_loop``) uses 60 dB, which would clip the model while the OTA still
+   moves. The comparator's offset reads 0 at tt and ss_cold and -0.5 mV at ff_hot, each within
+   the deck's resolution of ±0.25 mV.
+
+Trim and counts
+   The model is trimmed as the transistors are: at zero input it takes the code whose summing-node
+   current, averaged over the two bit states, is nearest zero. The bench then counts 1024 clocks at
+   21 inputs from -150 to +150 nA and 256 clocks at the +1% element current (``model_sweep.csv``). In
+   parallel it runs the trim procedure's DC deck and the channel's +1% window on transistors
+   (``scripts/trim.py`` and ``scripts/channel.py``). ``inl_pct`` is the largest deviation of the
+   1024-clock counts from their best-fit line, in percent of the ideal span (768 counts).
+   ``count_diff`` is the model's 256-clock count at +1% less the transistors'.
+
+   From ``signoff sim signoff/sugrel.toml model --corner CORNER``, schematic cells with the extracted
+   buffer. Wall times are with one or two other transients of ours and the other workers' runs on
+   the machine.
+
+   =======  ================  ===============  ===================  ==========  ==============  ============  ==========
+   corner   model trim code   model at +1%     transistors at +1%   count_diff  inl_pct (% FS)  C_INT (pF)    wall time
+   =======  ================  ===============  ===================  ==========  ==============  ============  ==========
+   tt       64                223              224 (code 64)        -1          0.138           20.22         9 min 35 s
+   ss_cold  64                228              228 (code 64)        0           0.122           22.67         8 min 56 s
+   ff_hot   64                215              216 (code 64)        -1          0.080           17.90         9 min 32 s
+   =======  ================  ===============  ===================  ==========  ==============  ============  ==========
+
+   The 1024-clock counts step by 38.4 counts for each 15 nA, and what is left of the line is one
+   count of quantisation (0.13% FS). The parameters at each corner:
+
+   ========================  =========  =========  =========
+   parameter                 tt         ss_cold    ff_hot
+   ========================  =========  =========  =========
+   ``buffer_gain``           0.99910    0.99884    0.99908
+   ``buffer_offset_na``      -0.579     -0.793     -0.260
+   ``dac_bit0_na``           15.958     15.637     16.290
+   ``ota_gain_db``           92.56      90.98      92.19
+   ``ota_swing_low_v``       0.005      0.004      0.004
+   ``ota_swing_high_v``      1.487      1.383      1.588
+   ``comparator_offset_mv``  0          0          -0.5
+   ``sum_conductance_ns``    4.1        4.4        3.8
+   ``vth_v``                 0.8632     0.9131     0.7997
+   ``phi1_rise_ns``          72.6       122.4      49.4
+   ``phi1_fall_ns``          40.5       69.6       26.7
+   ``bit_delay_ns``          11.1       18.9       7.8
+   ========================  =========  =========  =========
+
+Balance level outside the swing
+   The model first stopped when the OTA's balance level lay outside its swing. With a weak output
+   device the balance moves above the top of the swing, although the integrator still works: vint
+   modulates around vth, not around the balance. The check now requires only a swing that is not
+   empty.
+
+Planted OTA output fault not caught (R7)
+   ``tests/faults/ota_output_tenth.patch`` draws M5 at W=2 in place of W=20, a tenth of its size
+   for the 8 uA of the output sink. The top of the swing falls from 1.38 to 1.26 V at ss_cold (20 dB
+   points, ``model_ota``), but vint reaches only about vth + 0.155 V at -1%, so the integrator does
+   not clip within ±150 nA and ``inl_pct`` does not move. The fault is not caught.
+
+   Beyond that, clipping at the OTA's output moves no count in this loop. The current that C_INT can
+   no longer take goes on charging the summing node, and every cell there is a current source (3.8
+   to 4.4 nS in all), so the charge is kept until the bit reverses. The comparator sees the clipped
+   vint, which stays on the same side of vth. The transistors agree. The channel's -1% window
+   at ss_cold was run under three sizes of M5 in a copy of the project (probe deck, not kept), and
+   the model was run at the same input with parameters from the same cells:
+
+   ==========  ======================  ==========================  ====================  ============================
+   M5 width    swing top at 20 dB (V)  vint peak, transistors (V)  vint peak, model (V)  count, transistors and model
+   ==========  ======================  ==========================  ====================  ============================
+   20 (drawn)  1.383                   not run                     1.062                 25 and 25
+   2           1.265                   1.0675                      1.0645                25 and 25
+   1           1.116                   1.0647                      1.0624                26 and 25
+   0.7         0.965                   1.0341                      0.9646                26 and 25
+   ==========  ======================  ==========================  ====================  ============================
+
+   The transistor count at -1% and ss_cold with the drawn cells is 25 (channel bench, Results of the
+   project overview). At W=0.7 the transistors clip: vint stays within 5 mV of its 1.034 V top for
+   74 us of the window, 33 mV below the unclipped peak, and the count moves by one. The model clips
+   lower, at its 20 dB point, since the OTA's gain at its balance is only 19 dB there, and keeps the
+   count. At W=0.6 the OTA deck reads a gain below unity and the top of the swing at 0.69 V, below
+   vth (0.914 V), so the integrator no longer works at all, and the model stops on its gain check.
+   A bench that stops is no catch.
+
+   Under the patch itself the model's 1024-clock sweep gives ``inl_pct`` = 0.170, 0.145 and 0.180%
+   FS at tt, ss_cold and ff_hot, with the top of the swing at 1.409, 1.265 and 1.527 V and vint at
+   most 1.078, 1.106 and 1.040 V (block decks and sweep of the model bench on the patched cells, run
+   outside signoff, no transistor window). Under the W=0.7 cells at ss_cold it gives 0.139% FS. A
+   fault that is to move ``inl_pct`` has to act through a path that is not linear in the input,
+   such as the counter's saturation at 1023.
+
 Benches and tools
 -----------------
 
