@@ -21,7 +21,8 @@ module sugrel_model (
 );
 
   // PARAMETERS
-  // Defaults are the plan's nominal values. A file named by +params=PATH replaces every one of them.
+  // Defaults are the plan's nominal values, with no clock-phase delay and a 20 ns flop delay, which the
+  // plan leaves open. A file named by +params=PATH must give every one of them.
   localparam int COUNT = 23;
   string names [COUNT] = '{
       "buffer_gain", "buffer_offset_na",
