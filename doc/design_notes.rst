@@ -597,6 +597,18 @@ Trim and counts
    ff_hot   64                215              216 (code 64)        -1          0.080           17.90         9 min 32 s
    =======  ================  ===============  ===================  ==========  ==============  ============  ==========
 
+   The model's 256-clock counts at the channel bench's three windows, from the same parameter files
+   (Icarus alone), against the transistors' counts of the CI run of commit 7662f02 (Results of the
+   project overview), all at code 64:
+
+   =======  ===========================  ===================================
+   corner   model (zero, +1%, -1%)       transistors (zero, +1%, -1%)
+   =======  ===========================  ===================================
+   tt       128, 223, 31                 128, 224, 30
+   ss_cold  127, 228, 25                 128, 228, 25
+   ff_hot   128, 215, 39                 128, 216, 38
+   =======  ===========================  ===================================
+
    The 1024-clock counts step by 38.4 counts for each 15 nA, and what is left of the line is one
    count of quantisation (0.13% FS). The parameters at each corner:
 
