@@ -665,12 +665,14 @@ Planted OTA output fault not caught (R7)
    vth (0.914 V), so the integrator no longer works at all, and the model stops on its gain check.
    A bench that stops is no catch.
 
-   Under the patch itself the model's 1024-clock sweep gives ``inl_pct`` = 0.170, 0.145 and 0.180%
-   FS at tt, ss_cold and ff_hot, with the top of the swing at 1.409, 1.265 and 1.527 V and vint at
-   most 1.078, 1.106 and 1.040 V (block decks and sweep of the model bench on the patched cells, run
-   outside signoff, no transistor window). Under the W=0.7 cells at ss_cold it gives 0.139% FS. A
-   fault that is to move ``inl_pct`` has to act through a path that is not linear in the input,
-   such as the counter's saturation at 1023.
+   Under the patch itself, ``signoff run signoff/sugrel.toml --only faults`` ran the model bench at
+   each corner on the patched copy (schematic cells, extracted buffer). ``inl_pct`` read 0.138,
+   0.122 and 0.074% FS and ``count_diff`` 0, -1 and -1 at tt, ss_cold and ff_hot, with the top of
+   the swing at 1.409, 1.265 and 1.527 V, so ``channel_inl`` holds and the fault is not caught. The
+   three corners ran one after another and took 1835 s. The sweep under the W=0.7 cells at ss_cold
+   (block decks of the model bench on the copy's netlists, run outside signoff, no transistor
+   window) gives 0.139% FS. A fault that is to move ``inl_pct`` has to act through a path that is
+   not linear in the input, such as the counter's saturation at 1023.
 
 Benches and tools
 -----------------
