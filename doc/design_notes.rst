@@ -646,15 +646,16 @@ Planted OTA output fault not caught (R7)
    to 4.4 nS in all), so the charge is kept until the bit reverses. The comparator sees the clipped
    vint, which stays on the same side of vth. The transistors agree. The channel's -1% window
    at ss_cold was run under three sizes of M5 in a copy of the project (probe deck, not kept), and
-   the model was run at the same input with parameters from the same cells:
+   the model was run at the same input with parameters from the same cells (the model bench's
+   block decks on the copy's netlists):
 
    ==========  ======================  ==========================  ====================  ============================
    M5 width    swing top at 20 dB (V)  vint peak, transistors (V)  vint peak, model (V)  count, transistors and model
    ==========  ======================  ==========================  ====================  ============================
    20 (drawn)  1.383                   not run                     1.062                 25 and 25
-   2           1.265                   1.0675                      1.0645                25 and 25
-   1           1.116                   1.0647                      1.0624                26 and 25
-   0.7         0.965                   1.0341                      0.9646                26 and 25
+   2           1.265                   1.0675                      1.0628                25 and 25
+   1           1.116                   1.0647                      1.0604                26 and 25
+   0.7         0.961                   1.0341                      0.9606                26 and 25
    ==========  ======================  ==========================  ====================  ============================
 
    The transistor count at -1% and ss_cold with the drawn cells is 25 (channel bench, Results of the
@@ -670,8 +671,8 @@ Planted OTA output fault not caught (R7)
    0.122 and 0.074% FS and ``count_diff`` 0, -1 and -1 at tt, ss_cold and ff_hot, with the top of
    the swing at 1.409, 1.265 and 1.527 V, so ``channel_inl`` holds and the fault is not caught. The
    three corners ran one after another and took 1835 s. The sweep under the W=0.7 cells at ss_cold
-   (block decks of the model bench on the copy's netlists, run outside signoff, no transistor
-   window) gives 0.139% FS. A fault that is to move ``inl_pct`` has to act through a path that is
+   (block decks of the model bench on the copy's netlists with signoff's ngspice settings, run
+   outside signoff, no transistor window) gives 0.153% FS. A fault that is to move ``inl_pct`` has to act through a path that is
    not linear in the input, such as the counter's saturation at 1023.
 
 Benches and tools
