@@ -661,8 +661,8 @@ Planted OTA output fault not caught (R7)
    The transistor count at -1% and ss_cold with the drawn cells is 25 (channel bench, Results of the
    project overview). At W=0.7 the transistors clip: vint stays within 5 mV of its 1.034 V top for
    74 us of the window, 33 mV below the unclipped peak, and the count moves by one. The model clips
-   lower, at its 20 dB point, since the OTA's gain at its balance is only 19 dB there, and keeps the
-   count. At W=0.6 the OTA deck reads a gain below unity and the top of the swing at 0.69 V, below
+   lower, at its 20 dB point, since the OTA's gain at its balance is only 18.5 dB there, and keeps the
+   count. At W=0.6 the OTA deck reads a gain below unity and the top of the swing at 0.65 V, below
    vth (0.914 V), so the integrator no longer works at all, and the model stops on its gain check.
    A bench that stops is no catch.
 
