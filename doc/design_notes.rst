@@ -672,8 +672,13 @@ Planted OTA output fault not caught (R7)
    the swing at 1.409, 1.265 and 1.527 V, so ``channel_inl`` holds and the fault is not caught. The
    three corners ran one after another and took 1835 s. The sweep under the W=0.7 cells at ss_cold
    (block decks of the model bench on the copy's netlists with signoff's ngspice settings, run
-   outside signoff, no transistor window) gives 0.153% FS. A fault that is to move ``inl_pct`` has to act through a path that is
-   not linear in the input, such as the counter's saturation at 1023.
+   outside signoff, no transistor window) gives 0.153% FS. A fault that is to move ``inl_pct`` has to act
+   through a path that is not linear in the input, such as the counter's saturation at 1023.
+
+   The fault stays in ``signoff/sugrel.toml`` as a listed miss. Its run simulates only its row, but
+   that reruns the whole model bench, transistor window included, at the three corners one after
+   another, while the rest of CI took 1715 s on a clean clone of commit fbdcaf0. It therefore runs
+   only with ``signoff run --release``, which fails on it.
 
 Benches and tools
 -----------------

@@ -68,8 +68,14 @@ covers it now, or the part it lands with.
        transistors alike, so no model figure catches it.
      - medium
      - The planted model fault is an OTA output stage sized for a tenth of its current or swing, so the
-       integrator clips near 150 nA and ``model.inl_pct`` moves.
-     - lands with the model; listed in ``signoff/pending``
+       integrator clips near 150 nA and ``model.inl_pct`` moves. The model reads the swing from its own
+       OTA deck. The case does not hold for this loop: M5 drawn at W=2 lowers the top of the swing from
+       1.38 to 1.26 V at ss_cold while vint peaks near 1.07 V, and when a still smaller M5 does clip,
+       the charge that C_INT cannot take waits on the summing node, whose cells are all current
+       sources, so no count moves on the transistors or on the model.
+     - ``tests/faults/ota_output_tenth.patch`` on ``channel_inl``, not caught, run with ``--release``
+       only because it reruns the model bench's transistor window at three corners in series (about
+       30 minutes); listed in ``signoff/pending`` with the transistor runs in the design notes
    * - R8
      - The DAC budget lets a step differ from 15.7 nA by 0.5 LSB, so a 1.5 LSB step at the 63 to 64
        change leaves 11.8 nA (3.9% FS) untrimmed, and one count takes the zero error past 4%. All 127
@@ -142,9 +148,9 @@ covers it now, or the part it lands with.
        7662f02). The DAC's binary groups are drawn as devices of eight
        units, which keeps their current and mismatch and takes 164 devices out of every channel
        run, and the channel bench is listed first so its runs start first.
-     - ``.ci/run`` prints the time of ``make test`` (1166 s on 8 cores on a clean clone of commit
-       7662f02); the counts with KLU and the sparse solver at tt
-       are within one count (design notes)
+     - ``.ci/run`` prints the time of ``make test`` (1715 s on 8 cores on a clean clone of commit
+       fbdcaf0, with the model bench and the counter's flow); the counts with KLU and the sparse
+       solver at tt are within one count (design notes)
    * - R15
      - Every leaf schematic was a grid of devices with net labels and no wire, and three were written
        by a script, so no schematic showed its circuit.

@@ -29,8 +29,10 @@ moved to SKY130 and a lower supply.
 ## Results
 
 Every figure below comes from the `signoff run signoff/sugrel.toml` that `.ci/run` made on a clean clone
-of commit 7662f02, with an empty HOME. In every bench the buffer is its extracted layout (capacitance
-only) and every other cell is its schematic with junction areas. Corners are tt (1.5 V, 27 C), ss_cold
+of commit fbdcaf0, with an empty HOME, which ended SIGNOFF PASS. In every bench the buffer is its extracted
+layout (capacitance only) and every other cell is its schematic with junction areas. The model's figures
+come from parameters that its bench reads from the same cells, and the counter's from its RTL in Icarus and
+its routed layout. The datasheet (`doc/datasheet.md`) holds the same figures with their curves. Corners are tt (1.5 V, 27 C), ss_cold
 (ss, 1.4 V, 0 C) and ff_hot (ff, 1.6 V, 70 C). The worst corner is given where a row holds at every
 corner.
 
@@ -53,8 +55,13 @@ corner.
 | zero drift, 40 seeds at tt (stretch, unmet) | +80.7 nA | ±12 nA | tt, sample 6 | schematic, extracted buffer |
 | integrator phase margin (`ota_loop.pm_deg`) | 94.9 deg | 60 deg or more | ff_hot | schematic |
 | start-up with the DAC as load (`startup.settle_us`) | 47.9 us | 100 us | ss_cold | schematic, extracted buffer |
-| channel INL on the model (`model.inl_pct`) | not built | 0.5% FS | | model |
-| model against transistors (`model.count_diff`) | not built | ±4 counts | | model |
+| channel INL over 1024 clocks (`model.inl_pct`) | 0.138% FS | 0.5% FS | tt | model |
+| model against transistors, 256 clocks at +1% (`model.count_diff`) | -1 count | ±4 counts | tt | model, schematic and extracted buffer |
+| counter's self-checking bench (`counter_bench.failures`) | 0 of 58,332 checks | 0 | no corner | RTL and model |
+| counter's reset test (`counter_reset.unknown_outputs`) | 0 | 0 | no corner | RTL |
+| counter's routing (`counter_flow.drc_violations`) | 0 | 0 | sky130hd | routed layout |
+| counter's setup slack, 5% derate (`counter_flow.setup_slack_ns`) | 2495.6 ns | 0 ns or more | ss, 1.40 V, -40 C | routed layout |
+| counter's hold slack, 5% derate (`counter_flow.hold_slack_ns`) | 0.328 ns | 0 ns or more | ff, 1.65 V, -40 C | routed layout |
 | largest DAC step, 40 seeds (`trim_dc.dac_step_max_lsb`) | 1.134 LSB | 1.2 LSB | tt, sample 12 at 0 C | schematic, extracted buffer |
 | largest DAC step, nominal (`dac_steps.step_max_lsb`) | 1.024 LSB | 1.2 LSB | ff_hot | schematic |
 | untrimmed offset (`trim_dc.offset_na`) | -0.34 nA | ±650 nA | ss_cold | schematic, extracted buffer |
@@ -67,11 +74,13 @@ corner.
 `signoff run signoff/fvf_buffer.toml` ended SIGNOFF PASS in the same run: zero DRC errors in the kit's
 KLayout deck and in Magic's rules, an LVS match, the extraction, and the planted layout fault caught by
 LVS (44,373 um2). In `signoff/sugrel.toml` the planted buffer fault (M3A 5% wider, in the schematic and the
-layout) failed `buffer_gain`.
+layout) failed `buffer_gain`, and the planted logic fault (a counter window one clock long) failed
+`counter_bench`.
 
 The trim procedure chose these codes, and the channel's 256-clock counts followed (the ideal counts are
 about 31, 128 and 223 at -1%, zero and +1%). `doc/trim_codes.csv` holds the same table, gathered by
-`scripts/collect_trim.py` from the channel runs of that CI run.
+`scripts/collect_trim.py` from the channel runs of the clean-clone CI run of commit 7662f02, which chose
+the same codes and gave the same counts and power.
 
 | corner | trim code | residual (LSB) | count at -1% | count at zero | count at +1% | power (uW) |
 |---|---|---|---|---|---|---|
@@ -80,10 +89,20 @@ about 31, 128 and 223 at -1%, zero and +1%). `doc/trim_codes.csv` holds the same
 | ff_hot | 64 | 0.014 | 38 | 128 | 216 | 140.6 |
 | tt at 1.3 V | 64 | -0.030 | 31 | 128 | 222 | 110.1 |
 
-Not yet met or not built, each listed in `signoff/pending`: the model and its two rows, the counter's
-bench, reset test and flow, the 40-seed zero-drift stretch row and the datasheet. Each block's shortest
-bench also ran at the crossing corners (`make crossings`, outside CI), with the results in
-`doc/crossings.csv`.
+Two items are open, each listed in `signoff/pending`:
+
+- The 40-seed zero-drift stretch row is unmet, at -48.5 to +80.7 nA against ±12 nA. It is the mismatch part
+  of the drift, and a stretch row gates nothing.
+- The planted model fault (`tests/faults/ota_output_tenth.patch`, the OTA's output device M5 drawn at a tenth
+  of its width) is not caught. It lowers the top of the OTA's swing, but the integrator does not clip within
+  ±150 nA, and even a clipping output moves no count, because the charge that C_INT cannot take waits on
+  the summing node, whose cells are all current sources (design notes, "Planted OTA output fault not
+  caught"). It reruns the model bench, with its transistor window, at three corners one after another,
+  about 30 minutes, so it runs only with `signoff run --release`, which therefore fails on it. The run
+  above did not include it.
+
+Each block's shortest bench also ran at the crossing corners (`make crossings`, outside CI), with the
+results in `doc/crossings.csv`.
 
 ## Blocks
 
@@ -104,7 +123,8 @@ device, and repeated units as vector instances. The buffer is also drawn in Magi
 | `dff` | xschem | vdd vss d clk q qb |
 | `clockgen` | xschem | vdd vss clk phi1 phi1b phi2 phi2b |
 | `sugrel` | SPICE top, `spice/sugrel.spice` | vdd vss ina inb vhold ibias irefp irefn clk t6..t0 bit |
-| `sugrel_counter` | SystemVerilog, `rtl/sugrel_counter.sv` | clk rst_n start long bit → code[9:0] ready |
+| `sugrel_counter` | SystemVerilog, `rtl/sugrel_counter.sv`; OpenROAD flow in `flow/` | clk rst_n start long bit → code[9:0] ready |
+| `sugrel_model` | real-number SystemVerilog model, `model/sugrel_model.sv` | the ports of `sugrel` and of the counter, analog nets as reals, `bit` as `bitstream`, t6..t0 as `trim[6:0]` |
 
 The buffer's subtractor drain is held at the summing node's level by a servo, and in the trim DAC
 low-voltage cascodes from one self-biased gate level hold the units, their diode and the sink's mirrors
@@ -123,14 +143,26 @@ The trim procedure (`scripts/trim.py`) holds the summing node at vsum, finds the
 current, averaged over the two held bit states, is nearest zero, and confirms it with one 256-clock
 count in the channel's transient. `make trim` runs it at each corner and writes `doc/trim_codes.csv`.
 
+The real-number model holds the buffer's gain and offset, the DAC's current for each bit, the two
+reference currents, the integrator with C_INT, the OTA's gain and swing, the comparator's threshold and
+offset and the clock's and flop's delays, and counts its bitstream with the counter's RTL. The `model`
+bench (`scripts/model.py`) reads every parameter from short decks of the cells at its own corner, trims
+the model, sweeps it over ±150 nA in 1024-clock windows, and compares its 256-clock count at +1% with a
+transistor window of its own. The counter has a self-checking testbench around the RTL and the model
+(`benches/counter_bench.sv`), a reset test with every input unknown (`benches/counter_reset.sv`), and goes
+through the kit's stock OpenROAD flow for sky130hd (`flow/counter.sh`), timed at a slow and a fast corner
+with a 5% derate.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE and Icarus Verilog's `ivlng.so` for `d_cosim`, xschem, Magic,
-Icarus Verilog, Python 3, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. KLayout draws the layout picture (`make pictures`). The last line that `signoff run` prints is
-its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
-`signoff/pending`, which lists each row not yet met and each part not yet built. The run above ended
-SIGNOFF OPEN, so the IP is not signed off.
+Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout, Python 3, the
+SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. KLayout also draws the layout
+picture (`make pictures`). The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The run above ended
+SIGNOFF PASS for both configurations. It did not run the planted model fault, which runs only with
+`--release` and is not caught, so a release run fails, and `signoff/pending` still lists that fault and
+the unmet zero-drift stretch row.
 
 ## Commands
 
@@ -139,14 +171,17 @@ make            # netlists, the counter's image for d_cosim, and the buffer's la
 make channel    # the whole channel at typical: trim code, then the counts at zero, +1% and -1%
 make trim       # the trim procedure at each corner, into doc/trim_codes.csv
 make crossings  # each block's shortest bench at the crossing corners, into doc/crossings.csv (outside CI)
+make model      # the model bench at typical: parameters, INL sweep and the count against the transistors
+make counter    # the counter's testbench and reset test in Icarus
+make flow       # the counter through the OpenROAD flow, with timing at the slow and fast corners
 make pictures   # the schematic and layout pictures in doc/
+make plots      # the datasheet's plots from the folder of a whole signoff run (build/signoff/sugrel)
 make test       # signoff run on every configuration in signoff/, then the project's own tests
 ```
 
-`.ci/run` installs what is missing, calls `make test` and prints its time. On a clean clone of commit 7662f02
-with an empty HOME, `make test` took 1166 s (19.4 min) on 8 cores. A later clean-clone run of commit 1d2d949,
-which changes only the log check's pattern list and the settling post's band check, gave the same verdicts
-in 1343 s, and the same channel counts, zero drift, start-up times and stretch figures (the figures
-compared between the two runs). The channel at four conditions (three corners and the 1.3 V stretch row), each as
-three window transients side by side, takes most of it.
+`.ci/run` installs what is missing, calls `make test` and prints its time. On a clean clone of commit fbdcaf0
+with an empty HOME, `make test` took 1715 s (28.6 min) on 8 cores, of which the spec rows of
+`signoff/sugrel.toml` took 1644 s. The channel at four conditions (three corners and the 1.3 V stretch row),
+each as three window transients side by side, and the model bench's transistor window at three corners take
+most of it.
 

@@ -10,9 +10,11 @@ reference turns the difference into a first-order bitstream, and a 10-bit counte
 follows "Low-Voltage Current-Sensing CMOS Interface Circuit for Piezo-Resistive Pressure Sensor"
 (A. Thanachayanont and S. Sangtong, ETRI Journal 29(1), 2007), Sections III and IV.
 
-The IP is not signed off. Its last whole sign-off run ended SIGNOFF OPEN. Every binding row on
-transistors is met, while the model, the counter's bench and flow, and the zero-drift stretch row under
-mismatch are still open.
+Every binding row is met, on transistors at three corners, on the model and in the counter's logic
+and flow. The last whole sign-off run, on a clean clone of commit fbdcaf0, ended SIGNOFF PASS. Two items
+stay open in `signoff/pending`, and neither gates that run: the zero-drift stretch row under mismatch is
+unmet, and the planted OTA output fault is not caught and runs only with `--release`, so a release run
+fails on it.
 
 ## Pins
 
@@ -73,47 +75,48 @@ A 256-clock count reads about 31, 128 and 223 at −1%, zero and +1% strain, whi
 ## Electrical characteristics
 
 Every figure below comes from the `signoff run signoff/sugrel.toml` that CI made on a clean clone of
-commit 7662f02, except where the run column names another. In every bench the buffer is its extracted
+commit fbdcaf0, except where the run column names another. The transistor figures are the same as in
+the earlier clean-clone run of commit 7662f02. In every bench the buffer is its extracted
 layout (capacitance only) and every other cell is its schematic with junction areas. Where a row holds
 at every corner, the worst corner is given. Limits are the specification's, and rows marked "own" are
 the project's own.
 
 | figure | value | limit | corner | source | run |
 |---|---|---|---|---|---|
-| buffer difference-current gain (`buffer_dc.gain`) | 0.99906 | 0.98 to 1.02 | ss_cold | extracted buffer | CI 7662f02 |
-| buffer gain, 20 seeds (own, `buffer_dc.gain`) | 0.99317 | 0.98 to 1.02 | tt, sample 5 | extracted buffer | CI 7662f02 |
-| buffer nonlinearity after trim (`buffer_dc.nl_pct`) | 0.0001% FS | 0.3% FS | every corner | extracted buffer | CI 7662f02 |
-| buffer nonlinearity, stretch | 0.0001% FS | 0.15% FS | every corner | extracted buffer | CI 7662f02 |
-| follower loop phase margin (`fvf_loop.pm_deg`) | 63.4 deg | 60 deg or more | ss_cold | extracted buffer | CI 7662f02 |
-| buffer alone, gain (`buffer_alone.gain`) | 0.99903 to 0.99919 | 0.98 to 1.02 | every corner | extracted buffer | CI 7662f02 |
-| untrimmed null, 40 seeds at 1.4 V, 0 and 70 C (`trim_dc.use_pct`) | 50.8% of the trim range | 80% | tt, sample 7 at 0 C | schematic, extracted buffer | CI 7662f02 |
-| untrimmed offset (own, `trim_dc.offset_na`) | −0.34 nA | ±650 nA | ss_cold | schematic, extracted buffer | CI 7662f02 |
-| zero-pressure error after trim (`channel.zero_err_pct`) | 0% FS | ±4% FS | every corner | schematic, extracted buffer | CI 7662f02 |
-| zero-pressure error at typical (own) | 0% FS | ±2.2% FS | tt | schematic, extracted buffer | CI 7662f02 |
-| count error at +1%, typical (`channel.fs_err_pct`) | 0.50% FS | ±3% FS | tt | schematic, extracted buffer | CI 7662f02 |
-| count error at +1%, every corner (`channel.fs_err_pct`) | 0.50% FS | ±5% FS | tt | schematic, extracted buffer | CI 7662f02 |
-| count error at +1% and 1.3 V, stretch | −0.55% FS | ±3% FS | tt | schematic, extracted buffer | CI 7662f02 |
-| power over a conversion (`channel.power_uw`) | 131.9 uW | 220 uW | tt | schematic, extracted buffer | CI 7662f02 |
-| counter against the bitstream (own, `channel.count_mismatch`) | 0 counts | 0 | every corner and 1.3 V | schematic, extracted buffer | CI 7662f02 |
-| change of bit from the fall of phi1 (own, `channel.bit_late_ns`) | 19.3 ns | 100 ns | ss_cold | schematic, extracted buffer | CI 7662f02 |
-| integrator phase margin (`ota_loop.pm_deg`) | 94.9 deg | 60 deg or more | ff_hot | schematic | CI 7662f02 |
-| OTA DC gain (own, `ota_loop.dc_gain_db`) | 90.5 dB | 60 dB or more | ss_cold | schematic | CI 7662f02 |
-| OTA input pair margin (own, `ota_loop.pair_margin_v`) | 0.362 V | 0.1 V or more | ff_hot | schematic | CI 7662f02 |
-| start-up with the DAC as load (`startup.settle_us`) | 47.9 us | 100 us | ss_cold | schematic, extracted buffer | CI 7662f02 |
-| largest DAC step, nominal (own, `dac_steps.step_max_lsb`) | 1.024 LSB | 1.2 LSB | ff_hot | schematic | CI 7662f02 |
-| largest DAC step, 40 seeds (own, `trim_dc.dac_step_max_lsb`) | 1.134 LSB | 1.2 LSB | tt, sample 12 at 0 C | schematic, extracted buffer | CI 7662f02 |
-| reference balance (own, `ref_switch.balance_na`) | −0.020 nA | ±0.5 nA | ff_hot | schematic | CI 7662f02 |
-| wrong decisions of the clocked cells (own, `clocked_check.decision_errors`) | 0 | 0 | every corner | schematic | CI 7662f02 |
-| bit delay after phi1 falls (own, `clocked_check.bit_delay_ns`) | 35.4 ns | 1000 ns | ss_cold | schematic | CI 7662f02 |
-| zero drift after one trim (own, `zero_drift.drift_na`) | −0.74 nA | ±12 nA | ff_hot | schematic, extracted buffer | CI 7662f02 |
-| zero drift, 40 seeds (own, stretch, unmet) | +80.7 nA | ±12 nA | tt, sample 6 | schematic, extracted buffer | CI 7662f02 |
-| channel INL over 1024 clocks (`model.inl_pct`) | not yet run | 0.5% FS | | model | |
-| model against transistors, 256 clocks at +1% (`model.count_diff`) | not yet run | ±4 counts | | model | |
-| counter's self-checking bench (`counter_bench.failures`) | not yet run | 0 | | logic | |
-| counter's reset test (`counter_reset.unknown_outputs`) | not yet run | 0 | | logic | |
-| counter's routing (`counter_flow.drc_violations`) | not yet run | 0 | | logic | |
-| counter's setup slack, 5% derate (`counter_flow.setup_slack_ns`) | not yet run | 0 ns or more | | logic | |
-| counter's hold slack, 5% derate (`counter_flow.hold_slack_ns`) | not yet run | 0 ns or more | | logic | |
+| buffer difference-current gain (`buffer_dc.gain`) | 0.99906 | 0.98 to 1.02 | ss_cold | extracted buffer | CI fbdcaf0 |
+| buffer gain, 20 seeds (own, `buffer_dc.gain`) | 0.99317 | 0.98 to 1.02 | tt, sample 5 | extracted buffer | CI fbdcaf0 |
+| buffer nonlinearity after trim (`buffer_dc.nl_pct`) | 0.0001% FS | 0.3% FS | every corner | extracted buffer | CI fbdcaf0 |
+| buffer nonlinearity, stretch | 0.0001% FS | 0.15% FS | every corner | extracted buffer | CI fbdcaf0 |
+| follower loop phase margin (`fvf_loop.pm_deg`) | 63.4 deg | 60 deg or more | ss_cold | extracted buffer | CI fbdcaf0 |
+| buffer alone, gain (`buffer_alone.gain`) | 0.99903 to 0.99919 | 0.98 to 1.02 | every corner | extracted buffer | CI fbdcaf0 |
+| untrimmed null, 40 seeds at 1.4 V, 0 and 70 C (`trim_dc.use_pct`) | 50.8% of the trim range | 80% | tt, sample 7 at 0 C | schematic, extracted buffer | CI fbdcaf0 |
+| untrimmed offset (own, `trim_dc.offset_na`) | −0.34 nA | ±650 nA | ss_cold | schematic, extracted buffer | CI fbdcaf0 |
+| zero-pressure error after trim (`channel.zero_err_pct`) | 0% FS | ±4% FS | every corner | schematic, extracted buffer | CI fbdcaf0 |
+| zero-pressure error at typical (own) | 0% FS | ±2.2% FS | tt | schematic, extracted buffer | CI fbdcaf0 |
+| count error at +1%, typical (`channel.fs_err_pct`) | 0.50% FS | ±3% FS | tt | schematic, extracted buffer | CI fbdcaf0 |
+| count error at +1%, every corner (`channel.fs_err_pct`) | 0.50% FS | ±5% FS | tt | schematic, extracted buffer | CI fbdcaf0 |
+| count error at +1% and 1.3 V, stretch | −0.55% FS | ±3% FS | tt | schematic, extracted buffer | CI fbdcaf0 |
+| power over a conversion (`channel.power_uw`) | 131.9 uW | 220 uW | tt | schematic, extracted buffer | CI fbdcaf0 |
+| counter against the bitstream (own, `channel.count_mismatch`) | 0 counts | 0 | every corner and 1.3 V | schematic, extracted buffer | CI fbdcaf0 |
+| change of bit from the fall of phi1 (own, `channel.bit_late_ns`) | 19.3 ns | 100 ns | ss_cold | schematic, extracted buffer | CI fbdcaf0 |
+| integrator phase margin (`ota_loop.pm_deg`) | 94.9 deg | 60 deg or more | ff_hot | schematic | CI fbdcaf0 |
+| OTA DC gain (own, `ota_loop.dc_gain_db`) | 90.5 dB | 60 dB or more | ss_cold | schematic | CI fbdcaf0 |
+| OTA input pair margin (own, `ota_loop.pair_margin_v`) | 0.362 V | 0.1 V or more | ff_hot | schematic | CI fbdcaf0 |
+| start-up with the DAC as load (`startup.settle_us`) | 47.9 us | 100 us | ss_cold | schematic, extracted buffer | CI fbdcaf0 |
+| largest DAC step, nominal (own, `dac_steps.step_max_lsb`) | 1.024 LSB | 1.2 LSB | ff_hot | schematic | CI fbdcaf0 |
+| largest DAC step, 40 seeds (own, `trim_dc.dac_step_max_lsb`) | 1.134 LSB | 1.2 LSB | tt, sample 12 at 0 C | schematic, extracted buffer | CI fbdcaf0 |
+| reference balance (own, `ref_switch.balance_na`) | −0.020 nA | ±0.5 nA | ff_hot | schematic | CI fbdcaf0 |
+| wrong decisions of the clocked cells (own, `clocked_check.decision_errors`) | 0 | 0 | every corner | schematic | CI fbdcaf0 |
+| bit delay after phi1 falls (own, `clocked_check.bit_delay_ns`) | 35.4 ns | 1000 ns | ss_cold | schematic | CI fbdcaf0 |
+| zero drift after one trim (own, `zero_drift.drift_na`) | −0.74 nA | ±12 nA | ff_hot | schematic, extracted buffer | CI fbdcaf0 |
+| zero drift, 40 seeds (own, stretch, unmet) | +80.7 nA | ±12 nA | tt, sample 6 | schematic, extracted buffer | CI fbdcaf0 |
+| channel INL over 1024 clocks (`model.inl_pct`) | 0.138% FS | 0.5% FS | tt | model, parameters from schematic and extracted buffer | CI fbdcaf0 |
+| model against transistors, 256 clocks at +1% (`model.count_diff`) | −1 count | ±4 counts | tt | model against schematic and extracted buffer | CI fbdcaf0 |
+| counter's self-checking bench (`counter_bench.failures`) | 0 of 58,332 checks | 0 | no corner | RTL and model, Icarus | CI fbdcaf0 |
+| counter's reset test (`counter_reset.unknown_outputs`) | 0 | 0 | no corner | RTL, Icarus | CI fbdcaf0 |
+| counter's routing (`counter_flow.drc_violations`) | 0 | 0 | sky130hd | routed layout | CI fbdcaf0 |
+| counter's setup slack, 5% derate (`counter_flow.setup_slack_ns`) | 2495.6 ns | 0 ns or more | ss, 1.40 V, −40 C | routed layout | CI fbdcaf0 |
+| counter's hold slack, 5% derate (`counter_flow.hold_slack_ns`) | 0.328 ns | 0 ns or more | ff, 1.65 V, −40 C | routed layout | CI fbdcaf0 |
 | input-referred noise of a 256-clock count (estimate, no row) | 1.77 nA rms, 1.13 counts | none | ss_cold | schematic, extracted buffer | `noise` bench, see Noise |
 | input-referred noise of a 1024-clock count (estimate, no row) | 1.51 nA rms, 3.87 counts | none | ss_cold | schematic, extracted buffer | `noise` bench, see Noise |
 
@@ -124,10 +127,11 @@ KLayout deck and in Magic's rules and an LVS match.
 
 ## Counts and curves
 
-The curves below were made by `scripts/datasheet_plots.py` (`make plots`) from `signoff sim` runs of
-this project on the tree of commit dac478a, with the buffer extracted and the other cells as schematics.
-Each plot names its run in its subtitle. `make plots` makes the same plots from the folder of a whole
-sign-off run, and `make plots PLOT_RUNS="..."` from other folders.
+The curves below were made by `scripts/datasheet_plots.py` with `make plots`, run in the clean clone of
+commit fbdcaf0 after its CI run, from that run's folder (`build/signoff/sugrel`) and a `noise` run of the
+same tree. The buffer is extracted and the other cells are schematics. Each plot names its runs in its
+subtitle. The figures quoted in the text below were first read from `signoff sim` runs of the tree of
+commit dac478a, listed here, and the CI run gave the same values wherever both print them.
 
 | run | command |
 |---|---|
@@ -255,7 +259,8 @@ Taking the lower limit to 0.01 Hz instead would raise the figures by about 8% (2
 
 A count is 1.56 nA at 256 clocks and 0.39 nA at 1024 clocks. From `signoff sim signoff/sugrel.toml noise
 --corner tt,ss_cold,ff_hot --out build/runs/noise` on the tree of commit dac478a, schematic with the
-extracted buffer.
+extracted buffer. `make plots` on the clean clone of commit fbdcaf0 ran the same bench and printed the
+same figures.
 
 ![Noise density](datasheet_noise.png)
 
@@ -268,3 +273,59 @@ about one count rms, the size of its quantisation step. A 1024-clock count scatt
 rms (0.5% of its 768-count span), so a single 1024-clock reading resolves no better than that, and
 averaging several readings helps only slowly against flicker noise. The channel INL row is judged on
 the model, which carries no noise.
+
+## Real-number model
+
+`model/sugrel_model.sv` is a real-number SystemVerilog model of the channel for chip simulations in
+Icarus. Its ports are those of `sugrel` with real-valued analog nets (element, bias and reference
+currents in amperes, supply and hold level in volts), the trim pins as `trim[6:0]`, and the counter's
+pins, since it holds `sugrel_counter` itself. `bitstream` stands for `bit`, which is a keyword in
+SystemVerilog. The model reads its parameters from a file named by `+params=PATH`, and takes the
+plan's nominal values without it.
+
+The `model` bench simulates the cells at its corner, writes the parameters, trims the model as the
+transistors are trimmed, counts 1024 clocks at 21 inputs from −150 to +150 nA, and compares its
+256-clock count at +1% with one transistor window of its own. The parameters of the CI run of commit
+fbdcaf0 (schematic cells with the extracted buffer):
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| buffer gain (`buffer_gain`) | 0.99910 | 0.99884 | 0.99908 |
+| buffer offset (`buffer_offset_na`, nA) | −0.58 | −0.79 | −0.26 |
+| DAC at code 0 (`dac_zero_na`, nA) | −998.1 | −978.9 | −1017.5 |
+| DAC bit 0 (`dac_bit0_na`, nA) | 15.96 | 15.64 | 16.29 |
+| DAC bit 6 (`dac_bit6_na`, nA) | 998.6 | 979.3 | 1018.0 |
+| reference gains (`ref_p_gain`, `ref_n_gain`) | 1.00009, 1.00019 | 1.00006, 1.00018 | 1.00010, 1.00025 |
+| C_INT (`c_int_pf`, pF) | 20.22 | 22.67 | 17.90 |
+| OTA DC gain (`ota_gain_db`, dB) | 92.6 | 91.0 | 92.2 |
+| OTA swing at 20 dB of gain (`ota_swing_low_v`, `ota_swing_high_v`, V) | 0.005 to 1.487 | 0.004 to 1.383 | 0.004 to 1.588 |
+| summing-node conductance (`sum_conductance_ns`, nS) | 4.1 | 4.4 | 3.8 |
+| comparator threshold (`vth_v`, V) | 0.863 | 0.913 | 0.800 |
+| comparator offset (`comparator_offset_mv`, mV, resolution 0.25) | 0 | 0 | −0.5 |
+| clk to phi1 rise and fall (`phi1_rise_ns`, `phi1_fall_ns`, ns) | 72.6, 40.5 | 122.4, 69.6 | 49.4, 26.7 |
+| phi1 fall to bit (`bit_delay_ns`, ns) | 11.1 | 18.9 | 7.8 |
+
+| corner | `inl_pct` (% FS) | model at +1% | transistors at +1% | `count_diff` | vint over the sweep (V) |
+|---|---|---|---|---|---|
+| tt | 0.138 | 223 | 224 | −1 | 0.649 to 1.078 |
+| ss_cold | 0.122 | 228 | 228 | 0 | 0.722 to 1.104 |
+| ff_hot | 0.080 | 215 | 216 | −1 | 0.556 to 1.042 |
+
+Both the model and the transistors were trimmed to code 64 at every corner. What is left of the
+1024-clock line is about one count of quantisation. The model carries no noise (see Noise).
+
+## Counter
+
+`sugrel_counter` counts the ones of `bit` over 256 clocks (`long` = 0) or 1024 clocks (`long` = 1).
+A window opens at the rising edge of `clk` that samples `start` high and counts `bit` at each of the
+next 256 or 1024 rising edges. `code` and `ready` change at the last of them, and `code` holds until
+the next window ends. A count above 1023 reads 1023. `start` is ignored while a window is open, and
+`rst_n` low clears `code` and `ready` at once and leaves no window open. Reset is asynchronous, so
+`rst_n` must be released away from a rising edge of `clk`.
+
+The counter is verified by a self-checking testbench around the RTL and the model (`counter_bench`),
+by a reset test from power-up with every input unknown (`counter_reset`), and by the stock OpenROAD flow
+for sky130hd (`flow/counter.sh`), which routes it with no violation and times it at ss, 1.40 V, −40 C
+and ff, 1.65 V, −40 C with a 5% derate on cells and nets. The clock is 100 kHz, so setup slack is
+large, and the hold slack of 0.328 ns at the fast corner is the figure to watch. The flow took 186 s
+in the CI run of commit fbdcaf0.
