@@ -7,26 +7,6 @@ import trim
 SPAN_NA = 150.0
 
 
-def read_table(path, columns):
-    """Rows of a wrdata file as floats; a short, garbled or empty table fails."""
-    rows = []
-    with open(path) as table:
-        lines = table.read().splitlines()
-    for line in lines:
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise measure.MeasurementError(f"{path}: {len(fields)} fields where {columns} were written")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise measure.MeasurementError(f"{path}: garbled line {line.strip()}") from error
-    if not rows:
-        raise measure.MeasurementError(f"{path} is empty")
-    return rows
-
-
 def sweep(code):
     """Sum current against I_reference - I_active over a strain sweep, at a trim code with bit = 1 held."""
     control = [line for line in trim.state_lines("unused", code, 1, 0.0) if not line.startswith(("op", "let", "echo"))]
@@ -41,7 +21,7 @@ def sweep(code):
     deck = f"* buffer_dc sweep\n{trim.circuit()}\n.control\nset num_threads=1\nset wr_singlescale\n"
     deck += "\n".join(control) + "\n.endc\n.end\n"
     spice.run(deck, "buffer_sweep", ["sweep_points"])
-    rows = read_table(spice.run_folder() / "sweep.txt", 3)
+    rows = measure.read_table(spice.run_folder() / "sweep.txt", 3)
     points = [(1e9 * row[1], 1e9 * row[2]) for row in rows if abs(1e9 * row[1]) <= SPAN_NA]
     if len(points) < 20:
         raise measure.MeasurementError(f"only {len(points)} sweep points inside +-{SPAN_NA} nA")

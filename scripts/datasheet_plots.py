@@ -30,27 +30,6 @@ def read_text(path):
         raise measure.MeasurementError(f"cannot read {path}: {error}") from error
 
 
-def read_numbers(path, columns):
-    """Rows of a whitespace table of numbers, every row with the given number of columns."""
-    rows = []
-    for number, line in enumerate(read_text(path).splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise measure.MeasurementError(f"{path} line {number} has {len(fields)} fields, not {columns}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise measure.MeasurementError(f"{path} line {number} is garbled: {line.strip()}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise measure.MeasurementError(f"{path} line {number} holds a value that is not finite")
-        rows.append(values)
-    if not rows:
-        raise measure.MeasurementError(f"{path} holds no rows")
-    return rows
-
-
 def read_csv(path, columns):
     text = read_text(path)
     reader = csv.DictReader(text.splitlines())
@@ -111,7 +90,7 @@ def read_model_sweep(path):
 
 def read_buffer_sweep(path):
     """Difference current and sum current in nA from buffer_dc's sweep.txt (strain, difference, sum)."""
-    rows = read_numbers(path, 3)
+    rows = measure.read_table(path, 3)
     if len(rows) < 3:
         raise measure.MeasurementError(f"{path} holds fewer than three points")
     return [1e9 * row[1] for row in rows], [1e9 * row[2] for row in rows]
@@ -148,7 +127,7 @@ def temperature_of(where):
 
 def read_dac_codes(path):
     """Current in nA at each of the 128 codes from dac_steps' dac_codes.txt."""
-    rows = read_numbers(path, 4)
+    rows = measure.read_table(path, 4)
     if len(rows) != DAC_CODES:
         raise measure.MeasurementError(f"{path} holds {len(rows)} codes, not {DAC_CODES}")
     codes = [row[1] for row in rows]
@@ -177,7 +156,7 @@ def largest(values):
 
 def read_noise_density(path):
     """Frequency (Hz) and input-referred density (pA/sqrt(Hz)) from the noise bench's noise_density.txt."""
-    rows = read_numbers(path, 2)
+    rows = measure.read_table(path, 2)
     frequencies = [row[0] for row in rows]
     if len(rows) < 2 or any(high <= low for low, high in zip(frequencies, frequencies[1:])):
         raise measure.MeasurementError(f"{path}: the frequencies do not rise")

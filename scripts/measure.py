@@ -118,6 +118,31 @@ def window_excursion(samples, low, high):
 
 
 # WAVEFORMS
+def read_table(path, columns):
+    """Rows of a whitespace table of numbers, such as a wrdata file; a missing, short, garbled or empty table fails."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise MeasurementError(f"{path} line {number} has {len(fields)} fields, not {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasurementError(f"{path} line {number} is garbled: {line.strip()}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path} line {number} holds a value that is not finite")
+        rows.append(values)
+    if not rows:
+        raise MeasurementError(f"{path} holds no rows")
+    return rows
+
+
 def read_waveforms(path, count):
     """Times and count signals from an ngspice wrdata file, which gives each signal its own time column."""
     try:

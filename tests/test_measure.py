@@ -381,13 +381,15 @@ class Logs(unittest.TestCase):
                 spice.check_log((CASES / name).read_text())
 
     def test_sweep_table(self):
-        rows = buffer_dc.read_table(CASES / "sweep_good.txt", 3)
+        rows = measure.read_table(CASES / "sweep_good.txt", 3)
         self.assertEqual(len(rows), 3)
         self.assertAlmostEqual(rows[2][2], 1.51e-7)
         with self.assertRaises(measure.MeasurementError):
-            buffer_dc.read_table(CASES / "sweep_garbled.txt", 3)
+            measure.read_table(CASES / "sweep_garbled.txt", 3)
         with self.assertRaises(measure.MeasurementError):
-            buffer_dc.read_table(CASES / "sweep_text.txt", 3)
+            measure.read_table(CASES / "sweep_text.txt", 3)
+        with self.assertRaises(measure.MeasurementError):
+            measure.read_table(CASES / "no_such_sweep.txt", 3)
 
     def test_missing_environment_fails(self):
         with self.assertRaises(spice.SimulationError):
