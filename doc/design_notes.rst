@@ -586,7 +586,7 @@ Trim and counts
    ``count_diff`` is the model's 256-clock count at +1% less the transistors'.
 
    From ``signoff sim signoff/sugrel.toml model --corner CORNER``, schematic cells with the extracted
-   buffer. Wall times are with one or two other transients of ours and the other workers' runs on
+   buffer. Wall times are with one or two other transients and other runs on
    the machine.
 
    =======  ================  ===============  ===================  ==========  ==============  ============  ==========
@@ -918,7 +918,7 @@ Flow
    ``flow/counter.sh`` runs the stock ORFS flow (``make finish drc``) for sky130hd in a folder of its
    own (the bench's run folder, or ``build/flow`` from ``make flow``) on three cores, with
    ``flow/config.mk`` and ``flow/counter.sdc``. OpenROAD then times the final database with its SPEF at
-   each corner in a session of its own (``flow/sta.tcl``), and ``scripts/flow_report.py`` reads the
+   each corner in an OpenROAD run of its own (``flow/sta.tcl``), and ``scripts/flow_report.py`` reads the
    detailed router's DRC report, KLayout's DRC database and the two timing reports. It fails with no
    figure when a report is missing or unreadable, when a corner's report names another corner, when
    ``check_setup`` reports anything, or when the constraints as the timer wrote them back lack a 5%

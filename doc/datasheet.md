@@ -323,7 +323,7 @@ the next window ends. A count above 1023 reads 1023. `start` is ignored while a 
 `rst_n` low clears `code` and `ready` at once and leaves no window open. Reset is asynchronous, so
 `rst_n` must be released away from a rising edge of `clk`.
 
-The counter is verified by a self-checking testbench around the RTL and the model (`counter_bench`),
+The counter is checked by a self-checking testbench around the RTL and the model (`counter_bench`),
 by a reset test from power-up with every input unknown (`counter_reset`), and by the stock OpenROAD flow
 for sky130hd (`flow/counter.sh`), which routes it with no violation and times it at ss, 1.40 V, −40 C
 and ff, 1.65 V, −40 C with a 5% derate on cells and nets. The clock is 100 kHz, so setup slack is
