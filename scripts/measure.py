@@ -145,28 +145,12 @@ def read_table(path, columns):
 
 def read_waveforms(path, count):
     """Times and count signals from an ngspice wrdata file, which gives each signal its own time column."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * count:
-            raise MeasurementError(f"{path} line {number} has {len(fields)} fields, not {2 * count}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasurementError(f"{path} line {number} is garbled: {line.strip()}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path} line {number} holds a value that is not finite")
+    rows = read_table(path, 2 * count)
+    for number, values in enumerate(rows, 1):
         if any(values[2 * index] != values[0] for index in range(count)):
-            raise MeasurementError(f"{path} line {number} has unequal time columns")
-        if rows and values[0] < rows[-1][0]:
-            raise MeasurementError(f"{path} line {number} goes back in time")
-        rows.append(values)
+            raise MeasurementError(f"{path} row {number} has unequal time columns")
+        if number > 1 and values[0] < rows[number - 2][0]:
+            raise MeasurementError(f"{path} row {number} goes back in time")
     if len(rows) < 2:
         raise MeasurementError(f"{path} holds fewer than two time points")
     times = [row[0] for row in rows]
