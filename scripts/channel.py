@@ -157,15 +157,16 @@ def counter_image(path=COUNTER):
     return Path(path)
 
 
+def sensor_conditions():
+    """The corner's temperature, hold drop, element resistance and coefficient, and reference current."""
+    return tuple(spice.corner_parameter(name) for name in ("temp", "hold_drop", "rsensor", "sensor_tc", "iref"))
+
+
 def main():
     counter_image()
     supply = spice.corner_parameter("vdd")
     period = 1 / spice.corner_parameter("fclk")
-    temperature = spice.corner_parameter("temp")
-    hold_drop = spice.corner_parameter("hold_drop")
-    resistance = spice.corner_parameter("rsensor")
-    tc = spice.corner_parameter("sensor_tc")
-    reference = spice.corner_parameter("iref")
+    temperature, hold_drop, resistance, tc, reference = sensor_conditions()
 
     # TRIM
     code, residual, lsb = trim.procedure()

@@ -408,11 +408,7 @@ def main():
     channel.counter_image()
     supply = spice.corner_parameter("vdd")
     period = 1 / spice.corner_parameter("fclk")
-    temperature = spice.corner_parameter("temp")
-    hold_drop = spice.corner_parameter("hold_drop")
-    resistance = spice.corner_parameter("rsensor")
-    tc = spice.corner_parameter("sensor_tc")
-    reference = spice.corner_parameter("iref")
+    temperature, hold_drop, resistance, tc, reference = channel.sensor_conditions()
 
     # The transistors' window is the longest run, so it starts first and the rest runs beside it.
     with ThreadPoolExecutor(max_workers=1) as pool:
