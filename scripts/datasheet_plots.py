@@ -136,16 +136,6 @@ def read_dac_codes(path):
     return [1e9 * row[3] for row in rows]
 
 
-def dac_steps_lsb(currents):
-    """Step between adjacent codes in units of the mean step, codes 1 to 127."""
-    if len(currents) < 2:
-        raise measure.MeasurementError("fewer than two codes")
-    lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
-    if lsb == 0:
-        raise measure.MeasurementError("the DAC current does not change with code")
-    return [(high - low) / lsb for low, high in zip(currents, currents[1:])]
-
-
 def largest(values):
     """Index and value of the largest entry, the first one where several are equal."""
     if not values:
@@ -429,7 +419,7 @@ def plot_drift(runs, folder):
 
 def plot_dac(runs, folder):
     path = find(runs, "dac_steps", "tt", "dac_codes.txt")
-    steps = dac_steps_lsb(read_dac_codes(path))
+    _, steps = measure.dac_step_sizes(read_dac_codes(path))
     codes = list(range(1, DAC_CODES))
     panel = Panel("code (step from code - 1)", "step (LSB)", (0, 128), (min(0.8, min(steps) - 0.05), max(1.3, max(steps) + 0.05)), 56, 380)
     panel.line([0, 128], [1.2, 1.2], "#c0392b", "limit 1.2 LSB", "6,4")

@@ -81,16 +81,21 @@ def code_currents(zero_code_current, bit_currents):
     ]
 
 
-def dac_steps(currents):
-    """Mean step and the largest and smallest step in units of it, for currents listed by code."""
+def dac_step_sizes(currents):
+    """Mean step and every step between adjacent codes in units of it, for currents listed by code."""
     currents = _finite(currents, "currents")
     if len(currents) < 3:
         raise MeasurementError("steps need at least three codes")
-    steps = [b - a for a, b in zip(currents, currents[1:])]
     mean = (currents[-1] - currents[0]) / (len(currents) - 1)
     if mean <= 0:
         raise MeasurementError("the currents do not rise with the code")
-    return mean, max(steps) / mean, min(steps) / mean
+    return mean, [(b - a) / mean for a, b in zip(currents, currents[1:])]
+
+
+def dac_steps(currents):
+    """Mean step and the largest and smallest step in units of it, for currents listed by code."""
+    mean, steps = dac_step_sizes(currents)
+    return mean, max(steps), min(steps)
 
 
 # COUNT AND WINDOW

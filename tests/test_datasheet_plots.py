@@ -144,11 +144,13 @@ class DacCodes(unittest.TestCase):
                 plots.read_dac_codes(path)
 
     def test_steps_in_lsb(self):
-        # mean step 40/3, so the steps are 0.75, 0.75 and 1.5 LSB, in either direction of the DAC
-        self.assertEqual([round(step, 9) for step in plots.dac_steps_lsb([0, 10, 20, 40])], [0.75, 0.75, 1.5])
-        self.assertEqual([round(step, 9) for step in plots.dac_steps_lsb([40, 30, 20, 0])], [0.75, 0.75, 1.5])
-        with self.assertRaises(measure.MeasurementError):
-            plots.dac_steps_lsb([5, 5, 5])
+        # mean step 40/3, so the steps are 0.75, 0.75 and 1.5 LSB; a DAC that does not rise fails
+        mean, steps = measure.dac_step_sizes([0, 10, 20, 40])
+        self.assertAlmostEqual(mean, 40 / 3)
+        self.assertEqual([round(step, 9) for step in steps], [0.75, 0.75, 1.5])
+        for currents in ([40, 30, 20, 0], [5, 5, 5]):
+            with self.assertRaises(measure.MeasurementError):
+                measure.dac_step_sizes(currents)
 
 
 class LastClocks(unittest.TestCase):
