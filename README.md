@@ -181,9 +181,9 @@ make test       # signoff run on every configuration in signoff/, then the proje
 
 `.ci/run` installs what is missing, calls `make test` and prints its time. On a clean clone of commit fbdcaf0
 with an empty HOME, `make test` took 1715 s (28.6 min) on 8 cores, of which the spec rows of
-`signoff/sugrel.toml` took 1644 s. Two later clean-clone runs, of commits 915242e and 4b5c892, which only share one
-table reader among three scripts, gave the same verdicts and the same figures in 1754 s (29.2 min) and
-1583 s (26.4 min), close to the 30-minute aim. The channel at four conditions (three corners and the 1.3 V stretch row),
+`signoff/sugrel.toml` took 1644 s. Three later clean-clone runs, of commits 915242e, 4b5c892 and 95a1c8e, which only
+share readers and step and corner functions among scripts, gave the same verdicts and the same figures in
+1754 s (29.2 min), 1583 s (26.4 min) and 1465 s (24.4 min), close to the 30-minute aim. The channel at four conditions (three corners and the 1.3 V stretch row),
 each as three window transients side by side, and the model bench's transistor window at three corners take
 most of it.
 
