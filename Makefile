@@ -33,11 +33,11 @@ pictures: doc/fvf_buffer_schematic.png doc/fvf_buffer_layout.png
 doc/fvf_buffer_layout.png: layout/picture.py layout
 	klayout -zz -rd gds=build/layout/fvf_buffer.gds -rd png=$@ -rd width=1200 -r layout/picture.py
 
-doc/%_schematic.png: xschem/%.sch scripts/svg_to_png.py
+doc/%_schematic.png: xschem/%.sch
 	@mkdir -p build/doc $(HOME)/.xschem
 	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
 		--command 'xschem zoom_full; xschem print svg $(CURDIR)/build/doc/$*.svg 2800 1100; xschem exit closewindow force' $<
-	python3 scripts/svg_to_png.py build/doc/$*.svg $@ 1500
+	rsvg-convert -w 1500 -b white build/doc/$*.svg -o $@
 
 rtl: build/rtl/sugrel_counter.vvp build/model/model_sweep.vvp
 

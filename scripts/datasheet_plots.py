@@ -2,11 +2,14 @@ import csv
 import math
 import re
 import sys
-from html import escape
 from pathlib import Path
 
-import measure
-import svg_to_png
+import matplotlib
+
+matplotlib.use("Agg")
+from matplotlib import pyplot  # noqa: E402
+
+import measure  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLORS = {"tt": "#1f5fa8", "ss_cold": "#2a8a3a", "ff_hot": "#c0392b"}
@@ -19,7 +22,6 @@ NULL_ROW = "trim_range_mismatch"
 DRIFT_ROW = "zero_drift_mismatch"
 DRIFT_LIMIT_NA = 12.0
 DAC_CODES = 128
-PICTURE_WIDTH = 900
 
 
 # READERS
@@ -186,29 +188,7 @@ def run_name(path):
     return "/".join(parts[index + 1:-1])
 
 
-# SVG CHARTS
-def ticks(low, high, count=6):
-    span = high - low
-    raw = span / count
-    magnitude = 10 ** math.floor(math.log10(raw))
-    step = next(factor * magnitude for factor in (1, 2, 2.5, 5, 10) if factor * magnitude >= raw)
-    first = math.ceil(low / step - 1e-9) * step
-    values = []
-    value = first
-    while value <= high + 1e-9 * span:
-        values.append(0.0 if abs(value) < 1e-12 * span else value)
-        value += step
-    return values
-
-
-def decades(low, high):
-    return list(range(math.ceil(low - 1e-9), math.floor(high + 1e-9) + 1))
-
-
-def label(value):
-    return f"{value:g}"
-
-
+# FIGURES
 def padded(values, fraction=0.06):
     low, high = min(values), max(values)
     if high == low:
@@ -217,135 +197,67 @@ def padded(values, fraction=0.06):
     return low - margin, high + margin
 
 
-class Panel:
-    def __init__(self, xlabel, ylabel, x_range, y_range, top, height, width=PICTURE_WIDTH, legend_outside=False, logarithmic=False,
-                 legend_low=False):
-        self.xlabel, self.ylabel = xlabel, ylabel
-        self.x_range, self.y_range = x_range, y_range
-        self.logarithmic = logarithmic  # both axes hold log10 of the values
-        self.legend_outside, self.legend_low = legend_outside, legend_low
-        self.left, self.right = 80, width - (100 if legend_outside else 20)
-        self.top, self.bottom = top, top + height
-        self.items, self.legend = [], []
-
-    def x(self, value):
-        low, high = self.x_range
-        return self.left + (value - low) / (high - low) * (self.right - self.left)
-
-    def y(self, value):
-        low, high = self.y_range
-        return self.bottom - (value - low) / (high - low) * (self.bottom - self.top)
-
-    def line(self, xs, ys, color, name=None, dash=None, width=1.6):
-        path = " ".join(f"{self.x(a):.1f},{self.y(b):.1f}" for a, b in zip(xs, ys))
-        pattern = f' stroke-dasharray="{dash}"' if dash else ""
-        self.items.append(f'<polyline points="{path}" fill="none" stroke="{color}" stroke-width="{width}"{pattern}/>')
-        if name:
-            self.legend.append((name, color, "line", dash))
-
-    def points(self, xs, ys, color, name=None, size=4, hollow=False):
-        fill = "white" if hollow else color
-        for a, b in zip(xs, ys):
-            self.items.append(f'<circle cx="{self.x(a):.1f}" cy="{self.y(b):.1f}" r="{size}" fill="{fill}" stroke="{color}" stroke-width="1.4"/>')
-        if name:
-            self.legend.append((name, color, "hollow" if hollow else "point", None))
-
-    def svg(self):
-        parts = [f'<rect x="{self.left}" y="{self.top}" width="{self.right - self.left}" height="{self.bottom - self.top}" fill="none" stroke="#333"/>']
-        x_ticks, y_ticks = (decades(*self.x_range), decades(*self.y_range)) if self.logarithmic else (
-            ticks(*self.x_range), ticks(*self.y_range, count=5))
-        shown = (lambda value: label(10 ** value)) if self.logarithmic else label
-        for value in x_ticks:
-            position = self.x(value)
-            parts.append(f'<line x1="{position:.1f}" y1="{self.top}" x2="{position:.1f}" y2="{self.bottom}" stroke="#ddd"/>')
-            parts.append(f'<text x="{position:.1f}" y="{self.bottom + 16}" text-anchor="middle">{shown(value)}</text>')
-        for value in y_ticks:
-            position = self.y(value)
-            parts.append(f'<line x1="{self.left}" y1="{position:.1f}" x2="{self.right}" y2="{position:.1f}" stroke="#ddd"/>')
-            parts.append(f'<text x="{self.left - 6}" y="{position + 4:.1f}" text-anchor="end">{shown(value)}</text>')
-        middle = (self.top + self.bottom) / 2
-        parts.append(f'<text x="{(self.left + self.right) / 2}" y="{self.bottom + 36}" text-anchor="middle">{escape(self.xlabel)}</text>')
-        parts.append(f'<text x="18" y="{middle}" text-anchor="middle" transform="rotate(-90 18 {middle})">{escape(self.ylabel)}</text>')
-        parts.append(f'<svg x="{self.left}" y="{self.top}" width="{self.right - self.left}" height="{self.bottom - self.top}" '
-                     f'viewBox="{self.left} {self.top} {self.right - self.left} {self.bottom - self.top}" overflow="hidden">')
-        parts += self.items
-        parts.append("</svg>")
-        first = self.bottom - 18 * len(self.legend) - 4 if self.legend_low and not self.legend_outside else self.top
-        if self.legend and not self.legend_outside:
-            longest = max(len(name) for name, _, _, _ in self.legend)
-            parts.append(f'<rect x="{self.left + 4}" y="{first + 4}" width="{44 + 7.5 * longest:.0f}" height="{18 * len(self.legend) + 4}" '
-                         'fill="white" fill-opacity="0.85" stroke="#bbb"/>')
-        for index, (name, color, kind, dash) in enumerate(self.legend):
-            y = first + 16 + 18 * index
-            x = self.right + 8 if self.legend_outside else self.left + 12
-            if kind == "line":
-                pattern = f' stroke-dasharray="{dash}"' if dash else ""
-                parts.append(f'<line x1="{x}" y1="{y - 4}" x2="{x + 24}" y2="{y - 4}" stroke="{color}" stroke-width="2"{pattern}/>')
-            else:
-                fill = "white" if kind == "hollow" else color
-                parts.append(f'<circle cx="{x + 12}" cy="{y - 4}" r="4" fill="{fill}" stroke="{color}" stroke-width="1.4"/>')
-            parts.append(f'<text x="{x + 32}" y="{y}">{escape(name)}</text>')
-        return "\n".join(parts)
+def new_figure(title, subtitle, panels=1, heights=None, size=(9.0, 4.9)):
+    figure, axes = pyplot.subplots(panels, 1, figsize=size, sharex=panels > 1, squeeze=False,
+                                   gridspec_kw={"height_ratios": heights} if heights else None)
+    figure.suptitle(title, fontsize=13, y=0.985)
+    figure.subtitle = figure.text(0.5, 0.935, subtitle, ha="center", va="top", fontsize=8, color="#555555", wrap=True)
+    for axis in axes[:, 0]:
+        axis.grid(True, color="#dddddd", linewidth=0.8)
+    return figure, list(axes[:, 0])
 
 
-def write_picture(panels, title, subtitle, target, height):
-    body = "\n".join(panel.svg() for panel in panels)
-    svg = f"""<svg xmlns="http://www.w3.org/2000/svg" width="{PICTURE_WIDTH}" height="{height}" font-family="DejaVu Sans" font-size="13">
-<rect width="100%" height="100%" fill="white"/>
-<text x="{PICTURE_WIDTH / 2}" y="22" text-anchor="middle" font-size="16">{escape(title)}</text>
-<text x="{PICTURE_WIDTH / 2}" y="40" text-anchor="middle" font-size="11" fill="#555">{escape(subtitle)}</text>
-{body}
-</svg>
-"""
-    source = Path(target).with_suffix(".svg")
-    source.write_text(svg)
-    svg_to_png.render(str(source), str(target), PICTURE_WIDTH)
-    source.unlink()
+def save(figure, target):
+    figure.tight_layout(rect=(0, 0, 1, 0.92))
+    figure.savefig(target, dpi=100)
+    pyplot.close(figure)
     print(f"wrote {target}")
 
 
 # PLOTS
 def plot_counts(runs, folder):
-    panel = Panel("", "256-clock count", (-170, 170), (0, 256), 56, 300)
-    errors = []
+    figure, (counts, errors) = new_figure("Channel count against input at -1%, 0 and +1% strain", "", 2, [2, 1],
+                                          size=(9.0, 6.4))
     sources = []
-    ideal_drawn = False
+    span = [-170, 170]
+    reference = None
     for corner in CORNERS:
         path = find(runs, "channel", corner, "trim.csv")
         record = read_trim_counts(path)
         settings = read_header(path.parent / "header.spice")
         reference = 1e9 * settings["iref"]
         currents = [1e9 * input_current(strain, settings) for strain in WINDOWS.values()]
-        counts = [record["counts"][name] for name in WINDOWS]
-        if not ideal_drawn:
-            span = [-170, 170]
-            panel.line(span, [128 * (1 + value / reference) for value in span], "#888", "ideal, 128 (1 + I/Iref)", "6,4")
-            ideal_drawn = True
-        panel.points(currents, counts, COLORS[corner], f"{corner}, trim code {record['code']}: {' '.join(str(c) for c in counts)}")
-        errors.append(("points", corner, currents, [count - 128 * (1 + value / reference) for count, value in zip(counts, currents)]))
+        values = [record["counts"][name] for name in WINDOWS]
+        ideal = [128 * (1 + current / reference) for current in currents]
+        label = f"{corner}, trim code {record['code']}: {' '.join(str(count) for count in values)}"
+        counts.plot(currents, values, "o", color=COLORS[corner], label=label)
+        errors.plot(currents, [count - level for count, level in zip(values, ideal)], "o", color=COLORS[corner])
         sources.append(run_name(path))
 
         model = find(runs, "model", corner, "model_sweep.csv", required=False)
         if model is None:
             print(f"no model_sweep.csv for {corner}: the model's counts are left out")
             continue
-        inputs, counts_1024 = read_model_sweep(model)
-        scaled = [count / 4 for count in counts_1024]
-        panel.line(inputs, scaled, COLORS[corner], f"model {corner}, 1024-clock count / 4", width=1.2)
-        errors.append(("line", corner, inputs, [count - 128 * (1 + value / reference) for count, value in zip(scaled, inputs)]))
+        inputs, long_counts = read_model_sweep(model)
+        scaled = [count / 4 for count in long_counts]
+        counts.plot(inputs, scaled, "-", color=COLORS[corner], linewidth=1.0, label=f"model {corner}, 1024-clock count / 4")
+        errors.plot(inputs, [count - 128 * (1 + value / reference) for count, value in zip(scaled, inputs)], "-",
+                    color=COLORS[corner], linewidth=1.0)
         sources.append(run_name(model))
 
-    values = [value for _, _, _, ys in errors for value in ys]
-    bottom = Panel("input current, change of the active element's current (nA)", "count - ideal", (-170, 170),
-                   (min(-2.0, min(values) - 0.5), max(2.0, max(values) + 0.5)), 380, 150)
-    bottom.line([-170, 170], [0, 0], "#888", None, "6,4", width=1)
-    for kind, corner, xs, ys in errors:
-        if kind == "points":
-            bottom.points(xs, ys, COLORS[corner])
-        else:
-            bottom.line(xs, ys, COLORS[corner], width=1.2)
-    write_picture([panel, bottom], "Channel count against input at -1%, 0 and +1% strain",
-                  "transistors, buffer extracted; runs " + ", ".join(sources), Path(folder, "datasheet_counts.png"), 580)
+    counts.plot(span, [128 * (1 + value / reference) for value in span], "--", color="#888888",
+                label="ideal, 128 (1 + I/Iref)", zorder=0)
+    counts.set_ylabel("256-clock count")
+    counts.set_ylim(0, 256)
+    counts.legend(fontsize=8, loc="upper left")
+    errors.axhline(0, linestyle="--", color="#888888", linewidth=1)
+    low, high = errors.get_ylim()
+    errors.set_ylim(min(low, -2.0), max(high, 2.0))
+    errors.set_xlim(*span)
+    errors.set_xlabel("input current, change of the active element's current (nA)")
+    errors.set_ylabel("count - ideal")
+    figure.subtitle.set_text("transistors, buffer extracted; runs " + ", ".join(sources))
+    save(figure, Path(folder, "datasheet_counts.png"))
 
 
 def input_current(strain, settings):
@@ -366,27 +278,36 @@ def plot_buffer(runs, folder):
         xs = [point[0] for point in inside]
         curves[corner] = (xs, [1e3 * value for value in buffer_residual(xs, [point[1] for point in inside])])
         sources.append(run_name(path))
-    values = [value for _, residual in curves.values() for value in residual]
-    panel = Panel("difference current I_ref - I_active (nA)", "residual from best-fit line (pA)", (-160, 160), padded(values, 0.15), 56, 380)
+    figure, (axis,) = new_figure("Buffer residual after trim, ±150 nA (0.3% FS = 900 pA)",
+                                 "extracted buffer; runs " + ", ".join(sources))
     for corner, (xs, residual) in curves.items():
-        panel.line(xs, residual, COLORS[corner], corner)
-    write_picture([panel], "Buffer residual after trim, ±150 nA (0.3% FS = 900 pA)",
-                  "extracted buffer; runs " + ", ".join(sources), Path(folder, "datasheet_buffer_residual.png"), 490)
+        axis.plot(xs, residual, color=COLORS[corner], label=corner)
+    axis.set_xlim(-160, 160)
+    axis.set_xlabel("difference current I_ref - I_active (nA)")
+    axis.set_ylabel("residual from best-fit line (pA)")
+    axis.legend(fontsize=9)
+    save(figure, Path(folder, "datasheet_buffer_residual.png"))
 
 
 def plot_nulls(runs, folder):
     path, samples = mismatch_samples(runs)
-    panel = Panel("sample", "untrimmed null, % of trim range", (-1, max(sample_of(where) for where, _ in samples) + 1),
-                  (0, 100), 56, 380)
-    panel.line([-1, 1000], [80, 80], "#c0392b", "limit 80%", "6,4")
+    _, worst = largest([value for _, value in samples])
+    figure, (axis,) = new_figure(
+        f"Untrimmed null over {len({sample_of(where) for where, _ in samples})} seeds (worst {worst:.1f}%)",
+        f"trim_dc mismatch run at tt, baseline +1%, schematic with extracted buffer; run {path.parent.parent}")
+    axis.axhline(80, linestyle="--", color="#c0392b", label="limit 80%")
     temperatures = sorted({temperature_of(where) for where, _ in samples})
     for index, temperature in enumerate(temperatures):
         chosen = [(sample_of(where), value) for where, value in samples if temperature_of(where) == temperature]
         color = ["#1f5fa8", "#e67e22", "#2a8a3a"][index % 3]
-        panel.points([item[0] for item in chosen], [item[1] for item in chosen], color, f"{temperature:g} C, 1.4 V", hollow=index > 0)
-    _, worst = largest([value for _, value in samples])
-    write_picture([panel], f"Untrimmed null over {len({sample_of(w) for w, _ in samples})} seeds (worst {worst:.1f}%)",
-                  f"trim_dc mismatch run at tt, baseline +1%, schematic with extracted buffer; run {path.parent.parent}", Path(folder, "datasheet_nulls.png"), 490)
+        axis.plot([item[0] for item in chosen], [item[1] for item in chosen], "o", color=color,
+                  markerfacecolor="white" if index else color, label=f"{temperature:g} C, 1.4 V")
+    axis.set_xlim(-1, max(sample_of(where) for where, _ in samples) + 1)
+    axis.set_ylim(0, 100)
+    axis.set_xlabel("sample")
+    axis.set_ylabel("untrimmed null, % of trim range")
+    axis.legend(fontsize=9)
+    save(figure, Path(folder, "datasheet_nulls.png"))
 
 
 def mismatch_samples(runs, row_name=NULL_ROW):
@@ -405,30 +326,37 @@ def plot_drift(runs, folder):
     numbers = [sample_of(where) for where, _ in samples]
     values = [value for _, value in samples]
     outside = sum(1 for value in values if abs(value) > DRIFT_LIMIT_NA)
-    # room below the lowest sample for the legend
+    figure, (axis,) = new_figure(
+        f"Zero drift over {len(samples)} seeds, trimmed at 27 C and 1.5 V ({outside} outside, {'unmet' if outside else 'met'})",
+        f"zero_drift mismatch run at tt, schematic with extracted buffer; run {path.parent.parent}")
+    for level in (DRIFT_LIMIT_NA, -DRIFT_LIMIT_NA):
+        axis.axhline(level, linestyle="--", color="#c0392b", label=f"stretch limit ±{DRIFT_LIMIT_NA:g} nA" if level > 0 else None)
+    axis.plot(numbers, values, "o", color="#1f5fa8", label="worse of 0 C, 1.4 V and 70 C, 1.6 V")
     low, high = padded(values + [-20, 20], 0.1)
-    panel = Panel("sample", "zero drift after one trim (nA)", (-1, max(numbers) + 1), (low - 0.25 * (high - low), high), 56, 380,
-                  legend_low=True)
-    panel.line([-1, 1000], [DRIFT_LIMIT_NA, DRIFT_LIMIT_NA], "#c0392b", f"stretch limit ±{DRIFT_LIMIT_NA:g} nA", "6,4")
-    panel.line([-1, 1000], [-DRIFT_LIMIT_NA, -DRIFT_LIMIT_NA], "#c0392b", None, "6,4")
-    panel.points(numbers, values, "#1f5fa8", "worse of 0 C, 1.4 V and 70 C, 1.6 V")
-    write_picture([panel], f"Zero drift over {len(samples)} seeds, trimmed at 27 C and 1.5 V ({outside} outside, {'unmet' if outside else 'met'})",
-                  f"zero_drift mismatch run at tt, schematic with extracted buffer; run {path.parent.parent}",
-                  Path(folder, "datasheet_drift.png"), 490)
+    axis.set_ylim(low - 0.25 * (high - low), high)
+    axis.set_xlim(-1, max(numbers) + 1)
+    axis.set_xlabel("sample")
+    axis.set_ylabel("zero drift after one trim (nA)")
+    axis.legend(fontsize=9, loc="lower left")
+    save(figure, Path(folder, "datasheet_drift.png"))
 
 
 def plot_dac(runs, folder):
     path = find(runs, "dac_steps", "tt", "dac_codes.txt")
     _, steps = measure.dac_step_sizes(read_dac_codes(path))
     codes = list(range(1, DAC_CODES))
-    panel = Panel("code (step from code - 1)", "step (LSB)", (0, 128), (min(0.8, min(steps) - 0.05), max(1.3, max(steps) + 0.05)), 56, 380)
-    panel.line([0, 128], [1.2, 1.2], "#c0392b", "limit 1.2 LSB", "6,4")
-    panel.line([0, 128], [1.0, 1.0], "#888", None, "2,3", width=1)
-    panel.line(codes, steps, "#9bb7d9", width=1)
-    panel.points(codes, steps, "#1f5fa8", "step, mean step = 1 LSB", size=2.5)
     worst, step = largest(steps)
-    write_picture([panel], f"Trim DAC steps by code (largest {step:.3f} LSB at code {codes[worst]})",
-                  f"schematic, nominal devices; run {run_name(path)}", Path(folder, "datasheet_dac_steps.png"), 490)
+    figure, (axis,) = new_figure(f"Trim DAC steps by code (largest {step:.3f} LSB at code {codes[worst]})",
+                                 f"nominal devices; run {run_name(path)}")
+    axis.axhline(1.2, linestyle="--", color="#c0392b", label="limit 1.2 LSB")
+    axis.axhline(1.0, linestyle=":", color="#888888", linewidth=1)
+    axis.plot(codes, steps, "-o", color="#1f5fa8", markersize=2.5, linewidth=0.8, label="step, mean step = 1 LSB")
+    axis.set_xlim(0, 128)
+    axis.set_ylim(min(0.8, min(steps) - 0.05), max(1.3, max(steps) + 0.05))
+    axis.set_xlabel("code (step from code - 1)")
+    axis.set_ylabel("step (LSB)")
+    axis.legend(fontsize=9)
+    save(figure, Path(folder, "datasheet_dac_steps.png"))
 
 
 def plot_waves(runs, folder):
@@ -436,35 +364,38 @@ def plot_waves(runs, folder):
     settings = read_header(path.parent / "header.spice")
     times, waves = read_waves(path)
     times, (clock, bit, phi1, vint, threshold) = last_clocks(times, waves, 1 / settings["fclk"])
-    span = (0, times[-1])
-    top = Panel("", "vint, vth (V)", span, padded(vint + threshold, 0.1), 56, 250, legend_outside=True)
-    top.line(times, vint, "#1f5fa8", "vint")
-    top.line(times, threshold, "#888", "vth", "6,4")
-    bottom = Panel("time (us)", "levels, stacked (V)", span, (-0.2, 3 * settings["vdd"] + 0.4), 340, 230, legend_outside=True)
-    bottom.line(times, [value + 2 * settings["vdd"] + 0.2 for value in clock], "#555", "clk")
-    bottom.line(times, [value + settings["vdd"] + 0.1 for value in phi1], "#2a8a3a", "phi1")
-    bottom.line(times, bit, "#c0392b", "bit")
-    write_picture([top, bottom], "Last ten clocks of the +1% window at tt",
-                  f"transistors, buffer extracted; run {run_name(path)}", Path(folder, "datasheet_waves.png"), 620)
+    figure, (levels, logic) = new_figure("Last ten clocks of the +1% window at tt",
+                                         f"transistors, buffer extracted; run {run_name(path)}", 2, [1, 1], size=(9.0, 6.2))
+    levels.plot(times, vint, color="#1f5fa8", label="vint")
+    levels.plot(times, threshold, "--", color="#888888", label="vth")
+    levels.set_ylabel("vint, vth (V)")
+    levels.legend(fontsize=9, loc="upper right")
+    supply = settings["vdd"]
+    logic.plot(times, [value + 2 * supply + 0.2 for value in clock], color="#555555", label="clk")
+    logic.plot(times, [value + supply + 0.1 for value in phi1], color="#2a8a3a", label="phi1")
+    logic.plot(times, bit, color="#c0392b", label="bit")
+    logic.set_xlim(0, times[-1])
+    logic.set_xlabel("time (us)")
+    logic.set_ylabel("levels, stacked (V)")
+    logic.legend(fontsize=9, loc="upper right")
+    save(figure, Path(folder, "datasheet_waves.png"))
 
 
 def plot_noise(runs, folder):
     curves, sources = {}, []
     for corner in CORNERS:
         path = find(runs, "noise", corner, "noise_density.txt")
-        frequencies, density = read_noise_density(path)
-        curves[corner] = ([math.log10(value) for value in frequencies], [math.log10(value) for value in density])
+        curves[corner] = read_noise_density(path)
         sources.append(run_name(path))
-    xs = [value for x, _ in curves.values() for value in x]
-    ys = [value for _, y in curves.values() for value in y]
-    panel = Panel("frequency (Hz)", "input-referred current noise (pA/sqrt(Hz))", (min(xs), max(xs)),
-                  (math.floor(min(ys)), math.ceil(max(ys))), 56, 380, logarithmic=True)
-    for corner, (x, y) in curves.items():
-        panel.line(x, y, COLORS[corner], corner)
-    bandwidth = math.log10(1e5 / 512)
-    panel.line([bandwidth, bandwidth], list(panel.y_range), "#888", "fclk/512, a 256-clock count", "6,4", width=1)
-    write_picture([panel], "Noise at the summing node, worse bit state (.noise estimate)",
-                  "schematic with extracted buffer; runs " + ", ".join(sources), Path(folder, "datasheet_noise.png"), 490)
+    figure, (axis,) = new_figure("Noise at the summing node, worse bit state (.noise estimate)",
+                                 "schematic with extracted buffer; runs " + ", ".join(sources))
+    for corner, (frequencies, density) in curves.items():
+        axis.loglog(frequencies, density, color=COLORS[corner], label=corner)
+    axis.axvline(1e5 / 512, linestyle="--", color="#888888", linewidth=1, label="fclk/512, a 256-clock count")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred current noise (pA/sqrt(Hz))")
+    axis.legend(fontsize=9)
+    save(figure, Path(folder, "datasheet_noise.png"))
 
 
 PLOTS = [plot_counts, plot_buffer, plot_nulls, plot_drift, plot_dac, plot_waves, plot_noise]
