@@ -319,7 +319,7 @@ foreach {cap size top resistors} {
 
 set row_n2 [list [list n vss $sinks] [list n vss $tail_sinks] [list n vss $recovery]]
 set row_n1 [list [list n vss $quad] [list n vss $cascodes] [list n vss $servo]]
-set row_p [concat $followers [list [list p vdd $subtractor] [list n vss $shifts]]]
+set row_p [concat [list [list n vss $shifts]] $followers [list [list p vdd $subtractor]]]
 set y [row_centre [expr {$cap_top + 1.9 + [dict get $channel_height 3]}] [row_widest $row_n2]]
 draw_row n2 $row_n2 $y 2 3
 set y [row_centre [expr {[row_top $y [row_widest $row_n2]] + [dict get $channel_height 2]}] [row_widest $row_n1]]
@@ -436,7 +436,7 @@ foreach channel {0 1 2 3} {
             set cursor [expr {$cursor - $w - $track_gap}]
         }
         set slack [expr {$cursor + $track_gap - $floor}]
-        puts "channel $channel: [llength $order] tracks, [format %.2f $slack] um to spare"
+        puts "channel $channel: $order, [format %.2f $slack] um to spare"
         if {$slack < 0} { error "channel $channel is [format %.2f [expr {-$slack}]] um too narrow" }
     } else {
         set cursor $floor
