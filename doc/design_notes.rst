@@ -97,18 +97,29 @@ Hand-drawn schematic (R15)
    the redraw, and the planted fault (M3A 5% wide) reads ``buffer_dc.gain`` = 1.0488 at tt.
 
 Layout (R9)
-   ``layout/fvf_buffer.tcl`` draws the buffer from the kit's device generators in three transistor rows,
-   a row of poly resistors and a row of MIM capacitors, about 44,200 um2 (``make layout``, picture in
-   ``doc/fvf_buffer_layout.png``). The mirror quad is one array in common centroid (A2 A3 B2 B3 B3 B2 A3
-   A2, two fingers of 7.5 um a unit), MP1 and MP2 are interdigitated ABBA ABBA, and the sinks sit as
-   MSA MSB MSR MSB MSA. Each array has a dummy at each end with every terminal on its body net. M1A, M1B
-   and M1R cannot share a well, since each body is tied to its own source, so each has its own n-well
-   and ring, with dummies, side by side. The resistors are chains of straight 15 to 25 um segments.
-   Every terminal drops on metal3 to a metal2 track in the channel beside its row, and every track runs
-   to its net's metal3 line in a spine on the left, where the ports and the probed nets are labelled.
-   ``signoff run signoff/fvf_buffer.toml`` passes: zero DRC errors in the kit's deck and in Magic's,
-   an LVS match and a capacitance extraction, and the buffer alone from bench sources gives
-   ``buffer_alone.gain`` 0.99903 to 0.99922 over the three corners on the extracted netlist.
+   ``layout/fvf_buffer.tcl`` draws the buffer from the kit's device generators in three transistor rows
+   above a row of MIM capacitors, which cover the poly resistors (``make layout``, picture in
+   ``doc/fvf_buffer_layout.png``). The top row holds the servo's level shifts, the followers and the
+   subtractor, the middle row the mirror quad, the cascodes and the servo pair, and the lower row the
+   sinks, the servo tail's sinks and the recovery path. The matched arrays are placed as follows:
+
+   * M1A, M1B and M1R in five wells in A B R B A order, two units of M1A or M1B in each outer well
+     and M1R alone in the middle one. Each body is tied to its own source, so the wells stay apart,
+     side by side.
+   * the mirror quad as A2 A3 B2 B3 B3 B2 A3 A2, two fingers of 7.5 um a unit.
+   * MP1 and MP2 interdigitated ABBA ABBA.
+   * the sinks as MSA MSB MSR MSB MSA, and the tail's two units MET on either side of MSD.
+
+   Every unit has one orientation, and each array has a dummy at each end with every terminal on its
+   body net. Each group sits on a metal2 plate of its body net, which reaches from under the guard ring
+   to the top of the diffusion and is joined to every body stripe along its length. The group meets its
+   supply track only through the body stripes nearest its centre. The resistors are chains of
+   straight 15 to 25 um segments. Every terminal reaches a metal2 track in the channel beside its
+   row on metal1 (the capacitor plates on metal3), a net that comes from both rows of a channel has
+   one track there, and the tracks run to their nets' metal3 lines in a spine on the left, where the
+   ports and the probed nets are labelled. Six nets that stay in one channel (da, ea, db, eb, rz, pz)
+   have no spine line. ``signoff run signoff/fvf_buffer.toml`` passes DRC in the kit's deck and in
+   Magic's, LVS and the capacitance extraction (note "Layout redrawn" for the figures).
 
 CX past the capacitor generator's limit
    CX was one 38 um MIM capacitor. The kit's generator stops at 30 um, so the first layout drew a smaller
@@ -131,12 +142,13 @@ Hold level on the extracted buffer
 
 Figures on the extracted buffer
    With the layout key set in the channel configuration and the wire loads removed from the schematic,
-   the extracted buffer gives: ``buffer_dc.gain`` 0.99916, 0.99906 and 0.99919 and ``nl_pct`` at most
-   0.0004% FS; ``fvf_loop.pm_deg`` 67.4, 63.5 and 69.0 degrees (the B loop, whose wiring is longer,
-   is 2 degrees below the A loop); ``startup.settle_us`` 10.7 us; ``trim_dc.offset_na`` -3.4, 11.7 and
-   -17.1 nA; ``zero_drift.drift_na`` -8.4, 11.7 and 11.8 nA, at tt, ss_cold and ff_hot. Over 40 seeds at
-   tt, ``trim_dc.use_pct`` reaches 58.5% (sample 2 at 0 C), ``trim_dc.dac_step_max_lsb`` 1.10 LSB, and
-   ``zero_drift.drift_na`` spans -74.4 to +54.3 nA (sigma 28.3 nA), so the stretch row stays unmet.
+   the extracted buffer as first drawn gave: ``buffer_dc.gain`` 0.99916, 0.99906 and 0.99919 and
+   ``nl_pct`` at most 0.0004% FS; ``fvf_loop.pm_deg`` 67.4, 63.5 and 69.0 degrees (the B loop, whose
+   wiring was longer, 2 degrees below the A loop); ``startup.settle_us`` 10.7 us; ``trim_dc.offset_na``
+   -3.4, 11.7 and -17.1 nA; ``zero_drift.drift_na`` -8.4, 11.7 and 11.8 nA, at tt, ss_cold and ff_hot.
+   Over 40 seeds at tt, ``trim_dc.use_pct`` reached 58.5% (sample 2 at 0 C), ``trim_dc.dac_step_max_lsb``
+   1.10 LSB, and ``zero_drift.drift_na`` spanned -74.4 to +54.3 nA (sigma 28.3 nA), so the stretch row
+   stayed unmet.
 
 Servo latch in the channel's start-up
    The first channel transient at tt with the servo and the extracted buffer failed: vint sat at
@@ -208,14 +220,111 @@ Recovery path
 
    With MRB and MRD first placed at the end of the servo's row, that row set the cell's width
    (48,340 um2), and ``startup.settle_us`` read 46.9 us at ss_cold. In their own ring beside the
-   cascodes the cell is 44,373 um2.
+   cascodes the cell was 44,373 um2 (the layout as first drawn). The redrawn layout keeps them in a
+   ring of their own at the end of the lower row.
+
+Layout redrawn (R25, R26, R27)
+   The first drawing placed M1R, M1A and M1B in three wells in a row, so their gate centroids sat
+   22.8 um (M1A to M1R) and 29.8 um (M1A to M1B) apart, and a process gradient along the row became
+   hold offset. The quad's sources shared one 0.3 um metal2 track over about 100 um to the spine, and
+   the capacitors had a row of their own, 44,373 um2 in all. The script now draws the layout of note
+   "Layout (R9)". The gate centroids below are area-weighted over poly and diffusion, read once from
+   ``build/layout/fvf_buffer.gds`` with KLayout's Python module, before and after the redraw.
+
+   ====================================  ===============  ========
+   distance between gate centroids       first drawing    redrawn
+   ====================================  ===============  ========
+   M1A to M1B                            29.84 um         0
+   M1A to M1R                            22.84 um         0
+   M2A, M3A, M2B, M3B to each other      0                0
+   MP1 to MP2, MSA to MSB to MSR         0                0
+   MET (both units) to MSD               32.07 um         0
+   ====================================  ===============  ========
+
+   ``fvf_buffer.area_um2`` (``signoff run signoff/fvf_buffer.toml``) fell from 44,373 to 22,229 um2,
+   and the MIM capacitors still take 4,642 um2 of it. The height fell from 167 to 104 um, 45 um of it
+   from the capacitor row and its channel, which are gone, and the rest from channels where a net
+   coming from both rows has one track. The width fell from 266 to 214 um, from a narrower spine and
+   rows of more even length. The extracted wiring capacitance (``fvf_buffer.wiring_fF``) rose from
+   1,891 to 2,134 fF, mostly on the supplies under the body plates.
+
+   The resistors lie under the capacitors because the kit's rule capm.10 forbids a MIM capacitor to
+   straddle nwell, diffusion, tap, poly, li or metal1, and neither the KLayout deck nor Magic checks
+   it. Each resistor therefore lies wholly inside one capacitor and leaves it on a metal2 jumper. A
+   one-off KLayout check of the GDS finds 46 poly, 92 li and 53 metal1 shapes inside capacitors and none
+   straddling an edge. The resistors keep their segment lengths, so their extracted values are
+   unchanged.
+
+   Wire resistance was checked once outside CI, with a copy of ``signoff/fvf_buffer.toml`` under
+   ``build/`` that sets ``parasitics = "rc"`` (Magic's ``extresist``), against the capacitance-only
+   extraction of the same layout. Both columns are ``buffer_alone`` at tt on an extracted layout.
+
+   ============================  ======================  ======================
+   layout                        gain, C only and RC     offset (nA), C and RC
+   ============================  ======================  ======================
+   first drawing                 0.99914, 0.99751        -0.60, +11.42
+   2 um strap under each ring    0.99914, 0.99904        -0.60, +2.81
+   redrawn, body plates          0.99914, 0.99915        -0.60, -0.68
+   ============================  ======================  ======================
+
+   On the redrawn layout the RC extraction gives 0.99904 and -1.16 nA at ss_cold, and 0.99919 and
+   -0.19 nA at ff_hot, against 0.99903, -0.94 nA and 0.99919, -0.23 nA with capacitance only.
+
+Quad sources still apart with a strap (R26)
+   The first redraw tied every group's body stripes to a 2 um metal2 strap under its ring, met by the
+   body track only at the stripes nearest the centre. The RC extraction still read +2.8 nA of offset
+   (+6.4 nA with a 1 um strap), and an operating point of the RC netlist put M3B's sources 18 uV below
+   M2B's. The rise along a strap that gathers current grows quadratically toward its ends, and a
+   common centroid cancels only the linear part of a gradient. The strap now widens into a metal2
+   plate over the whole group, with a via column on every body stripe, and the RC figures come within
+   0.1 nA and 0.0001 of the capacitance-only ones (table above). A metal3 plate stitched over the 2 um
+   strap was tried first and moved no RC figure in the sixth digit, so ``extresist`` did not take it
+   as a parallel path, and it was dropped. The first track
+   below a plate also failed m2.3ab (0.28 um beside metal2 wider than 3 um) where a via pad widened
+   it, so the tracks now start 0.4 um below the plate.
+
+Follower margin lost to track coupling
+   In the first redraw the servo's level shifts (MFR, MSC, MFP, MFX) sat at the far end of the top
+   row, so the tracks of pa and r ran side by side for about 200 um above it (16.5 fF, against 8.0 fF
+   before), and vg ran beside sp (23 fF). ``fvf_loop.pm_deg`` at ss_cold fell from 63.4 to 61.2
+   degrees, in the B loop only. Grounded shields on either side of the ya and yb tracks made it worse
+   (59.7 degrees). Taking single coupling capacitors out of that extracted netlist pointed at pa to r
+   (63.9 degrees without it) and vg to sp (61.1 degrees). The level shifts now stand at the spine end
+   of the row, where the r and sp tracks are short. ``fvf_loop.pm_deg`` reads 64.3, 69.0 and 71.1
+   degrees at ss_cold, tt and ff_hot, and the two follower loops are within 1.2 degrees of each other.
+
+Figures after the redraw
+   Each bench ran alone at tt on the extracted buffer (``signoff sim signoff/sugrel.toml BENCH --corner
+   tt``, with ``--samples 0`` for ``trim_dc`` and ``zero_drift``), once on the redrawn layout and once on
+   a copy of the commit before the redraw. The last column is the Results table of the project
+   overview, the worst of three corners in the clean-clone CI run.
+
+   ==================================  =================  =================  ==================
+   figure                              first drawing      redrawn            overview
+   ==================================  =================  =================  ==================
+   ``buffer_dc.gain``                  0.99916            0.99916            0.99906 (ss_cold)
+   ``buffer_dc.nl_pct``                0.0001             0.0001             0.0001
+   ``buffer_dc.gain``, 20 seeds        0.99317 to 1.0044  0.99414 to 1.0050  0.99317 (sample 5)
+   ``fvf_loop.pm_deg``                 67.3               69.0               63.4 (ss_cold)
+   ``fvf_loop.hold_error_mv``          1.157              1.157
+   ``startup.settle_us``               44.1               43.5               47.9 (ss_cold)
+   ``trim_dc.offset_na``               -0.127             -0.127             -0.34 (ss_cold)
+   ``trim_dc.use_pct``                 14.3               14.3
+   ``zero_drift.drift_na``             -0.446             -0.446             -0.74 (ff_hot)
+   ==================================  =================  =================  ==================
+
+   The DC figures do not move, because the sign-off extraction adds capacitance only. The 20-seed
+   spread differs because the extracted netlist lists the devices in another order, so a seed draws
+   other values for each device. The channel and model benches were not rerun.
 
 Planted faults
    ``tests/faults/quad_gates_exchanged.patch`` exchanges the gates of the first M2A and M2B units in the
    layout script, and LVS fails on it in ``signoff run signoff/fvf_buffer.toml``. Since the channel
    benches simulate the extracted buffer, ``tests/faults/m3a_wider.patch`` widens M3A in the layout as
-   well as in the schematic (fingers of 7.88 um against 7.5). Applied by hand, it gives
-   ``buffer_dc.gain`` = 1.0503 at tt on the extracted netlist, with LVS still matching.
+   well as in the schematic (fingers of 7.88 um against 7.5). Applied by hand to a copy of the
+   redrawn layout, it gives ``buffer_dc.gain`` = 1.0503 at tt on the extracted netlist
+   (``signoff sim signoff/sugrel.toml buffer_dc --corner tt``), so ``buffer_gain`` is missed, while LVS
+   and DRC stay clean.
 
 Slow start of the DAC reference
    With the real DAC on vbp, the 1 uA of MN2 alone slews the gates of all the DAC's PMOS devices

@@ -4,8 +4,9 @@ Design review
 The architecture was reviewed before any circuit was drawn, by readers who had only the specification
 and the plan and who worked concrete cases through it. A second reading of the plan and the
 specification later added two cases (R8 and R9), and a review of the first landing, which read and
-simulated the built channel again, added R10 to R16. Each fault is kept here with the run or test that
-covers it now, or the part it lands with.
+simulated the built channel again, added R10 to R16. The review of the signed-off release found three
+faults in the buffer's layout (R25 to R27). Each fault is kept here with the run or test that covers it
+now, or the part it lands with.
 
 .. list-table::
    :header-rows: 1
@@ -166,3 +167,28 @@ covers it now, or the part it lands with.
      - The ideal count follows the active element's current with its baseline.
      - the known-answer test ``test_ideal_count_follows_the_baseline`` in
        ``tests/test_measure.py``, at baselines of -0.7% and +0.7%
+   * - R25
+     - M1A and M1B, whose V_SG mismatch is the hold offset (100 nA a millivolt), sat 29.8 um apart in
+       separate wells, and the replica M1R 22.8 um from M1A, so a process gradient appeared as offset
+       and offset drift.
+     - medium
+     - The five follower wells stand side by side in A B R B A order, all units in one orientation,
+       each well with a dummy at either end.
+     - gate centroids read from the GDS, all three at one point (design notes, "Layout redrawn");
+       LVS in ``signoff/fvf_buffer.toml``
+   * - R26
+     - The quad's sources shared one 0.3 um metal2 track over about 100 um to the spine, and an RC
+       extraction gave ``buffer_alone`` a gain of 0.99751 and an offset of +11.4 nA against 0.99914
+       and -0.6 nA with capacitance only.
+     - medium
+     - Every group sits on a metal2 plate of its body net joined to each body stripe, and meets its
+       supply track only at the stripes nearest its centre.
+     - an RC extraction outside CI: 0.99915 and -0.68 nA against 0.99914 and -0.60 nA at tt (design
+       notes, "Layout redrawn")
+   * - R27
+     - The buffer took 44,373 um2, of which the MIM capacitors were about 4,640 um2, the rest mostly
+       routing channels and the spine.
+     - low
+     - The poly resistors lie under the capacitors, metal3 is left free there, and channels share
+       tracks between their two rows.
+     - ``fvf_buffer.area_um2`` in ``signoff/fvf_buffer.toml``, 22,229 um2

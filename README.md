@@ -134,8 +134,10 @@ far below its working level, so the channel comes back from a railed integrator 
 binary groups are drawn as devices of eight units, which keep each group's current and mismatch and
 shorten every channel run. The comparator ends in an SR latch that holds each decision through
 the reset phase, and the flip-flop is a static master-slave flop of clocked inverters. The buffer's layout
-places the mirror quad in common centroid (A2 A3 B2 B3 B3 B2 A3 A2), MP1 and MP2 interdigitated, and the
-sinks as MSA MSB MSR MSB MSA, with dummies at the ends of each array and guard rings.
+places M1A, M1B and M1R in five wells in A B R B A order about one centroid, the mirror quad in common
+centroid (A2 A3 B2 B3 B3 B2 A3 A2), MP1 and MP2 interdigitated, and the sinks as MSA MSB MSR MSB MSA,
+with dummies at the ends of each array and guard rings. Each group sits on a metal2 plate of its body
+net, so matched sources rise alike, and the poly resistors lie under the MIM capacitors.
 
 ![fvf_buffer layout](doc/fvf_buffer_layout.png)
 
