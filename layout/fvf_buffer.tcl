@@ -33,7 +33,7 @@ proc width_of {net} {
 # TERMINAL BOOKKEEPING
 # Every terminal reaches a metal2 track in the channel beside its row by a vertical on metal1, or on
 # metal3 for the capacitor plates. Upper terminals come down into a channel from the row above it,
-# lower terminals come up from the row below; each entry is side net x y layer.
+# lower terminals come up from the row below. Each entry is side net x y layer.
 proc terminal {channel side net x y layer} {
     global terminals
     lappend terminals($channel) [list $side $net $x $y $layer]
@@ -215,8 +215,8 @@ proc draw_resistor {name segments length first last x y channel} {
     resistor_end $last $lx [expr {$segments % 2 == 0 ? $y - $half : $y + $half}] $channel
 }
 
-# One capacitor and the resistors under it, centred; the segments of neighbouring resistors keep the
-# same 2.2 um pitch.
+# One capacitor and the resistors under it, centred. Neighbouring resistors keep the segment pitch of
+# 2.2 um.
 proc draw_site {cap size top resistors x channel} {
     global cap_top
     draw_capacitor $cap $size $top $x $channel
@@ -301,7 +301,7 @@ set first_column [expr {$spine_right + 2.0}]
 
 # ROWS
 # From the capacitors up. Each channel height is the room between the row below and the strap of the
-# row above; the router stops when its tracks do not fit.
+# row above, and the router stops when its tracks do not fit.
 set channel_height {3 12.2 2 9.4 1 11.2}
 
 set x $first_column
@@ -454,7 +454,7 @@ foreach net $spine_nets {
 }
 
 # LABELS
-# Ports and probed nets are labelled on the spine, in the top cell; local nets carry theirs on the track.
+# Ports and probed nets are labelled on the spine, in the top cell, and local nets on their tracks.
 foreach net $spine_nets {
     set sx $spine_x($net)
     box [um [expr {$sx - 0.15}]] [um [expr {$spine_high($net) + 0.4}]] [um [expr {$sx + 0.15}]] [um [expr {$spine_high($net) + 0.6}]]
