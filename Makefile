@@ -26,12 +26,14 @@ layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fvf_buffer.tcl > build/layout/magic.log 2>&1
 	@test -s build/layout/fvf_buffer.gds || { tail -20 build/layout/magic.log; echo "no build/layout/fvf_buffer.gds"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/trim_dac.tcl > build/layout/trim_dac.log 2>&1
+	@test -s build/layout/trim_dac.gds || { tail -20 build/layout/trim_dac.log; echo "no build/layout/trim_dac.gds"; exit 1; }
 
 # PICTURES
-pictures: doc/fvf_buffer_schematic.png doc/fvf_buffer_layout.png
+pictures: doc/fvf_buffer_schematic.png doc/fvf_buffer_layout.png doc/trim_dac_layout.png
 
-doc/fvf_buffer_layout.png: layout/picture.py layout
-	klayout -zz -rd gds=build/layout/fvf_buffer.gds -rd png=$@ -rd width=1200 -r layout/picture.py
+doc/%_layout.png: layout/picture.py layout
+	klayout -zz -rd gds=build/layout/$*.gds -rd png=$@ -rd width=1200 -r layout/picture.py
 
 doc/%_schematic.png: xschem/%.sch scripts/svg_to_png.py
 	@mkdir -p build/doc $(HOME)/.xschem

@@ -94,9 +94,6 @@ N -680 -250 -680 -190 {lab=g}
 N -720 -340 -740 -340 {lab=g}
 N -740 -340 -740 -250 {lab=g}
 N -740 -250 -680 -250 {lab=g}
-N -600 -190 -600 -160 {lab=g}
-C {devices/capa.sym} -600 -130 0 0 {name=C11 m=1 value=20f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} -600 -100 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -600 -190 0 0 {name=l73 sig_type=std_logic lab=g}
 T {NMOS CASCODE LEVEL} -500 -620 0 0 0.4 0.4 {}
 T {MPV, an eighth of the diode (125 nA),
@@ -135,9 +132,6 @@ N -430 380 -410 380 {lab=vss}
 N -410 380 -410 410 {lab=vss}
 N -410 410 -430 410 {lab=vss}
 N -430 330 160 330 {lab=vcn}
-N -300 330 -300 340 {lab=vcn}
-C {devices/capa.sym} -300 370 0 0 {name=C12 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} -300 400 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -300 330 0 0 {name=l74 sig_type=std_logic lab=vcn}
 T {REFERENCE} 0 -620 0 0 0.4 0.4 {}
 T {vbp diode, 4 x W=640 (64 unit widths)
@@ -145,8 +139,8 @@ at 1 uA, so a unit carries 15.6 nA. Its gate
 comes from its cascode's drain, so MR's drain
 sits at g + V_SG(MF), the level of every
 unit's drain} -60 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -340 0 0 {name=MR[3:0]
-W=640
+C {sky130_fd_pr/pfet_01v8.sym} 0 -340 0 0 {name=MR[7:0]
+W=320
 L=8
 nf=1
 mult=1
@@ -159,7 +153,10 @@ N 40 -340 40 -370 {lab=vdd}
 N 40 -370 20 -370 {lab=vdd}
 N -20 -340 -40 -340 {lab=vbp}
 N -40 -340 -40 -400 {lab=vbp}
-N 20 -310 20 -270 {lab=r}
+N 20 -310 20 -290 {lab=r}
+N 20 -290 20 -270 {lab=r}
+N 20 -290 60 -290 {lab=r}
+C {devices/lab_pin.sym} 60 -290 0 1 {name=l83 sig_type=std_logic lab=r}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MF[3:0]
 W=128
 L=2
@@ -177,10 +174,8 @@ N -40 -240 -40 -190 {lab=g}
 N 20 -210 20 -150 {lab=vbp}
 N 20 -150 -80 -150 {lab=vbp}
 N -80 -150 -80 -400 {lab=vbp}
-C {devices/capa.sym} -80 -120 0 0 {name=C1 m=1 value=50f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} -80 -90 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -340 0 0 {name=MC
-W=640
+C {sky130_fd_pr/pfet_01v8.sym} 200 -340 0 0 {name=MC[1:0]
+W=320
 L=8
 nf=1
 mult=1
@@ -196,7 +191,10 @@ N 240 -340 240 -370 {lab=vdd}
 N 240 -370 220 -370 {lab=vdd}
 N 180 -340 160 -340 {lab=vbp}
 N 160 -340 160 -400 {lab=vbp}
-N 220 -310 220 -270 {lab=rc}
+N 220 -310 220 -290 {lab=rc}
+N 220 -290 220 -270 {lab=rc}
+N 220 -290 260 -290 {lab=rc}
+C {devices/lab_pin.sym} 260 -290 0 1 {name=l84 sig_type=std_logic lab=rc}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -240 0 0 {name=MFC
 W=128
 L=2
@@ -213,8 +211,6 @@ N 220 -210 220 100 {lab=nref}
 N 220 100 220 220 {lab=nref}
 N 220 220 220 250 {lab=nref}
 N 220 100 300 100 {lab=nref}
-C {devices/capa.sym} 300 130 0 0 {name=C2 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 300 160 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 300 100 0 1 {name=l75 sig_type=std_logic lab=nref}
 C {sky130_fd_pr/nfet_01v8.sym} 200 280 0 0 {name=MNC
 W=16
@@ -228,7 +224,7 @@ N 220 280 240 280 {lab=vss}
 C {devices/lab_pin.sym} 240 280 0 1 {name=l64 sig_type=std_logic lab=vss}
 N 220 310 220 350 {lab=nd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 380 0 0 {name=MND
-W=3.998
+W=4
 L=8
 nf=1
 mult=1
@@ -262,7 +258,10 @@ spiceprefix=X
 N 420 280 440 280 {lab=vss}
 C {devices/lab_pin.sym} 440 280 0 1 {name=l65 sig_type=std_logic lab=vss}
 N 420 250 420 200 {lab=out}
-N 420 310 420 350 {lab=ns}
+N 420 310 420 330 {lab=ns}
+N 420 330 420 350 {lab=ns}
+N 420 330 460 330 {lab=ns}
+C {devices/lab_pin.sym} 460 330 0 1 {name=l85 sig_type=std_logic lab=ns}
 C {sky130_fd_pr/nfet_01v8.sym} 400 380 0 0 {name=MS[3:0]
 W=4
 L=8
@@ -282,9 +281,6 @@ its cascode's drain, so MND and MS sit at one
 V_DS. MND is W=3.998, so that the front end
 nulls at code 64 at tt. Mismatch here is only
 offset, which the trim removes} -120 540 0 0 0.2 0.2 {}
-N 2560 200 2560 210 {lab=out}
-C {devices/capa.sym} 2560 240 0 0 {name=C3 m=1 value=20f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 2560 270 0 0 {name=l3 sig_type=std_logic lab=vss}
 T {BINARY GROUPS} 600 -620 0 0 0.4 0.4 {}
 T {units of W=40 L=8 (320 um2 keeps the unit sigma
 near 0.5%, as the 63 to 64 step carries the
@@ -319,10 +315,9 @@ N 640 -340 640 -400 {lab=vbp}
 N 700 -310 700 -290 {lab=s6}
 N 700 -290 700 -270 {lab=s6}
 N 700 -290 780 -290 {lab=s6}
-C {devices/capa.sym} 780 -260 0 0 {name=C4 m=1 value=18f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 780 -230 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 680 -240 0 0 {name=MK6[1:0]
-W=256
+C {devices/lab_pin.sym} 780 -290 0 1 {name=l76 sig_type=std_logic lab=s6}
+C {sky130_fd_pr/pfet_01v8.sym} 680 -240 0 0 {name=MK6[3:0]
+W=128
 L=2
 nf=1
 mult=1
@@ -411,10 +406,9 @@ N 940 -340 940 -400 {lab=vbp}
 N 1000 -310 1000 -290 {lab=s5}
 N 1000 -290 1000 -270 {lab=s5}
 N 1000 -290 1080 -290 {lab=s5}
-C {devices/capa.sym} 1080 -260 0 0 {name=C5 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1080 -230 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -240 0 0 {name=MK5
-W=256
+C {devices/lab_pin.sym} 1080 -290 0 1 {name=l77 sig_type=std_logic lab=s5}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -240 0 0 {name=MK5[1:0]
+W=128
 L=2
 nf=1
 mult=1
@@ -503,8 +497,7 @@ N 1240 -340 1240 -400 {lab=vbp}
 N 1300 -310 1300 -290 {lab=s4}
 N 1300 -290 1300 -270 {lab=s4}
 N 1300 -290 1380 -290 {lab=s4}
-C {devices/capa.sym} 1380 -260 0 0 {name=C6 m=1 value=6f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1380 -230 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 -290 0 1 {name=l78 sig_type=std_logic lab=s4}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 -240 0 0 {name=MK4
 W=128
 L=2
@@ -578,8 +571,8 @@ N 1400 -50 1420 -50 {lab=vdd}
 C {devices/lab_pin.sym} 1420 -50 0 1 {name=l26 sig_type=std_logic lab=vdd}
 N 1400 -20 1400 0 {lab=vss}
 C {devices/lab_pin.sym} 1400 0 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 -340 0 0 {name=MU3
-W=320
+C {sky130_fd_pr/pfet_01v8.sym} 1580 -340 0 0 {name=MU3[1:0]
+W=160
 L=8
 nf=1
 mult=1
@@ -595,8 +588,7 @@ N 1540 -340 1540 -400 {lab=vbp}
 N 1600 -310 1600 -290 {lab=s3}
 N 1600 -290 1600 -270 {lab=s3}
 N 1600 -290 1680 -290 {lab=s3}
-C {devices/capa.sym} 1680 -260 0 0 {name=C7 m=1 value=4f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1680 -230 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 -290 0 1 {name=l79 sig_type=std_logic lab=s3}
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -240 0 0 {name=MK3
 W=64
 L=2
@@ -670,8 +662,8 @@ N 1700 -50 1720 -50 {lab=vdd}
 C {devices/lab_pin.sym} 1720 -50 0 1 {name=l34 sig_type=std_logic lab=vdd}
 N 1700 -20 1700 0 {lab=vss}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 -340 0 0 {name=MU2
-W=160
+C {sky130_fd_pr/pfet_01v8.sym} 1880 -340 0 0 {name=MU2[1:0]
+W=80
 L=8
 nf=1
 mult=1
@@ -687,8 +679,7 @@ N 1840 -340 1840 -400 {lab=vbp}
 N 1900 -310 1900 -290 {lab=s2}
 N 1900 -290 1900 -270 {lab=s2}
 N 1900 -290 1980 -290 {lab=s2}
-C {devices/capa.sym} 1980 -260 0 0 {name=C8 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1980 -230 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 -290 0 1 {name=l80 sig_type=std_logic lab=s2}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 -240 0 0 {name=MK2
 W=32
 L=2
@@ -762,8 +753,8 @@ N 2000 -50 2020 -50 {lab=vdd}
 C {devices/lab_pin.sym} 2020 -50 0 1 {name=l42 sig_type=std_logic lab=vdd}
 N 2000 -20 2000 0 {lab=vss}
 C {devices/lab_pin.sym} 2000 0 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 -340 0 0 {name=MU1
-W=80
+C {sky130_fd_pr/pfet_01v8.sym} 2180 -340 0 0 {name=MU1[1:0]
+W=40
 L=8
 nf=1
 mult=1
@@ -779,8 +770,7 @@ N 2140 -340 2140 -400 {lab=vbp}
 N 2200 -310 2200 -290 {lab=s1}
 N 2200 -290 2200 -270 {lab=s1}
 N 2200 -290 2280 -290 {lab=s1}
-C {devices/capa.sym} 2280 -260 0 0 {name=C9 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 2280 -230 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2280 -290 0 1 {name=l81 sig_type=std_logic lab=s1}
 C {sky130_fd_pr/pfet_01v8.sym} 2180 -240 0 0 {name=MK1
 W=16
 L=2
@@ -871,8 +861,7 @@ N 2440 -340 2440 -400 {lab=vbp}
 N 2500 -310 2500 -290 {lab=s0}
 N 2500 -290 2500 -270 {lab=s0}
 N 2500 -290 2580 -290 {lab=s0}
-C {devices/capa.sym} 2580 -260 0 0 {name=C10 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 2580 -230 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2580 -290 0 1 {name=l82 sig_type=std_logic lab=s0}
 C {sky130_fd_pr/pfet_01v8.sym} 2480 -240 0 0 {name=MK0
 W=8
 L=2
