@@ -82,22 +82,25 @@ proc tie_dummy {kind w l x yc} {
 
 # GROUPS
 # A group is a row of single fingers inside one guard ring: kind, name, width, length, gate net and
-# the nets of contacts a and b. A p group also gets its own n-well, tied to body.
-proc draw_group {kind units x y body gap channel_above channel_below} {
+# the nets of contacts a and b. A p group also gets its own n-well, tied to body. Tap stripes go
+# after the units listed in stripes_after, or every 24 um where it is "auto".
+proc draw_group {kind units x y body gap stripes_after channel_above channel_below} {
     global ring_side ring_bottom ring_top
     set widest 0
     foreach unit $units { set widest [expr {max($widest, [lindex $unit 2])}] }
     set cursor [expr {$x + $ring_side + 1.2}]
     set last_tap $x
     set stripes {}
+    set index 0
     foreach unit $units {
         lassign $unit kind_unit name w l gate net_a net_b
         set width [expr {$l + 0.58}]
-        if {$cursor + $width - $last_tap > 24.0} {
+        if {$stripes_after eq "auto" ? $cursor + $width - $last_tap > 24.0 : [lsearch -exact $stripes_after [expr {$index - 1}]] >= 0} {
             set last_tap [expr {$cursor - $gap / 2.0 + 1.0}]
             lappend stripes $last_tap
             set cursor [expr {$cursor + 2.0}]
         }
+        incr index
         set cx [expr {$cursor + $width / 2.0}]
         device $kind $name $w $l $cx $y
         if {$gate eq "dummy"} {
@@ -255,7 +258,7 @@ foreach {name w source drain} {
 } {
     lappend cascodes [unit p $name $w 2 g $source $drain]
 }
-draw_group p $cascodes [expr {$array_right + $group_gap}] $row_array vdd 0.8 0 1
+draw_group p $cascodes [expr {$array_right + $group_gap}] $row_array vdd 0.8 {4 10} 0 1
 
 # SWITCHES, SINK AND BIAS
 set row_logic 80.0
@@ -268,16 +271,16 @@ foreach {bit w} $widths {
     lappend inverters [unit p MIP$bit 0.84 0.15 t$bit vdd tb$bit]
     lappend inverters_n [unit n MIN$bit 0.42 0.15 t$bit vss tb$bit]
 }
-set x [draw_group p [concat $switches $inverters [list [unit p MG 1 9 g vdd g]]] $first_column $row_logic vdd 1.2 1 2]
+set x [draw_group p [concat $switches $inverters [list [unit p MG 1 9 g vdd g]]] $first_column $row_logic vdd 1.2 auto 1 2]
 
 set sink [list [dummy n DS_0 4 8] [unit n MS_0 4 8 nref vss ns] [unit n MS_1 4 8 nref vss ns] \
     [unit n MND 4 8 nref vss nd] [unit n MS_2 4 8 nref vss ns] [unit n MS_3 4 8 nref vss ns] [dummy n DS_1 4 8]]
-set x [draw_group n $sink [expr {$x + $group_gap}] $row_logic vss 0.8 1 2]
+set x [draw_group n $sink [expr {$x + $group_gap}] $row_logic vss 0.8 {1 4} 1 2]
 
 set bias [list [unit n MSC_0 16 2 vcn ns out] [unit n MSC_1 16 2 vcn ns out] [unit n MNC 16 2 vcn nd nref] \
     [unit n MSC_2 16 2 vcn ns out] [unit n MSC_3 16 2 vcn ns out] \
     [unit n MNV 0.5 20 vcn vss vcn] [unit n MNGD 1 8 ngd vss ngd] [unit n MNG 1 8 ngd vss g]]
-set x [draw_group n [concat $bias $inverters_n] [expr {$x + $group_gap}] $row_logic vss 1.2 1 2]
+set x [draw_group n [concat $bias $inverters_n] [expr {$x + $group_gap}] $row_logic vss 1.2 auto 1 2]
 
 # CHANNELS AND SPINE
 proc spine_x {net} {

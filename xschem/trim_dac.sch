@@ -134,11 +134,11 @@ N -410 410 -430 410 {lab=vss}
 N -430 330 160 330 {lab=vcn}
 C {devices/lab_pin.sym} -300 330 0 0 {name=l74 sig_type=std_logic lab=vcn}
 T {REFERENCE} 0 -620 0 0 0.4 0.4 {}
-T {vbp diode, 4 x W=640 (64 unit widths)
-at 1 uA, so a unit carries 15.6 nA. Its gate
-comes from its cascode's drain, so MR's drain
-sits at g + V_SG(MF), the level of every
-unit's drain} -60 -580 0 0 0.2 0.2 {}
+T {vbp diode, 8 x W=320 (64 unit widths, one
+column of the array each) at 1 uA, so a unit
+carries 15.6 nA. Its gate comes from its
+cascode's drain, so MR's drain sits at
+g + V_SG(MF), the level of every unit's drain} -60 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -340 0 0 {name=MR[7:0]
 W=320
 L=8
@@ -183,8 +183,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {copy of a quarter of the diode,
-250 nA, cascoded as the
-diode is} 240 -530 0 0 0.2 0.2 {}
+250 nA, two columns, cascoded
+as the diode is} 240 -530 0 0 0.2 0.2 {}
 N 220 -370 220 -440 {lab=vdd}
 N 220 -340 240 -340 {lab=vdd}
 N 240 -340 240 -370 {lab=vdd}
@@ -278,20 +278,23 @@ T {sink diode MND and 4 x W=4 sink, 64 units
 from the 250 nA copy, each under a W=16 L=2
 cascode from vcn. The diode's gate comes from
 its cascode's drain, so MND and MS sit at one
-V_DS. MND is W=3.998, so that the front end
-nulls at code 64 at tt. Mismatch here is only
-offset, which the trim removes} -120 540 0 0 0.2 0.2 {}
+V_DS. MND is W=4 like MS, which leaves the
+front end about 1 nA from its null at code 64
+at tt. Mismatch here is only offset, which the
+trim removes} -120 540 0 0 0.2 0.2 {}
 T {BINARY GROUPS} 600 -620 0 0 0.4 0.4 {}
 T {units of W=40 L=8 (320 um2 keeps the unit sigma
 near 0.5%, as the 63 to 64 step carries the
 mismatch of all 127 units). A group switches as a
-whole, so its units are drawn as devices of eight
-(W=320), which keep its current and its mismatch
-and spare the simulator 109 devices. Weak
-inversion at 15.6 nA, so V_SD,sat is about 4 kT/q} 700 -580 0 0 0.2 0.2 {}
+whole, so each device here is one finger of the
+layout: a column of eight units (W=320), or a half
+of MU3, MU2 or MU1 placed on either side of the
+array's centre. That keeps the group's current and
+mismatch and spares the simulator 106 devices.
+Weak inversion at 15.6 nA, so V_SD,sat is about 4 kT/q} 700 -580 0 0 0.2 0.2 {}
 T {cascodes at the units' current density: W=8 L=2
-per unit, drawn as W=256 per 32 units in the two
-largest groups. L=2 keeps the
+per unit, drawn as fingers of W=128 per sixteen
+units in the three largest groups. L=2 keeps the
 units' drains within 2 mV of the diode's, where
 L=1 left 13 mV from drain-induced barrier lowering} 1300 -580 0 0 0.2 0.2 {}
 T {steering pairs W=0.5 x units, L=0.5, below
