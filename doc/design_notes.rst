@@ -427,6 +427,123 @@ Trim residual at tt above 0.25 LSB
    With the units drawn in eights (below) the offset at code 64 moved to -16.4 nA at tt, about one
    LSB, and the front end nulled at code 65. The sink's diode is now W=3.998, which leaves -0.13 nA
    at code 64 at tt (``trim_dc.offset_na``), or -0.008 LSB after trim (``buffer_dc.residual_lsb``).
+   The drawn DAC returns MND to W=4, which leaves -1.05 nA, or -0.068 LSB (note "DAC layout").
+
+DAC layout
+   ``layout/trim_dac.tcl`` draws the DAC from the kit's device generators in two rows, with channels
+   and a spine as in the buffer (``make layout``, picture in ``doc/trim_dac_layout.png``). The unit
+   array holds every PMOS device on vbp at L=8: the 127 units, the diode MR, the sink's copy MC and
+   the bias copies MPG and MPV. It is one row of 29 columns, each with 320 um of gate width:
+
+   - 24 columns are single fingers of eight units (W=320). From the centre outward each side holds
+     MR, MU6, MC, MR, MU6, MU5, MR, MU6, MU5, MU4, MU6 and MR, so every group of whole columns is
+     mirrored about the centre column.
+   - The centre column stacks MU0 at the array's centre, the halves of MU1 (W=40) and of MU2 (W=80)
+     above and below it, and a 16 um dummy at each end. The two columns beside it hold the halves of
+     MU3 and of MPV (W=160 each), placed point-symmetric about the centre.
+   - The end columns are dummies with gate, source and drain on vdd, except that MPG fills the lower
+     half of the left one. Its current only sets the cascode level g, so its place does not matter.
+
+   Every finger of the array has the same orientation, and every column spans the full height with the
+   same ends, so the dummy columns at both ends close the ring and no dummy row is needed above or
+   below. The drains of stacked fingers leave on metal3 lanes over the gates of the fingers below
+   them. An n-tap stripe crosses the array after every third column, placed symmetrically.
+
+   The unit cascodes (fingers of up to W=128, L=2, one finger per sixteen units) sit in mirrored pairs
+   in their own n-well beside the array. The second row holds the steering switches and inverters, MG,
+   the NMOS sink as DS MS MS MND MS MS DS, and the NMOS cascodes in the same order beside the bias
+   devices. A cascode's mismatch moves its units' drain by millivolts, which their output conductance
+   turns into a negligible current, so the cascodes carry no dummies.
+
+   Gate centroids read once from the GDS with KLayout's Python (poly over diffusion of each finger,
+   weighted by area): every binary group, MR, MC and MPV lie on MU0's centre to the 0.001 um that the
+   reading resolves. MS and MND share one centroid, as do MSC and MNC, and MK6, MK5 and MF. The cell
+   is 394.7 um by 420.8 um, 166,084 um2 (``signoff run signoff/trim_dac.toml``), of which the gates of
+   the unit array take 70,080 um2.
+
+   The schematic gives each device the finger that the layout draws, all with nf=1: MR[7:0] and MC[1:0]
+   at W=320, MU3[1:0] at W=160, MU2[1:0] at W=80, MU1[1:0] at W=40, and MK6[3:0] and MK5[1:0] at
+   W=128. The eight columns of MR share one drain node r under the four cascodes MF, and the four sink
+   stacks share ns, as in the layout. MND is W=4 like MS, because W=3.998 is off the drawing grid. The
+   estimated wire loads C1 to C12 are gone. The DAC is 92 devices in the schematic (81 before) and 98 in
+   the extracted netlist, where the six more are the dummies.
+
+   ``signoff run signoff/trim_dac.toml`` passes DRC (the kit's KLayout deck and Magic's full rules),
+   LVS and the capacitance extraction. Its own row, ``dac_alone.step_max_lsb``, holds the extracted
+   DAC alone from a 1 uA bench current into its diode, with out held 0.35 V below vdd:
+
+   ==========================  ========  ========  ========
+   figure (extracted)          tt        ss_cold   ff_hot
+   ==========================  ========  ========  ========
+   ``dac_alone.lsb_na``        15.649    15.645    15.654
+   ``dac_alone.step_max_lsb``  1.0217    1.0208    1.0231
+   ``dac_alone.step_min_lsb``  0.8687    0.8742    0.8601
+   ``dac_alone.mid_code_na``   -0.48     -0.41     -0.54
+   ``dac_alone.supply_ua``     3.507     3.503     3.520
+   ==========================  ========  ========  ========
+
+   In the channel's configuration the table compares the DAC's schematic before it was drawn (with its
+   wire loads), the schematic as drawn and the extracted DAC, each with the extracted buffer, at tt
+   (``signoff sim signoff/sugrel.toml BENCH --corner tt --samples 0``; the first two columns through a
+   copy of that configuration without the DAC's layout key, the first with the former netlist):
+
+   =====================================  ==============  ===============  ===========
+   figure at tt                           before          schematic        extracted
+   =====================================  ==============  ===============  ===========
+   ``dac_steps.lsb_na``                   15.610          15.595           15.595
+   ``dac_steps.step_max_lsb``             1.0223          1.0217           1.0217
+   ``dac_steps.step_min_lsb``             0.9428          0.8687           0.8687
+   ``dac_steps.zero_code_na``             +0.46           -0.47            -0.47
+   ``dac_steps.supply_ua``                3.497           3.495            3.495
+   ``trim_dc.offset_na``                  -0.13           -1.05            -1.05
+   ``zero_drift.residual_lsb``            -0.008          -0.068           -0.068
+   ``zero_drift.cold_dac_shift_na``       +0.074          +0.033           +0.033
+   ``zero_drift.hot_dac_shift_na``        -0.016          -0.009           -0.009
+   ``zero_drift.drift_na``                -0.45           -1.42            -1.42
+   ``startup.settle_us``                  44.13           44.20            44.23
+   =====================================  ==============  ===============  ===========
+
+   The channel at tt and 1.5 V (``signoff sim signoff/sugrel.toml channel --corner tt -j 1``) chose
+   code 64 both times and counted:
+
+   =====================================  ==============  ===========
+   figure at tt, 1.5 V                    before          extracted
+   =====================================  ==============  ===========
+   ``channel.residual_lsb``               -0.008          -0.068
+   counts at zero, +1% and -1%            128, 224, 30    127, 223, 30
+   ``channel.zero_err_pct``               0.00            -0.52
+   ``channel.fs_err_pct``                 0.50            -0.03
+   ``channel.power_uw``                   131.9           131.9
+   ``channel.count_mismatch``             0               0
+   window transients, wall time           13.0 min        12.5 min
+   =====================================  ==============  ===========
+
+   The zero count lost one count for the 1 nA that MND at W=4 leaves, still inside the 2.2% FS of the
+   typical row. The three window transients ran side by side on one thread each, with the machine at a
+   load of about 3 before and 6 to 7 after, so the extracted DAC (98 devices and its wiring) costs no
+   more time than the schematic (81 devices and twelve wire loads) within what that load allows to
+   tell. Extracting the DAC takes about 2 minutes in each configuration run that holds it.
+
+   Failures met on the way:
+
+   - The first drawing failed Magic's latch-up rule LU.3 in 161 places, because the middle of a 320 um
+     finger sat 160 um from the ring's taps, against 15 um. Tap stripes now cross the array after every
+     third column, and the other groups every 24 um or at listed places.
+   - The first tap stripes ended their contacts 0.3 um inside the ring, as the kit's ring does at its
+     corners, which broke the contact spacing (licon.2). Ending their diffusion short of the ring then
+     broke the diffusion spacing (diff/tap.3). A stripe's diffusion now runs into the ring's, and its
+     contacts stop 0.6 um short of it.
+   - With a stripe every 24 um the sink's order lost its symmetry, and MND sat 0.5 um off the centroid
+     of MS. The sink and the unit cascodes now take their stripes at listed, mirrored places.
+
+Narrower fingers in the small groups
+   Splitting MU3, MU2 and MU1 into halves made their fingers narrower, and the models give a narrow
+   finger more current for its width. The steps at which MU4, MU5 or MU6 takes over from every lower
+   group (15 to 16, 31 to 32 and 63 to 64) fell from 0.943 to 0.869 LSB at tt (``dac_steps``, the
+   schematic as drawn and extracted alike). The figures fit a finger that carries the current of
+   W + 0.75 um. The spread stays inside the plan's 0.5 LSB, and a
+   short step never leaves more than half a step after trim, so the units are kept at equal drawn width
+   rather than corrected finger by finger.
 
 Clocked cells
 -------------

@@ -83,7 +83,9 @@ covers it now, or the part it lands with.
      - high
      - Every upward step is held to 1.2 LSB under mismatch.
      - ``trim_dc.dac_step_max_lsb`` over the 40-seed run (``dac_step_mismatch``) and on nominal devices
-       at every corner (``dac_steps.step_max_lsb``)
+       at every corner (``dac_steps.step_max_lsb``), both on the extracted DAC, whose units are drawn in
+       common centroid by ``layout/trim_dac.tcl``; ``dac_alone.step_max_lsb`` on the DAC alone at every
+       corner (``step_alone`` in ``signoff/trim_dac.toml``)
    * - R9
      - The buffer's gain, nonlinearity and follower margin are binding on the extracted buffer, but the
        only configuration judges the schematic, and the plan draws only the buffer core. Wiring on ina

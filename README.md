@@ -107,8 +107,8 @@ results in `doc/crossings.csv`.
 ## Blocks
 
 Every leaf cell is an xschem schematic drawn by hand with wires, with the reason for each size beside its
-device, and repeated units as vector instances. The buffer is also drawn in Magic by
-`layout/fvf_buffer.tcl`, and every bench simulates its extracted netlist.
+device, and repeated units as vector instances. The buffer and the trim DAC are also drawn in Magic by
+`layout/fvf_buffer.tcl` and `layout/trim_dac.tcl`, and every bench simulates their extracted netlists.
 
 ![fvf_buffer schematic](doc/fvf_buffer_schematic.png)
 
@@ -116,7 +116,7 @@ device, and repeated units as vector instances. The buffer is also drawn in Magi
 |---|---|---|
 | `fvf_buffer` | xschem; Magic layout in `layout/fvf_buffer.tcl` | vdd vss ina inb vhold vbn out |
 | `bias` | xschem | vdd vss ibias vbn vbp vbn_ota vbn_cmp vsum vth vdump |
-| `trim_dac` | xschem | vdd vss vbp t6..t0 out |
+| `trim_dac` | xschem; Magic layout in `layout/trim_dac.tcl` | vdd vss vbp t6..t0 out |
 | `ota` | xschem | vdd vss inn inp out vbn |
 | `ref_switch` | xschem | vdd vss irefp irefn bit bitb sum dump |
 | `comparator` | xschem | vdd vss inp inn phi1 phi2 q qb vbn |
@@ -138,6 +138,15 @@ places the mirror quad in common centroid (A2 A3 B2 B3 B3 B2 A3 A2), MP1 and MP2
 sinks as MSA MSB MSR MSB MSA, with dummies at the ends of each array and guard rings.
 
 ![fvf_buffer layout](doc/fvf_buffer_layout.png)
+
+The DAC's layout places its 127 units, their diode and the other PMOS devices on vbp in one array of
+29 columns of eight units each. Every group of whole columns is mirrored about the centre column, which
+stacks MU0 at the array's centre between the halves of MU1 and MU2, and the halves of MU3 sit
+point-symmetric beside it. Dummy columns close the array at both ends, and the cascodes, switches and
+NMOS sink sit beside and below it. `signoff/trim_dac.toml` checks it alone (DRC, LVS, extraction and
+its largest step at every corner).
+
+![trim_dac layout](doc/trim_dac_layout.png)
 
 The trim procedure (`scripts/trim.py`) holds the summing node at vsum, finds the code whose summing-node
 current, averaged over the two held bit states, is nearest zero, and confirms it with one 256-clock
@@ -167,7 +176,7 @@ the unmet zero-drift stretch row.
 ## Commands
 
 ```
-make            # netlists, the counter's image for d_cosim, and the buffer's layout under build/
+make            # netlists, the counter's image for d_cosim, and the buffer's and DAC's layouts under build/
 make channel    # the whole channel at typical: trim code, then the counts at zero, +1% and -1%
 make trim       # the trim procedure at each corner, into doc/trim_codes.csv
 make crossings  # each block's shortest bench at the crossing corners, into doc/crossings.csv (outside CI)
