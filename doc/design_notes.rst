@@ -500,7 +500,7 @@ DAC layout
    ``zero_drift.cold_dac_shift_na``       +0.074          +0.033           +0.033
    ``zero_drift.hot_dac_shift_na``        -0.016          -0.009           -0.009
    ``zero_drift.drift_na``                -0.45           -1.42            -1.42
-   ``startup.settle_us``                  44.13           44.20            44.23
+   ``startup.settle_us``                  44.13           44.20            44.21
    =====================================  ==============  ===============  ===========
 
    The channel at tt and 1.5 V (``signoff sim signoff/sugrel.toml channel --corner tt -j 1``) chose
@@ -522,7 +522,14 @@ DAC layout
    typical row. The three window transients ran side by side on one thread each, with the machine at a
    load of about 3 before and 6 to 7 after, so the extracted DAC (98 devices and its wiring) costs no
    more time than the schematic (81 devices and twelve wire loads) within what that load allows to
-   tell. Extracting the DAC takes about 2 minutes in each configuration run that holds it.
+   tell. Extracting the DAC takes about 2 minutes in each configuration run that holds it. At 1.3 V the
+   extracted DAC gives counts of 127, 222 and 30 (``fs_err_pct`` -0.55, as before) in 11.9 minutes.
+
+   A short mismatch run (``signoff sim signoff/sugrel.toml trim_dc --corner tt --samples 4``, 1.4 V,
+   0 and 70 C, eight samples) reads ``dac_step_max_lsb`` up to 1.034 and ``use_pct`` up to 29.8%
+   (sample 2 at 0 C) on the extracted DAC, against 1.029 and 26.7% for the former schematic with the
+   same seeds. The devices differ, so the samples draw differently, and the 40-seed rows have not been
+   run on the extracted DAC.
 
    Failures met on the way:
 
