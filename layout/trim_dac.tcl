@@ -30,6 +30,8 @@ proc terminal {channel side net x y} {
 
 # DEVICES
 # One generated finger with its channel centred on x yc; contact a is on the left, b on the right.
+# The generator's bounding box, which place centres, sits 0.155 um (n) or 0.095 um (p) above the
+# channel's centre because of the gate contact on top.
 proc device {kind name w l x yc} {
     if {abs($w * 100.0 - round($w * 100.0)) > 1e-6} { error "$name: width $w is off the 10 nm grid" }
     if {$kind eq "n"} {
