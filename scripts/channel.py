@@ -1,4 +1,5 @@
-"""channel: the trim procedure, then one transient for each strain window with the counter in the loop."""
+"""channel: the trim procedure, then one transient for each strain window with the counter in the loop, and
+the model beside it."""
 
 import csv
 import math
@@ -6,6 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import measure
+import model
+import sensor
 import spice
 import trim
 
@@ -14,9 +17,8 @@ COUNTER = ROOT / "build/rtl/sugrel_counter.vvp"
 STEP_CLOCKS = 48
 SETTLE_CLOCKS = 64
 WINDOW_CLOCKS = 256
-WINDOWS = [("zero", 0.0), ("plus", 0.01), ("minus", -0.01)]
+WINDOWS = sensor.WINDOWS
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
-ACTIVE_BASELINE = 0.0
 BIT_LATE_LIMIT = 100e-9
 WAVES = ["v(clk)", "v(bit)", "v(xchannel.phi1)", "v(xchannel.vint)", "v(xchannel.vth)"]
 
@@ -69,8 +71,7 @@ def deck(code, supply, period, name, strain):
 {spice.models_and_cells()}
 .include {ROOT}/spice/sugrel.spice
 .include {ROOT}/benches/supply.inc
-.include {ROOT}/benches/sensor.inc
-.param baseline_a={ACTIVE_BASELINE}
+.include {sensor.INCLUDE}
 
 * STRAIN
 vstrain strain 0 pwl({points})
@@ -157,25 +158,37 @@ def counter_image(path=COUNTER):
     return Path(path)
 
 
-def sensor_conditions():
-    """The corner's temperature, hold drop, element resistance and coefficient, and reference current."""
-    return tuple(spice.corner_parameter(name) for name in ("temp", "hold_drop", "rsensor", "sensor_tc", "iref"))
+def model_windows(parameters, extras, condition):
+    """The model's 256-clock counts at the windows' strains, trimmed as the transistors are, and its code."""
+    inputs = model.element_inputs(condition, extras["drops"], [strain for _, strain in WINDOWS])
+    figures, counts = model.run_sweep(parameters, "model_windows", inputs, extras["trim_point"], condition.reference,
+                                      model.SHORT_CLOCKS)
+    return dict(zip([name for name, _ in WINDOWS], counts)), int(figures["trim_code"])
 
 
 def main():
     counter_image()
     supply = spice.corner_parameter("vdd")
     period = 1 / spice.corner_parameter("fclk")
-    temperature, hold_drop, resistance, tc, reference = sensor_conditions()
+    condition = sensor.conditions()
 
-    # TRIM
-    code, residual, lsb = trim.procedure()
+    # The model's decks run one at a time beside the trim and the transients, so at most four ngspice
+    # processes run at once.
+    with ThreadPoolExecutor(max_workers=1) as side:
+        derived = side.submit(model.prepare, supply, period, condition, 1)
 
-    # TRANSIENTS
-    # one ngspice process for each window, each on one thread
-    with ThreadPoolExecutor(max_workers=len(WINDOWS)) as pool:
-        jobs = {name: pool.submit(run_window, code, supply, period, name, strain) for name, strain in WINDOWS}
-        results = {name: job.result() for name, job in jobs.items()}
+        # TRIM
+        code, residual, lsb = trim.procedure()
+
+        # TRANSIENTS
+        # one ngspice process for each window, each on one thread
+        with ThreadPoolExecutor(max_workers=len(WINDOWS)) as pool:
+            jobs = {name: pool.submit(run_window, code, supply, period, name, strain) for name, strain in WINDOWS}
+            results = {name: job.result() for name, job in jobs.items()}
+        parameters, values, extras = derived.result()
+
+    # MODEL
+    model_counts, model_code = model_windows(parameters, extras, condition)
 
     counts, ones, late, recovery, excursions = {}, {}, {}, {}, {}
     for name, _ in WINDOWS:
@@ -186,7 +199,8 @@ def main():
         counts[name] = window_count(figures, name, supply)
         recovery[name] = math.ceil(last_out / period)
     ideal = {
-        name: measure.ideal_count(strain, temperature, hold_drop, resistance, tc, reference, ACTIVE_BASELINE)
+        name: measure.ideal_count(strain, condition.temperature, condition.hold_drop, condition.resistance,
+                                  condition.tc, condition.reference, condition.baseline_a)
         for name, strain in WINDOWS
     }
     mismatch = max(abs(counts[name] - ones[name]) for name, _ in WINDOWS)
@@ -205,6 +219,11 @@ def main():
     print(f"count_mismatch = {mismatch}")
     print(f"bit_late_ns = {1e9 * max(late.values()):.2f}")
     print(f"recovery_clocks = {max(recovery.values())}")
+    print(f"model_diff = {model_counts['plus'] - counts['plus']}")
+    for name, _ in WINDOWS:
+        print(f"model_{name}_count = {model_counts[name]}")
+    print(f"model_trim_code = {model_code}")
+    model.print_parameters(values, extras)
 
     record = spice.run_folder() / "trim.csv"
     with open(record, "w", newline="") as output:

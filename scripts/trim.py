@@ -3,6 +3,7 @@
 from pathlib import Path
 
 import measure
+import sensor
 import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,7 +23,9 @@ def circuit(supply=None, header=None, probes=False):
     buffer_out, dac_out = ("buffer_out", "dac_out") if probes else ("sum", "sum")
     meters = "vmeas_buffer buffer_out sum 0\nvmeas_dac dac_out sum 0\n" if probes else ""
     return f"""{models}
-.include {ROOT}/benches/sources.inc
+.include {ROOT}/benches/supply.inc
+.include {sensor.INCLUDE}
+vstrain strain 0 0
 
 * CELLS
 xbias vdd 0 ibias vbn vbp vbn_ota vbn_cmp vsum vth vdump bias
