@@ -90,9 +90,11 @@ def run(deck, name, expected, folder=None, timeout=3600):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
+    # Line-buffered, because a block-buffered stdout let a note on stderr land inside a figure's line.
     with open(log, "w") as output:
         result = subprocess.run(
-            ["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT, timeout=timeout
+            ["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+            timeout=timeout
         )
     text = log.read_text(errors="replace")
     if result.returncode != 0:
