@@ -1,4 +1,4 @@
-// Trims the model at zero input, then counts one window at each input of a list.
+// Trims the model at the zero-strain element currents, then counts one window at each pair of a list.
 `timescale 1ns / 1ps
 
 module model_sweep;
@@ -40,12 +40,12 @@ module model_sweep;
 
   // TRIM
   // The code whose summing-node current, averaged over the two bit states, is nearest zero
-  task automatic trim_at_zero(input real zero);
+  task automatic trim_at_zero(input real active, input real other);
     real average, best = 1e30, best_average = 0.0;
     int chosen = 0;
     for (int setting = 0; setting < 128; setting++) begin
-      average = 0.5 * (dut.summing_current(1'b1, zero, zero, irefp, irefn, setting[6:0])
-                       + dut.summing_current(1'b0, zero, zero, irefp, irefn, setting[6:0]));
+      average = 0.5 * (dut.summing_current(1'b1, active, other, irefp, irefn, setting[6:0])
+                       + dut.summing_current(1'b0, active, other, irefp, irefn, setting[6:0]));
       if ($abs(average) < best) begin
         best = $abs(average);
         best_average = average;
@@ -79,16 +79,17 @@ module model_sweep;
   initial begin
     string path;
     int file, found, index;
-    real zero, a, b;
+    real trim_a, trim_b, a, b;
     if (!$value$plusargs("inputs=%s", path)) $fatal(1, "no +inputs=PATH");
-    if (!$value$plusargs("zero=%f", zero)) $fatal(1, "no +zero=CURRENT");
+    if (!$value$plusargs("trim_a=%f", trim_a)) $fatal(1, "no +trim_a=CURRENT");
+    if (!$value$plusargs("trim_b=%f", trim_b)) $fatal(1, "no +trim_b=CURRENT");
     if (!$value$plusargs("iref=%f", irefp)) $fatal(1, "no +iref=CURRENT");
     irefn = irefp;
     if ($test$plusargs("long")) long = 1'b1;
-    ina = zero;
-    inb = zero;
+    ina = trim_a;
+    inb = trim_b;
     wait (dut.loaded);
-    trim_at_zero(zero);
+    trim_at_zero(trim_a, trim_b);
 
     #(2.25 * PERIOD);
     rst_n = 1'b1;

@@ -21,9 +21,9 @@ module sugrel_model (
 );
 
   // PARAMETERS
-  // Defaults are the plan's nominal values, with no clock-phase delay and a 20 ns flop delay, which the
-  // plan leaves open. A file named by +params=PATH must give every one of them.
-  localparam int COUNT = 23;
+  // Defaults are the plan's nominal values, with no clock-phase delay, a 20 ns flop delay and no charge
+  // at a change of bit, which the plan leaves open. A file named by +params=PATH must give every one of them.
+  localparam int COUNT = 25;
   string names [COUNT] = '{
       "buffer_gain", "buffer_offset_na",
       "dac_zero_na", "dac_bit0_na", "dac_bit1_na", "dac_bit2_na", "dac_bit3_na", "dac_bit4_na",
@@ -32,7 +32,8 @@ module sugrel_model (
       "c_int_pf", "ota_gain_db", "ota_balance_v", "ota_swing_low_v", "ota_swing_high_v",
       "sum_conductance_ns",
       "vth_v", "comparator_offset_mv",
-      "phi1_rise_ns", "phi1_fall_ns", "bit_delay_ns"};
+      "phi1_rise_ns", "phi1_fall_ns", "bit_delay_ns",
+      "q_rise_fc", "q_fall_fc"};
   real values [COUNT] = '{
       1.0, 0.0,
       -1004.8, 15.7, 31.4, 62.8, 125.6, 251.2, 502.4, 1004.8,
@@ -40,7 +41,8 @@ module sugrel_model (
       20.0, 60.0, 1.15, 0.2, 1.3,
       0.0,
       0.95, 0.0,
-      0.0, 0.0, 20.0};
+      0.0, 0.0, 20.0,
+      0.0, 0.0};
 
   function automatic int index_of(input string name);
     for (int i = 0; i < COUNT; i++) if (names[i] == name) return i;
@@ -77,7 +79,7 @@ module sugrel_model (
 
   // DERIVED CONSTANTS (SI)
   real c_int, gain, balance, swing_low, swing_high, conductance, threshold;
-  real rise_delay, fall_delay;
+  real rise_delay, fall_delay, q_rise, q_fall;
   bit  loaded = 1'b0;
 
   initial begin
@@ -92,6 +94,8 @@ module sugrel_model (
     threshold   = p("vth_v") + p("comparator_offset_mv") * 1e-3;
     rise_delay  = p("phi1_rise_ns");
     fall_delay  = p("phi1_fall_ns") + p("bit_delay_ns");
+    q_rise      = p("q_rise_fc") * 1e-15;
+    q_fall      = p("q_fall_fc") * 1e-15;
     if (c_int <= 0.0 || gain <= 1.0 || swing_low >= swing_high)
       $fatal(1, "integrator parameters out of range");
     if (rise_delay < 0.0 || fall_delay < 0.0) $fatal(1, "negative delay");
@@ -203,9 +207,14 @@ module sugrel_model (
     decision = vint < threshold;
   end
 
+  // Each change of bit puts its own charge into the summing node, beyond the reference current.
   always @(negedge clk) begin
     #(fall_delay);
     advance($realtime);
+    if (decision !== bitstream) begin
+      w -= (decision ? q_rise : q_fall) / c_int;
+      vint = output_of(w);
+    end
     bitstream = decision;
     current = summing_current(bitstream, ina, inb, irefp, irefn, trim);
   end

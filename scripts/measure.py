@@ -187,6 +187,18 @@ def value_at(times, values, moment):
     return values[low] + fraction * (values[high] - values[low])
 
 
+def integral(times, values, start, stop):
+    """Integral of values from start to stop, trapezoidal between the points and interpolated at both ends."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasurementError(f"{start} to {stop} s is not a span inside the record ({times[0]} to {times[-1]} s)")
+    first = bisect.bisect_right(times, start)
+    last = bisect.bisect_left(times, stop)
+    points = [(start, value_at(times, values, start))]
+    points += [(times[index], values[index]) for index in range(first, last)]
+    points.append((stop, value_at(times, values, stop)))
+    return sum(0.5 * (b[1] + a[1]) * (b[0] - a[0]) for a, b in zip(points, points[1:]))
+
+
 def window_edges(edges, opening, clocks, period):
     """The clocks edges from the one at opening on; fewer or extra edges in that span fail."""
     chosen = [edge for edge in edges if opening - period / 4 <= edge <= opening + (clocks - 1) * period + period / 4]

@@ -1,4 +1,4 @@
-"""model: block runs at the corner, the real-number model's parameters, its INL sweep and its count at +1%."""
+"""model: block runs at the corner, the real-number model's parameters and its INL sweep."""
 
 import csv
 import math
@@ -7,8 +7,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import channel
 import measure
+import sensor
 import spice
 import trim
 
@@ -17,11 +17,15 @@ SWEEP_IMAGE = ROOT / "build/model/model_sweep.vvp"
 TOP = ROOT / "spice/sugrel.spice"
 SWEEP_POINTS = 21
 SWEEP_SPAN_NA = 150.0
-PLUS_STRAIN = 0.01
+PLUS_STRAIN = sensor.STRAIN
 SHORT_CLOCKS = 256
 LONG_CLOCKS = 1024
 SUM_STEP = 0.01
 SWING_GAIN_DB = 20.0
+PARAMETER_WORKERS = 4
+HOLD_FIGURES = ["supply_to_hold_mv", "hold_error_a_uv", "hold_error_b_uv"]
+HOLD_STATES = {"zero_high": 0.0, "plus": PLUS_STRAIN, "minus": -PLUS_STRAIN}
+ELEMENT_TOLERANCE = 0.5e-9
 
 # Order and units of the model's parameter file
 PARAMETERS = [
@@ -33,6 +37,7 @@ PARAMETERS = [
     "sum_conductance_ns",
     "vth_v", "comparator_offset_mv",
     "phi1_rise_ns", "phi1_fall_ns", "bit_delay_ns",
+    "q_rise_fc", "q_fall_fc",
 ]
 
 # Differences of vint from vth in the clocked transient, one per decision. The first four clocks move
@@ -42,6 +47,13 @@ OFFSET_STEPS = [-2.75e-3, 2.75e-3, -2.25e-3, 2.25e-3, -1.75e-3, 1.75e-3, -1.25e-
                 -0.75e-3, 0.75e-3, -0.25e-3, 0.25e-3]
 CLOCKED_STEPS = [-LARGE_STEP, LARGE_STEP, -LARGE_STEP, LARGE_STEP] + OFFSET_STEPS
 CLOCKED_WAVES = ["v(clk)", "v(phi1)", "v(bit)", "v(inn)", "v(vth)"]
+
+# Decisions of the transition deck, one a clock: bit held at 1, then at 0, then toggling. Window k runs
+# from the clk rise that takes decision k to the next rise, so it holds the change of bit from decision
+# k - 1 to decision k near its middle.
+TRANSITION_DECISIONS = [1] * 6 + [0] * 6 + [1, 0] * 8
+TRANSITION_WAVES = ["v(clk)", "v(bit)", "i(vmeas_sum)"]
+TOP_PARTS = ["xbias", "xclock", "xcompare", "xflop", "xswitch", "cbit", "cbitb"]
 
 
 # PARAMETER FILE
@@ -193,6 +205,109 @@ def capacitor_lines(text):
     return lines
 
 
+def top_lines(text, names):
+    """The channel top's lines for the instances named, in that order; a missing or repeated one fails."""
+    joined = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            joined.append(line)
+    wanted = [name.lower() for name in names]
+    found, inside = {}, False
+    for line in joined:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        key = fields[0].lower()
+        if key == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "sugrel"
+        elif key == ".ends":
+            inside = False
+        elif inside and key in wanted:
+            if key in found:
+                raise measure.MeasurementError(f"{fields[0]} stands twice in the channel top")
+            found[key] = line.strip()
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise measure.MeasurementError("the channel top has no " + ", ".join(missing))
+    return [found[name] for name in wanted]
+
+
+def window_kind(decisions, index):
+    """'held' after three equal decisions, 'rise' or 'fall' in steady toggling, else None."""
+    if index < 2:
+        return None
+    before, last, now = decisions[index - 2:index + 1]
+    if before == last == now:
+        return "held"
+    if before != last != now:
+        return "rise" if now else "fall"
+    return None
+
+
+def transition_charges(times, clock, bit, current, supply, decisions=TRANSITION_DECISIONS):
+    """Charge into the summing node at each rise and fall of bit beyond the held currents (C), and their spread.
+
+    The held windows give the summing-node current with bit at 1 and at 0. In a toggling window the
+    expected charge is the old bit's current up to the edge and the new one's after it, with the edge
+    placed at the window's fall of clk plus the mean of the rise and fall delays. A difference of the two
+    delays is a charge of each pair, so it is kept in the figures.
+    """
+    half = 0.5 * supply
+    rises = measure.crossings(times, clock, half, 1)
+    falls = measure.crossings(times, clock, half, -1)
+    changes = measure.crossings(times, bit, half, 0)
+    if len(rises) < len(decisions) + 1:
+        raise measure.MeasurementError(f"{len(rises)} rises of clk for {len(decisions)} decisions")
+    held = {0: [], 1: []}
+    toggles = []
+    for index in range(len(decisions)):
+        kind = window_kind(decisions, index)
+        if kind is None:
+            continue
+        start, stop = rises[index], rises[index + 1]
+        middle = [fall for fall in falls if start < fall < stop]
+        inside = [change for change in changes if start < change < stop]
+        if len(middle) != 1:
+            raise measure.MeasurementError(f"{len(middle)} falls of clk in window {index}")
+        charge = measure.integral(times, current, start, stop)
+        if kind == "held":
+            if inside:
+                raise measure.MeasurementError(f"bit changed in window {index}, where it is held")
+            held[decisions[index]].append(charge / (stop - start))
+            continue
+        if len(inside) != 1:
+            raise measure.MeasurementError(f"bit changed {len(inside)} times in window {index}, where it toggles")
+        level = measure.value_at(times, bit, stop)
+        if (level > half) != (kind == "rise"):
+            raise measure.MeasurementError(f"bit ends window {index} at {level:.3f} V after a {kind}")
+        toggles.append((kind, start, stop, middle[0], inside[0] - middle[0], charge))
+    if not held[0] or not held[1]:
+        raise measure.MeasurementError("no held window for one of the bit states")
+    kinds = [toggle[0] for toggle in toggles]
+    if "rise" not in kinds or "fall" not in kinds:
+        raise measure.MeasurementError("no toggling window for one of the edges")
+
+    currents = {level: sum(values) / len(values) for level, values in held.items()}
+    delays = {kind: [toggle[4] for toggle in toggles if toggle[0] == kind] for kind in ("rise", "fall")}
+    delay = 0.5 * sum(sum(values) / len(values) for values in delays.values())
+    extra = {"rise": [], "fall": []}
+    for kind, start, stop, fall, _, charge in toggles:
+        old, new = (currents[0], currents[1]) if kind == "rise" else (currents[1], currents[0])
+        edge = fall + delay
+        extra[kind].append(charge - old * (edge - start) - new * (stop - edge))
+    return dict(
+        q_rise=sum(extra["rise"]) / len(extra["rise"]),
+        q_fall=sum(extra["fall"]) / len(extra["fall"]),
+        rise_spread=max(extra["rise"]) - min(extra["rise"]),
+        fall_spread=max(extra["fall"]) - min(extra["fall"]),
+        held_high=currents[1],
+        held_low=currents[0],
+        delay=delay,
+    )
+
+
 # DECKS
 def bias_lines(supply):
     return f"""vbias_source bias_vdd 0 {supply}
@@ -217,6 +332,12 @@ def dc_deck(supply):
             f'echo "{label}_ina = $&active_current"',
             f'echo "{label}_inb = $&reference_current"',
         ]
+        if label in HOLD_STATES:
+            control += [
+                "let supply_to_hold_mv = 1e3 * (v(vdd) - v(vhold))",
+                "let hold_error_a_uv = 1e6 * (v(ina) - v(vhold))",
+                "let hold_error_b_uv = 1e6 * (v(inb) - v(vhold))",
+            ] + [f'echo "{label}_{name} = $&{name}"' for name in HOLD_FIGURES]
     control += [f"alter vmeas_sum dc={SUM_STEP}"]
     control += trim.state_lines("raised", 64, 1, 0.0, supply)
     control += trim.state_lines("raised_low", 64, 0, 0.0, supply)
@@ -227,6 +348,7 @@ def dc_deck(supply):
     labels = [state[0] for state in states]
     expected = [f"{label}_{kind}" for label in labels for kind in ("na", "buffer_na", "dac_na", "ina", "inb")]
     expected += [f"{label}_na" for label in ("raised", "raised_low", "lowered", "lowered_low")] + ["vth"]
+    expected += [f"{label}_{name}" for label in HOLD_STATES for name in HOLD_FIGURES]
     deck = f"* model_dc: summing node held at vsum\n{trim.circuit(supply, probes=True)}\n.control\nset num_threads=1\n"
     return deck + "\n".join(control) + "\n.endc\n.end\n", expected
 
@@ -327,6 +449,65 @@ echo "done = 1"
 """
 
 
+def transition_deck(supply, period, top_text):
+    points = []
+    for index, decision in enumerate(TRANSITION_DECISIONS):
+        step = -LARGE_STEP if decision else LARGE_STEP
+        if index == 0:
+            points.append(f"0 {step}")
+        else:
+            moment = (index + 0.2) * period
+            previous = -LARGE_STEP if TRANSITION_DECISIONS[index - 1] else LARGE_STEP
+            points.append(f"{moment} {previous} {moment + 10e-9} {step}")
+    stop = (len(TRANSITION_DECISIONS) + 0.6) * period
+    # The top's vss becomes ground: a 0 V source between them left the transient at about 50 Newton
+    # iterations a time point.
+    parts = "\n".join(" ".join("0" if field == "vss" else field for field in line.split())
+                       for line in top_lines(top_text, TOP_PARTS))
+    return f"""* model_transition: clocked path and reference switch of the channel top into a held summing node
+{spice.models_and_cells()}
+vsupply vdd_source 0 {supply}
+rsupply vdd_source vdd 1
+vclock clock_source 0 pulse(0 {supply} {0.5 * period} 5n 5n {0.5 * period - 5e-9} {period})
+rclock clock_source clk 1k
+
+* BENCH CURRENTS
+ibias_source vdd ibias 2u
+rbias_source vdd ibias 1G
+cbias_source vdd ibias 1p
+irefp_source vdd irefp {{iref}}
+rrefp_source vdd irefp 10G
+crefp_source vdd irefp 1p
+irefn_source irefn 0 {{iref}}
+rrefn_source irefn 0 10G
+crefn_source irefn 0 1p
+
+* vint - vth, each value from 0.3 periods before its decision
+vsteps steps 0 pwl({' '.join(points)})
+bintegrator integrator 0 v=v(vth)+v(steps)
+rintegrator integrator vint 1k
+cintegrator vint 0 20p
+
+* SUMMING NODE HELD AT VSUM
+ehold held 0 vsum 0 1
+vmeas_sum sum held 0
+
+* CHANNEL TOP
+{parts}
+cbit_pin bit 0 2p
+.option method=gear klu
+
+.control
+set num_threads=1
+save {' '.join(TRANSITION_WAVES)}
+tran 1n {stop} 0 {period / 200}
+wrdata transition.wave {' '.join(TRANSITION_WAVES)}
+echo "done = 1"
+.endc
+.end
+"""
+
+
 def capacitor_deck():
     plates = "\n".join(capacitor_lines(TOP.read_text()))
     return f"""* model_cint: C_INT's plates as drawn in the channel top
@@ -345,15 +526,16 @@ echo "c_int = $&capacitance"
 
 
 # RUNS
-def run_sweep(parameters, name, inputs_na, zero, reference, clocks):
-    """Runs the model over the inputs (nA of inb - ina) and returns its figures and counts."""
+def run_sweep(parameters, name, inputs, trim_point, reference, clocks):
+    """Runs the model at each (ina, inb) pair of element currents (A), trimmed at trim_point, and returns its
+    figures and counts."""
     if not SWEEP_IMAGE.is_file():
         raise spice.SimulationError(f"no {SWEEP_IMAGE}: run make rtl")
     folder = spice.run_folder()
-    inputs = folder / f"{name}_inputs.txt"
-    inputs.write_text("".join(f"{zero - 1e-9 * value:.12e} {zero:.12e}\n" for value in inputs_na))
-    command = ["vvp", "-n", str(SWEEP_IMAGE), f"+params={parameters}", f"+inputs={inputs}",
-               f"+zero={zero:.12e}", f"+iref={reference:.12e}"]
+    path = folder / f"{name}_inputs.txt"
+    path.write_text("".join(f"{active:.12e} {other:.12e}\n" for active, other in inputs))
+    command = ["vvp", "-n", str(SWEEP_IMAGE), f"+params={parameters}", f"+inputs={path}",
+               f"+trim_a={trim_point[0]:.12e}", f"+trim_b={trim_point[1]:.12e}", f"+iref={reference:.12e}"]
     if clocks == LONG_CLOCKS:
         command.append("+long")
     log = folder / f"{name}.log"
@@ -362,27 +544,65 @@ def run_sweep(parameters, name, inputs_na, zero, reference, clocks):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^(FATAL|ERROR)", text, re.M):
         raise spice.SimulationError(f"the model's sweep failed; see {log}")
-    return sweep_counts(text, len(inputs_na))
+    return sweep_counts(text, len(inputs))
 
 
-def transistor_window(supply, period):
-    code, residual, _ = trim.procedure()
-    figures, ones, _, _ = channel.run_window(code, supply, period, "plus", PLUS_STRAIN)
-    count = channel.window_count(figures, "plus", supply)
-    if count != ones:
-        raise measure.MeasurementError(f"the counter read {count}, the bitstream holds {ones} ones")
-    return code, residual, count
+def element_drops(figures):
+    """Voltage across the active and the reference element (V) at each strain of the DC deck, from the hold
+    errors. The pins move a few uV with the element current, so each strain keeps its own."""
+    drops = {}
+    for label, strain in HOLD_STATES.items():
+        supply_to_hold = 1e-3 * figures[f"{label}_supply_to_hold_mv"]
+        drops[strain] = (supply_to_hold - 1e-6 * figures[f"{label}_hold_error_a_uv"],
+                         supply_to_hold - 1e-6 * figures[f"{label}_hold_error_b_uv"])
+    return drops
 
 
-def block_parameters(supply, period):
+def element_inputs(condition, drops, strains):
+    """(ina, inb) element currents (A) that feed the model at each strain, with the drops read at that strain."""
+    return [sensor.element_currents(condition, strain, *drops[strain]) for strain in strains]
+
+
+def check_elements(condition, drops, figures):
+    """The element currents that the model is fed against those that the DC deck read at its strains.
+
+    A baseline, temperature or drop that differs between the decks and the model shows here.
+    """
+    worst = 0.0
+    for label, strain in HOLD_STATES.items():
+        [(active, other)] = element_inputs(condition, drops, [strain])
+        worst = max(worst, abs(active - figures[f"{label}_ina"]), abs(other - figures[f"{label}_inb"]))
+    if worst > ELEMENT_TOLERANCE:
+        raise measure.MeasurementError(
+            f"the model's element currents differ from the DC deck's by {1e9 * worst:.3f} nA")
+    return worst
+
+
+def block_parameters(supply, period, workers=PARAMETER_WORKERS):
+    """Every model parameter from the block decks at this corner, and the element drops and reference currents.
+
+    The decks run side by side on up to workers ngspice processes, the longest first.
+    """
+    top_text = TOP.read_text()
     dc_text, dc_expected = dc_deck(supply)
-    dc = spice.run(dc_text, "model_dc", dc_expected)
+    runs = [
+        ("model_transition", transition_deck(supply, period, top_text), ["done"]),
+        ("model_clocked", clocked_deck(supply, period), ["done"]),
+        ("model_dc", dc_text, dc_expected),
+        ("model_ota", ota_deck(supply), ["balance_v", "dc_gain_db", "swing_low_v", "swing_high_v"]),
+        ("model_cint", capacitor_deck(), ["c_int"]),
+    ]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {name: pool.submit(spice.run, text, name, expected) for name, text, expected in runs}
+        results = {name: job.result() for name, job in jobs.items()}
+
+    dc = results["model_dc"]
     values, sourced, sunk = dc_parameters(dc)
     reference = 1e9 * spice.corner_parameter("iref")
     values["ref_p_gain"] = sourced / reference
     values["ref_n_gain"] = sunk / reference
 
-    ota = spice.run(ota_deck(supply), "model_ota", ["balance_v", "dc_gain_db", "swing_low_v", "swing_high_v"])
+    ota = results["model_ota"]
     values["ota_gain_db"] = ota["dc_gain_db"]
     values["ota_balance_v"] = ota["balance_v"]
     values["ota_swing_low_v"] = ota["swing_low_v"]
@@ -390,65 +610,77 @@ def block_parameters(supply, period):
     if not ota["swing_low_v"] < ota["swing_high_v"]:
         raise measure.MeasurementError("the OTA's swing is empty")
 
-    capacitance = spice.run(capacitor_deck(), "model_cint", ["c_int"])["c_int"]
+    capacitance = results["model_cint"]["c_int"]
     if capacitance <= 0:
         raise measure.MeasurementError(f"C_INT reads {capacitance} F")
     values["c_int_pf"] = 1e12 * capacitance
 
-    spice.run(clocked_deck(supply, period), "model_clocked", ["done"])
-    clocked = clocked_figures(spice.run_folder() / "clocked.wave", period, supply)
+    folder = spice.run_folder()
+    clocked = clocked_figures(folder / "clocked.wave", period, supply)
     values["comparator_offset_mv"] = 1e3 * comparator_offset(clocked["decisions"])
     values["phi1_rise_ns"] = 1e9 * clocked["phi1_rise"]
     values["phi1_fall_ns"] = 1e9 * clocked["phi1_fall"]
     values["bit_delay_ns"] = 1e9 * clocked["bit_delay"]
-    return values, sourced, sunk
+
+    times, (clock, bit, current) = measure.read_waveforms(folder / "transition.wave", len(TRANSITION_WAVES))
+    transition = transition_charges(times, clock, bit, current, supply)
+    values["q_rise_fc"] = 1e15 * transition["q_rise"]
+    values["q_fall_fc"] = 1e15 * transition["q_fall"]
+
+    extras = dict(sourced_na=sourced, sunk_na=sunk, drops=element_drops(dc), dc=dc, transition=transition)
+    return values, extras
+
+
+def prepare(supply, period, condition, workers=PARAMETER_WORKERS):
+    """Parameters at this corner, written to the run folder, with the element currents that feed the model."""
+    values, extras = block_parameters(supply, period, workers)
+    extras["element_error"] = check_elements(condition, extras["drops"], extras["dc"])
+    path = spice.run_folder() / "model_parameters.txt"
+    write_parameters(path, values)
+    read_parameters(path)
+    extras["trim_point"] = element_inputs(condition, extras["drops"], [0.0])[0]
+    return path, values, extras
+
+
+def print_parameters(values, extras):
+    drops = extras["drops"][0.0]
+    print(f"iref_p_na = {extras['sourced_na']:.4f}")
+    print(f"iref_n_na = {extras['sunk_na']:.4f}")
+    print(f"hold_error_a_mv = {1e-3 * extras['dc']['zero_high_hold_error_a_uv']:.4f}")
+    print(f"hold_error_b_mv = {1e-3 * extras['dc']['zero_high_hold_error_b_uv']:.4f}")
+    print(f"drop_active_mv = {1e3 * drops[0]:.4f}")
+    print(f"drop_reference_mv = {1e3 * drops[1]:.4f}")
+    print(f"element_error_na = {1e9 * extras['element_error']:.4f}")
+    print(f"q_pair_fc = {values['q_rise_fc'] + values['q_fall_fc']:.3f}")
+    print(f"q_rise_spread_fc = {1e15 * extras['transition']['rise_spread']:.3f}")
+    print(f"q_fall_spread_fc = {1e15 * extras['transition']['fall_spread']:.3f}")
+    for name in PARAMETERS:
+        print(f"{name} = {values[name]:.6g}")
 
 
 def main():
-    channel.counter_image()
     supply = spice.corner_parameter("vdd")
     period = 1 / spice.corner_parameter("fclk")
-    temperature, hold_drop, resistance, tc, reference = channel.sensor_conditions()
+    condition = sensor.conditions()
+    parameters, values, extras = prepare(supply, period, condition)
 
-    # The transistors' window is the longest run, so it starts first and the rest runs beside it.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        transistors = pool.submit(transistor_window, supply, period)
-        try:
-            values, sourced, sunk = block_parameters(supply, period)
-            parameters = spice.run_folder() / "model_parameters.txt"
-            write_parameters(parameters, values)
-            read_parameters(parameters)
-
-            zero = measure.element_current(hold_drop, resistance, 0.0, temperature, tc)
-            plus = zero - measure.element_current(hold_drop, resistance, PLUS_STRAIN, temperature, tc)
-            inputs = sweep_inputs()
-            long_figures, long_counts = run_sweep(parameters, "model_sweep", inputs, zero, reference, LONG_CLOCKS)
-            short_figures, short_counts = run_sweep(parameters, "model_plus", [1e9 * plus], zero, reference,
-                                                    SHORT_CLOCKS)
-        finally:
-            transistor_code, transistor_residual, transistor_count = transistors.result()
-
-    nonlinearity = inl_pct(inputs, long_counts, LONG_CLOCKS, 1e9 * reference)
+    zero_active, zero_reference = extras["trim_point"]
+    inputs = sweep_inputs()
+    pairs = [(zero_active - 1e-9 * value, zero_reference) for value in inputs]
+    figures, counts = run_sweep(parameters, "model_sweep", pairs, extras["trim_point"], condition.reference,
+                                LONG_CLOCKS)
+    nonlinearity = inl_pct(inputs, counts, LONG_CLOCKS, 1e9 * condition.reference)
     with open(spice.run_folder() / "model_sweep.csv", "w", newline="") as output:
         writer = csv.writer(output)
         writer.writerow(["input_na", "count_1024"])
-        writer.writerows([f"{value:g}", count] for value, count in zip(inputs, long_counts))
+        writer.writerows([f"{value:g}", count] for value, count in zip(inputs, counts))
 
     print(f"inl_pct = {nonlinearity:.4f}")
-    print(f"count_diff = {short_counts[0] - transistor_count}")
-    print(f"model_count_plus = {short_counts[0]}")
-    print(f"transistor_count_plus = {transistor_count}")
-    print(f"model_trim_code = {int(short_figures['trim_code'])}")
-    print(f"model_residual_na = {short_figures['trim_residual_na']:.4f}")
-    print(f"transistor_trim_code = {transistor_code}")
-    print(f"transistor_residual_lsb = {transistor_residual:.4f}")
-    print(f"plus_input_na = {1e9 * plus:.4f}")
-    print(f"iref_p_na = {sourced:.4f}")
-    print(f"iref_n_na = {sunk:.4f}")
-    for name in PARAMETERS:
-        print(f"{name} = {values[name]:.6g}")
-    highs = [long_figures[f"vint_high_{index}"] for index in range(len(inputs))]
-    lows = [long_figures[f"vint_low_{index}"] for index in range(len(inputs))]
+    print(f"model_trim_code = {int(figures['trim_code'])}")
+    print(f"model_residual_na = {figures['trim_residual_na']:.4f}")
+    print_parameters(values, extras)
+    highs = [figures[f"vint_high_{index}"] for index in range(len(inputs))]
+    lows = [figures[f"vint_low_{index}"] for index in range(len(inputs))]
     print(f"sweep_vint_high_v = {max(highs):.4f}")
     print(f"sweep_vint_low_v = {min(lows):.4f}")
 

@@ -224,6 +224,18 @@ class Waveforms(unittest.TestCase):
         with self.assertRaises(measure.MeasurementError):
             measure.value_at([0, 1, 2], [0, 10, 30], 2.5)
 
+    def test_integral(self):
+        times, values = [0.0, 1.0, 2.0, 4.0], [0.0, 10.0, 30.0, -10.0]
+        self.assertAlmostEqual(measure.integral(times, values, 0.0, 4.0), 5.0 + 20.0 + 20.0)
+        # ends between the points: from 0.5 (5) to 1 and from 1 to 1.5 (20)
+        self.assertAlmostEqual(measure.integral(times, values, 0.5, 1.5), 3.75 + 7.5)
+        self.assertAlmostEqual(measure.integral(times, values, 2.0, 4.0), 20.0)
+        self.assertAlmostEqual(measure.integral(times, values, 2.5, 4.0), 7.5)
+        with self.assertRaises(measure.MeasurementError):
+            measure.integral(times, values, 1.0, 5.0)
+        with self.assertRaises(measure.MeasurementError):
+            measure.integral(times, values, 2.0, 1.0)
+
     def test_ones_at_rising_edges(self):
         # bit is high around the rising edges at 1.5 and 3.5 periods only, so falling edges would read none
         period, supply = 1e-5, 1.5

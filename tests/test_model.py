@@ -9,6 +9,7 @@ sys.path.insert(0, str(HERE.parent / "scripts"))
 
 import measure  # noqa: E402
 import model  # noqa: E402
+import sensor  # noqa: E402
 import spice  # noqa: E402
 
 CASES = HERE / "cases"
@@ -224,14 +225,164 @@ class ClockedWave(unittest.TestCase):
             model.clocked_figures(CASES / "no_such.wave", self.PERIOD, self.SUPPLY)
 
 
+class ChannelTop(unittest.TestCase):
+    def test_parts_of_the_transition_deck(self):
+        lines = model.top_lines(model.TOP.read_text(), model.TOP_PARTS)
+        self.assertEqual([line.split()[0] for line in lines], model.TOP_PARTS)
+        self.assertEqual(lines[4].split()[5:7], ["bit", "bitb"])
+
+    def test_continuation_joined_and_other_subcircuits_left_out(self):
+        text = ("xswitch outside\n.subckt sugrel vdd vss bit\nxswitch vdd vss irefp irefn\n+ bit bitb sum vdump "
+                "ref_switch\n* xflop commented\nxflop vdd vss decision phi1b bit bitb dff\n.ends sugrel\n")
+        lines = model.top_lines(text, ["xflop", "xswitch"])
+        self.assertEqual(lines[1], "xswitch vdd vss irefp irefn bit bitb sum vdump ref_switch")
+        self.assertTrue(lines[0].startswith("xflop vdd vss decision"))
+
+    def test_missing_or_repeated_part_fails(self):
+        text = ".subckt sugrel a\nxflop a b\nxflop a c\n.ends\n"
+        with self.assertRaises(measure.MeasurementError):
+            model.top_lines(text, ["xflop"])
+        with self.assertRaises(measure.MeasurementError):
+            model.top_lines(".subckt sugrel a\nxflop a b\n.ends\n", ["xflop", "xswitch"])
+        with self.assertRaises(measure.MeasurementError):
+            model.top_lines("xflop a b\n", ["xflop"])
+
+
+class TransitionWave(unittest.TestCase):
+    """A made-up transient of the transition deck at a 10 us clock: the held node takes +200 nA while bit = 0
+    and -200 nA while bit = 1, bit follows clk's fall after a rise delay and a fall delay, and a
+    triangle of known charge follows each change of bit."""
+
+    PERIOD = 10e-6
+    SUPPLY = 1.5
+
+    def write(self, path, q_rise, q_fall, rise_delay=5, fall_delay=5, decisions=None):
+        """Delays in steps of the 10 ns grid, 1000 steps a clock."""
+        decisions = decisions or model.TRANSITION_DECISIONS
+        step = self.PERIOD / 1000
+        changes = []
+        for index, decision in enumerate(decisions):
+            previous = decisions[index - 1] if index else decision
+            if decision != previous:
+                delay = rise_delay if decision else fall_delay
+                changes.append((1000 * (index + 1) + delay, decision, q_rise if decision else q_fall))
+        rows = []
+        for index in range(int(1000 * (len(decisions) + 0.6)) + 1):
+            clock = self.SUPPLY if index % 1000 >= 500 else 0.0
+            level = decisions[0]
+            extra = 0.0
+            for moment, value, charge in changes:
+                if index >= moment:
+                    level = value
+                # a triangle 200 ns wide and charge / 100 ns high
+                if moment <= index <= moment + 20:
+                    extra += charge / (10 * step) * (1 - abs(index - moment - 10) / 10)
+            current = (-200e-9 if level else 200e-9) + extra
+            time = index * step
+            rows.append(f"{time:.12e} {clock:.6e} {time:.12e} {self.SUPPLY * level:.6e} {time:.12e} {current:.9e}\n")
+        Path(path).write_text("".join(rows))
+
+    def charges(self, *arguments, **keywords):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "transition.wave"
+            self.write(path, *arguments, **keywords)
+            times, (clock, bit, current) = measure.read_waveforms(path, 3)
+            return model.transition_charges(times, clock, bit, current, self.SUPPLY)
+
+    def test_known_charges_in_both_orders(self):
+        figures = self.charges(30e-15, -10e-15)
+        self.assertAlmostEqual(figures["q_rise"], 30e-15, delta=0.1e-15)
+        self.assertAlmostEqual(figures["q_fall"], -10e-15, delta=0.1e-15)
+        self.assertAlmostEqual(figures["held_high"], -200e-9, delta=1e-12)
+        self.assertAlmostEqual(figures["held_low"], 200e-9, delta=1e-12)
+        swapped = self.charges(-10e-15, 30e-15)
+        self.assertAlmostEqual(swapped["q_rise"], -10e-15, delta=0.1e-15)
+        self.assertAlmostEqual(swapped["q_fall"], 30e-15, delta=0.1e-15)
+
+    def test_clean_switch_reads_nothing(self):
+        figures = self.charges(0.0, 0.0)
+        self.assertAlmostEqual(figures["q_rise"], 0.0, delta=0.05e-15)
+        self.assertAlmostEqual(figures["q_fall"], 0.0, delta=0.05e-15)
+        self.assertAlmostEqual(figures["delay"], 50e-9, delta=2e-9)
+
+    def test_late_rise_is_a_charge_of_each_pair(self):
+        # bit = 0 lasts 10 ns longer at each rise, so each pair gains 10 ns x 400 nA = 4 fC
+        figures = self.charges(0.0, 0.0, rise_delay=6, fall_delay=5)
+        self.assertAlmostEqual(figures["q_rise"] + figures["q_fall"], 4e-15, delta=0.1e-15)
+        self.assertAlmostEqual(figures["q_rise"], 2e-15, delta=0.1e-15)
+        self.assertAlmostEqual(figures["delay"], 55e-9, delta=2e-9)
+
+    def test_window_kinds(self):
+        decisions = [1, 1, 1, 0, 0, 0, 1, 0, 1]
+        kinds = [model.window_kind(decisions, index) for index in range(len(decisions))]
+        self.assertEqual(kinds, [None, None, "held", None, None, "held", None, "fall", "rise"])
+
+    def test_bit_that_does_not_follow_fails(self):
+        stuck = [1] * len(model.TRANSITION_DECISIONS)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "transition.wave"
+            self.write(path, 0.0, 0.0, decisions=stuck)
+            times, (clock, bit, current) = measure.read_waveforms(path, 3)
+            with self.assertRaises(measure.MeasurementError):
+                model.transition_charges(times, clock, bit, current, self.SUPPLY)
+
+    def test_short_or_garbled_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "transition.wave"
+            self.write(path, 0.0, 0.0, decisions=model.TRANSITION_DECISIONS[:10])
+            times, (clock, bit, current) = measure.read_waveforms(path, 3)
+            with self.assertRaises(measure.MeasurementError):
+                model.transition_charges(times, clock, bit, current, self.SUPPLY)
+        with self.assertRaises(measure.MeasurementError):
+            measure.read_waveforms(CASES / "wave_garbled.txt", 3)
+
+
+class ElementInputs(unittest.TestCase):
+    CONDITION = sensor.Conditions(27.0, 0.15, 1e4, 2e-3, 2e-7, 0.0, 0.0)
+
+    def figures(self, drops):
+        figures = {}
+        for label, strain in model.HOLD_STATES.items():
+            drop_active, drop_reference = drops[strain]
+            figures[f"{label}_supply_to_hold_mv"] = 150.04
+            figures[f"{label}_hold_error_a_uv"] = 1e6 * (0.15004 - drop_active)
+            figures[f"{label}_hold_error_b_uv"] = 1e6 * (0.15004 - drop_reference)
+            active, reference = sensor.element_currents(self.CONDITION, strain, drop_active, drop_reference)
+            figures[f"{label}_ina"] = active
+            figures[f"{label}_inb"] = reference
+        return figures
+
+    def test_drops_from_the_hold_errors(self):
+        # pins 1.16 mV below vhold carry 0.8% more than the nominal 150 mV gives
+        drops = {0.0: (0.1512, 0.1511), 0.01: (0.15121, 0.1511), -0.01: (0.15119, 0.1511)}
+        read = model.element_drops(self.figures(drops))
+        for strain, pair in drops.items():
+            self.assertAlmostEqual(read[strain][0], pair[0], delta=1e-9)
+            self.assertAlmostEqual(read[strain][1], pair[1], delta=1e-9)
+        inputs = model.element_inputs(self.CONDITION, read, [0.0])
+        self.assertAlmostEqual(inputs[0][0], 15.12e-6, delta=1e-12)
+
+    def test_matching_currents_pass_and_a_baseline_gap_fails(self):
+        drops = {strain: (0.1512, 0.1511) for strain in model.HOLD_STATES.values()}
+        figures = self.figures(drops)
+        self.assertLess(model.check_elements(self.CONDITION, model.element_drops(figures), figures), 1e-12)
+        other = sensor.Conditions(27.0, 0.15, 1e4, 2e-3, 2e-7, 0.001, 0.0)
+        with self.assertRaises(measure.MeasurementError):
+            model.check_elements(other, model.element_drops(figures), figures)
+        warm = sensor.Conditions(28.0, 0.15, 1e4, 2e-3, 2e-7, 0.0, 0.0)
+        with self.assertRaises(measure.MeasurementError):
+            model.check_elements(warm, model.element_drops(figures), figures)
+
+
 class ModelImage(unittest.TestCase):
     """The compiled model on a short list of inputs, with and without a parameter file."""
 
-    def run_model(self, inputs_na, parameters=None, long=False):
+    def run_model(self, inputs_na, parameters=None, long=False, active=ZERO, trim_active=ZERO):
         with tempfile.TemporaryDirectory() as folder:
             inputs = Path(folder) / "inputs.txt"
-            inputs.write_text("".join(f"{ZERO - 1e-9 * value:.12e} {ZERO:.12e}\n" for value in inputs_na))
-            command = ["vvp", "-n", str(model.SWEEP_IMAGE), f"+inputs={inputs}", f"+zero={ZERO}", "+iref=2e-7"]
+            inputs.write_text("".join(f"{active - 1e-9 * value:.12e} {ZERO:.12e}\n" for value in inputs_na))
+            command = ["vvp", "-n", str(model.SWEEP_IMAGE), f"+inputs={inputs}", f"+trim_a={trim_active}",
+                       f"+trim_b={ZERO}", "+iref=2e-7"]
             if parameters:
                 command.append(f"+params={parameters}")
             if long:
@@ -275,6 +426,41 @@ class ModelImage(unittest.TestCase):
         self.assertGreater(free_figures["vint_high_0"], 1.0)
         self.assertAlmostEqual(held_figures["vint_high_0"], 0.944, places=6)
         self.assertLessEqual(abs(held_counts[0] - free_counts[0]), 1)
+
+    def test_trimmed_at_the_element_currents_given(self):
+        # A +0.7% baseline takes 104 nA from the active element. Trimmed there, the model reads its zero count;
+        # trimmed with equal elements, it reads the 104 nA as 67 counts high.
+        active = ZERO / 1.007
+        result = self.run_model([0.0], active=active, trim_active=active)
+        figures, counts = model.sweep_counts(result.stdout, 1)
+        self.assertEqual(figures["trim_code"], 57)
+        self.assertLess(abs(figures["trim_residual_na"]), 7.9)
+        self.assertLessEqual(abs(counts[0] - (128 + 0.64 * figures["trim_residual_na"])), 1.5)
+        result = self.run_model([0.0], active=active, trim_active=ZERO)
+        _, counts = model.sweep_counts(result.stdout, 1)
+        self.assertIn(counts[0], range(192, 198))
+
+    def with_charges(self, folder, rise, fall):
+        text = (CASES / "model_parameters_good.txt").read_text()
+        text = text.replace("q_rise_fc -2.54", f"q_rise_fc {rise}").replace("q_fall_fc 2.75", f"q_fall_fc {fall}")
+        path = Path(folder) / f"charges_{rise}_{fall}.txt"
+        path.write_text(text)
+        return path
+
+    def test_charge_of_each_pair_moves_the_count(self):
+        # At zero input the loop runs 0110..., a quarter of a pair a clock, so 400 fC a pair adds
+        # 0.25 x 400 fC / 10 us = 10 nA and about 6.4 counts in 256 clocks, and -400 fC takes them off.
+        # Equal and opposite charges only move each edge in time and leave the count.
+        with tempfile.TemporaryDirectory() as folder:
+            counts = {}
+            for rise, fall in [(0, 0), (200, 200), (-200, -200), (-1000, 1000), (1000, -1000)]:
+                result = self.run_model([0.0], self.with_charges(folder, rise, fall))
+                self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+                counts[rise, fall] = model.sweep_counts(result.stdout, 1)[1][0]
+        self.assertIn(counts[200, 200] - counts[0, 0], range(5, 9))
+        self.assertIn(counts[0, 0] - counts[-200, -200], range(5, 9))
+        self.assertLessEqual(abs(counts[-1000, 1000] - counts[0, 0]), 1)
+        self.assertLessEqual(abs(counts[1000, -1000] - counts[0, 0]), 1)
 
     def test_bad_parameter_files_stop_the_model(self):
         for name in ["model_parameters_garbled.txt", "model_parameters_missing.txt",
