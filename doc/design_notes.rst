@@ -529,6 +529,8 @@ bitstream with the counter's RTL. Every current is counted into the summing node
 - buffer: G_buf (I_inb - I_ina) + I_off
 - trim DAC: I_dac0 + the sum of I_k over the set bits t_k
 - reference: +k_p I_refp while bit = 0, -k_n I_refn while bit = 1
+- transition charge: q_rise at each rise of bit and q_fall at each fall, on top of the reference
+  current
 
 The integrator keeps w, the charge on C_INT over C_INT, referred to the OTA's balance level v_bal.
 C_INT dw/dt = -(I_sum - g s), where s is the summing node's distance from vsum and g its
@@ -537,15 +539,19 @@ of the swing vint stops and the summing node takes the rest of w (s = vint - v_b
 kept and leaks only through g. Each region is a linear equation, which the model solves exactly from
 one event to the next (bit changes, decisions and input changes), so a 1024-clock window takes a few
 milliseconds. The latch decides bit = (vint < vth + offset) when phi1 rises, t_phi1r after the rise
-of clk, and bit follows t_phi1f + t_bit after the fall of clk.
+of clk, and bit follows t_phi1f + t_bit after the fall of clk. A change of bit moves w by -q / C_INT
+at that moment.
 
 Parameters
-   ``scripts/model.py`` (bench ``model``) derives every parameter at the corner it runs at and writes
-   them to ``model_parameters.txt`` in its run folder, which the model reads through
-   ``+params=PATH``. Without the plusarg the model takes the plan's nominal values.
+   ``scripts/model.py`` holds five short decks of the cells. They derive every parameter at the
+   corner where they run, and the parameters are written to ``model_parameters.txt`` in the run
+   folder, which the model reads through ``+params=PATH``. Without the plusarg the model takes the
+   plan's nominal values and no transition charge. The ``model`` bench runs the decks side by side
+   on four ngspice processes. The ``channel`` bench runs them one after another beside its three
+   window transients, so each bench judges a model derived at its own corner in the same run.
 
    ========================  ==================================================================
-   parameter                 deck in the model bench, and how it is read
+   parameter                 deck, and how it is read
    ========================  ==================================================================
    ``buffer_gain``           ``model_dc``: buffer output current at +1% and -1% strain over the
                              change of the measured element currents (inb - ina)
@@ -569,6 +575,8 @@ Parameters
    ``phi1_rise_ns``,         ``model_clocked``: mean delay from the clk edge to phi1's edge
    ``phi1_fall_ns``
    ``bit_delay_ns``          ``model_clocked``: mean delay from phi1's fall to the change of bit
+   ``q_rise_fc``,            ``model_transition``: charge into the held summing node at each
+   ``q_fall_fc``             change of bit beyond the held currents (below)
    ========================  ==================================================================
 
    The clip level is taken at 20 dB, where the output has all but stopped following its input. The
@@ -576,41 +584,183 @@ Parameters
    moves. The comparator's offset reads 0 at tt and ss_cold and -0.5 mV at ff_hot, each within
    the deck's resolution of ±0.25 mV.
 
+Element currents and sensor conditions (R23, R24)
+   The model is fed the currents that the elements carry on the transistors, not those of a nominal
+   150 mV drop. ``model_dc`` reads vdd - vhold, ina - vhold and inb - vhold at zero, +1% and -1%
+   strain. Each element's current at a strain is its own drop at that strain over
+   R (1 + baseline)(1 + strain)(1 + tc (T - 27)), and the model is trimmed at the zero-strain pair.
+   The pins move by about 3 uV for the 150 nA of a 1% step (about 21 Ohm), which is 0.35 nA at the
+   element, so each strain keeps its own drop. The bench fails when these currents differ by more than
+   0.5 nA from those that ``model_dc`` reads through the elements' 0 V sources
+   (``element_error_na``).
+
+   The baselines are set once, by the ``.param baseline_a baseline_b`` line of
+   ``benches/sensor.inc``. The trim deck, the three window decks and the parameter decks include that
+   file and set neither parameter again, and ``scripts/sensor.py`` reads the same line for the model's
+   inputs and for the ideal count. The windows' strains (zero and ±1%) are ``sensor.WINDOWS``, and the
+   temperature is the corner's. ``tests/test_sensor.py`` writes other baselines into a copy of the
+   include and checks that the trim deck, every window deck and the model's inputs take them.
+
+   ======================  ========  ========  ========
+   figure                  tt        ss_cold   ff_hot
+   ======================  ========  ========  ========
+   ina - vhold (mV)        -1.157    -0.347    -2.322
+   inb - vhold (mV)        -1.157    -0.347    -2.322
+   element drop (mV)       151.196   150.396   152.350
+   ``element_error_na``    0.074     0.092     0.053
+   ======================  ========  ========  ========
+
+   At ff_hot the elements carry 1.6% more than the nominal drop gives, which is 2.3 nA at +1%, or
+   1.5 counts in 256 clocks.
+
+Transition charge (R19, R22)
+   A first-order loop with NRZ feedback is linear in what it does once a clock, but not in what it
+   does at each change of bit, because the number of changes follows the input. ``model_transition``
+   measures that charge on the built cells. It takes the clockgen, comparator, flip-flop and
+   reference switch lines, with the wire loads of bit and bitb, from ``spice/sugrel.spice`` as they
+   stand, so a change in the top's wiring reaches the deck. vint is driven 50 mV below or above vth
+   through 1 kOhm, the summing node is held at vsum, and the bench's bias and reference sources feed
+   the cells. The deck runs 28.6 clocks: bit held at 1 for six, held at 0 for six, then toggling for
+   sixteen.
+
+   A window runs from one rise of clk to the next and holds one possible change of bit near its
+   middle. The held windows (from the third of each held run) give the summing-node current in each
+   bit state. In each toggling window the charge is compared with the old state's current up to the
+   edge and the new state's current after it, with the edge at the fall of clk plus the mean of the
+   rise and fall delays of bit. q_rise and q_fall are the means of what is left over the rise and
+   fall windows. A difference between the rise and fall delays is a charge of every pair, so it is
+   kept in the figures.
+
+   From ``signoff sim signoff/sugrel.toml model --corner tt,ss_cold,ff_hot -j 1`` (schematic cells,
+   extracted buffer), with the top as drawn and with the planted slip below (patched copy of the
+   project):
+
+   =======  ==========  ==========  ====================  =====================  =====================
+   corner   q_rise      q_fall      q_rise + q_fall       slip: q_rise, q_fall   slip: q_rise + q_fall
+   =======  ==========  ==========  ====================  =====================  =====================
+   tt       -2.54 fC    +2.75 fC    +0.21 fC              -1120, +1381 fC        +261 fC
+   ss_cold  -3.83 fC    +3.52 fC    -0.30 fC              -1216, +1421 fC        +205 fC
+   ff_hot   -1.88 fC    +3.05 fC    +1.17 fC              -1074, +1314 fC        +239 fC
+   =======  ==========  ==========  ====================  =====================  =====================
+
+   Each window's figure lies within 0.1 fC of the mean without the slip and within 0.75 fC with it.
+   Without the slip q_rise and q_fall are about equal and opposite. Such a pair is what a bit that
+   rises about 13 ns earlier than it falls gives against the 400 nA between the two held currents
+   (6 ns at ±200 nA for each edge), and it moves each change in time without moving the count. Only
+   the sum of a pair bends the transfer, and it stays near 1 fC at every corner.
+
+Loop pattern and the size of a slip
+   The plan sized a slip with min(d, 1 - d) pairs of changes a clock, which holds for a bitstream that
+   alternates at mid-scale. In this loop bit acts half a clock after the decision that sets it, and
+   near mid-scale the bitstream runs in pairs (0110...). In the model at tt without transition charge
+   (a scratch bench of 2000 clocks at 15 inputs from -150 to +150 nA), the pairs a clock follow
+   d up to d = 0.25 and then stay between 0.22 and 0.25 up to d = 0.75. The deviation of that
+   flat-topped curve from its best-fit line over ±150 nA is about 0.1 (q_rise + q_fall) / T, half of
+   the 0.196 in the plan (R19).
+
+   The model's 1024-clock sweep with the tt parameters of the model bench, the pair charge added to
+   q_fall alone (scratch runs of the model's sweep in Icarus):
+
+   ==================  ===============
+   q_rise + q_fall     ``inl_pct``
+   ==================  ===============
+   +0.2 fC (as drawn)  0.154% FS
+   +77 fC              0.206% FS
+   +150 fC             0.588% FS
+   +261 fC             0.946% FS
+   ==================  ===============
+
+   A slip therefore needs about 130 fC a pair, not 77, to carry ``inl_pct`` past 0.5% FS at tt.
+   Large charges at each edge move the pattern further, and the slip's own figures (-1120 and
+   +1381 fC, the same pair of 261 fC) give 1.59% FS.
+
+Planted steering slip (R22)
+   The slips that we considered are ones that a designer makes in the steering drive of the built
+   reference switch, whose P pair (MSP, MDP) and N pair (MSN, MDN) are gated by bit and bitb alone.
+   Their charge was taken from ``model_transition`` on a copy of the top with the slip in place, at tt
+   (scratch decks with the corner's header, run directly in ngspice):
+
+   ======================================================  ==========  ==========  ===============
+   slip in ``spice/sugrel.spice``                          q_rise      q_fall      q_rise + q_fall
+   ======================================================  ==========  ==========  ===============
+   none                                                    -2.54 fC    +2.75 fC    +0.21 fC
+   switch's bitb from the comparator's decisionb           -1120 fC    +1381 fC    +261 fC
+   switch's bit from the comparator's decision             -1393 fC    +1676 fC    +283 fC
+   ======================================================  ==========  ==========  ===============
+
+   A slip that only skews bitb against bit, such as bitb made by an inverter from bit, can move no more
+   than its skew times 400 nA, a few fC for a few ns, so no such slip reaches 130 fC. That is an
+   estimate, and such a slip was not simulated.
+
+   We planted the first (``tests/faults/bitb_from_comparator.patch``). decisionb and bitb are both
+   complementary outputs with alike names, and the top is hand-written, so the slip is one word. The
+   comparator's output changes when the latch regenerates after phi1 rises, half a clock before bit
+   follows. For that half clock a rising bit finds both P switches on and both N switches off, and a
+   falling bit the reverse. In the tt waveform of the held node (the deck with v(irefn), v(irefp) and
+   v(vdump) saved as well, scratch run), a rise goes as follows:
+
+   - For about 0.35 clocks after the decision the summing node takes 170 nA in place of 200, because
+     dump rises 3 mV above sum and takes part of the P current.
+   - The bench source pulls irefn and the N cascode's drain down at 0.19 V/us (200 nA into about
+     1 pF), from 0.33 to -0.43 V. The two N switches, gated at 0 V, then conduct from sum and from
+     dump, and the current into sum falls to a few nA.
+   - When bit rises, the N side draws 0.86 pC from the summing node within 50 ns to bring irefn back.
+
+   A fall is the mirror image: irefp rises from 1.33 to 1.95 V while both P switches are off, and
+   0.79 pC returns to the summing node when bit falls. The two edges nearly cancel and leave the pair
+   charge in the table, about twice what 0.5% FS needs.
+
+   ``fails = "spec:channel_inl"`` reruns only the model bench. On the patched copy
+   (``signoff sim signoff/sugrel.toml model --corner tt,ss_cold,ff_hot -j 1``, 61 s for the three
+   corners), ``inl_pct`` reads:
+
+   =======  ==============  ===================
+   corner   as drawn        with the slip
+   =======  ==============  ===================
+   tt       0.154% FS       1.591% FS
+   ss_cold  0.153% FS       1.117% FS
+   ff_hot   0.189% FS       1.318% FS
+   =======  ==============  ===================
+
+   The transistors under the slip were not run over a 1024-clock sweep.
+
 Trim and counts
-   The model is trimmed as the transistors are: at zero input it takes the code whose summing-node
-   current, averaged over the two bit states, is nearest zero. The bench then counts 1024 clocks at
-   21 inputs from -150 to +150 nA and 256 clocks at the +1% element current (``model_sweep.csv``). In
-   parallel it runs the trim procedure's DC deck and the channel's +1% window on transistors
-   (``scripts/trim.py`` and ``scripts/channel.py``). ``inl_pct`` is the largest deviation of the
-   1024-clock counts from their best-fit line, in percent of the ideal span (768 counts).
-   ``count_diff`` is the model's 256-clock count at +1% less the transistors'.
+   The model is trimmed as the transistors are: at the zero-strain element currents it takes the
+   code whose summing-node current, averaged over the two bit states, is nearest zero. The ``model``
+   bench then counts 1024 clocks at 21 inputs from -150 to +150 nA of input current about that point
+   (``model_sweep.csv``). ``inl_pct`` is the largest deviation of the 1024-clock counts from their
+   best-fit line, in percent of the ideal span (768 counts). The ``channel`` bench counts 256 clocks
+   at the element currents of its three windows and prints ``model_diff``, the model's count at +1%
+   less the transistors', with the model's counts at zero and -1%.
 
-   From ``signoff sim signoff/sugrel.toml model --corner CORNER``, schematic cells with the extracted
-   buffer. Wall times are with one or two other transients and other runs on
-   the machine.
+   From ``signoff sim signoff/sugrel.toml model --corner tt,ss_cold,ff_hot -j 1`` (schematic cells,
+   extracted buffer, 50 s for the three corners, about 17 s each):
 
-   =======  ================  ===============  ===================  ==========  ==============  ============  ==========
-   corner   model trim code   model at +1%     transistors at +1%   count_diff  inl_pct (% FS)  C_INT (pF)    wall time
-   =======  ================  ===============  ===================  ==========  ==============  ============  ==========
-   tt       64                223              224 (code 64)        -1          0.138           20.22         9 min 35 s
-   ss_cold  64                228              228 (code 64)        0           0.122           22.67         8 min 56 s
-   ff_hot   64                215              216 (code 64)        -1          0.080           17.90         9 min 32 s
-   =======  ================  ===============  ===================  ==========  ==============  ============  ==========
+   =======  ================  ==============  ============  ==================
+   corner   model trim code   inl_pct (% FS)  C_INT (pF)    vint over the sweep
+   =======  ================  ==============  ============  ==================
+   tt       64                0.154           20.22         0.649 to 1.078 V
+   ss_cold  64                0.153           22.67         0.722 to 1.105 V
+   ff_hot   64                0.189           17.90         0.557 to 1.041 V
+   =======  ================  ==============  ============  ==================
 
-   The model's 256-clock counts at the channel bench's three windows, from the same parameter files
-   (Icarus alone), against the transistors' counts of the CI run of commit 7662f02 (Results of the
-   project overview), all at code 64:
+   From ``signoff sim signoff/sugrel.toml channel --corner tt -j 1``, which also runs the 1.3 V point
+   of the stretch row, and ``--corner ss_cold --at vdd=1.4`` and ``--corner ff_hot --at vdd=1.6``
+   (schematic cells, extracted buffer). Wall times are for the trim, the three window transients and
+   the model's decks beside them, with the machine at a load of 6 to 12 from other work. The model's
+   decks finished within 40 s of the start at tt:
 
-   =======  ===========================  ===================================
-   corner   model (zero, +1%, -1%)       transistors (zero, +1%, -1%)
-   =======  ===========================  ===================================
-   tt       128, 223, 31                 128, 224, 30
-   ss_cold  127, 228, 25                 128, 228, 25
-   ff_hot   128, 215, 39                 128, 216, 38
-   =======  ===========================  ===================================
+   ===========  =========  ============================  ============================  ==========  ==========
+   corner       trim code  transistors (zero, +1%, -1%)  model (zero, +1%, -1%)        model_diff  wall time
+   ===========  =========  ============================  ============================  ==========  ==========
+   tt           64         128, 224, 30                  128, 223, 31                  -1          10 min 56 s
+   tt, 1.3 V    64         128, 222, 31                  128, 222, 31                  0           10 min 16 s
+   ss_cold      64         128, 228, 25                  128, 228, 25                  0           9 min 27 s
+   ff_hot       64         128, 216, 38                  128, 217, 38                  +1          11 min 11 s
+   ===========  =========  ============================  ============================  ==========  ==========
 
-   The 1024-clock counts step by 38.4 counts for each 15 nA, and what is left of the line is one
-   count of quantisation (0.13% FS). The parameters at each corner:
+   The 1024-clock counts step by about 38.4 counts for each 15 nA, and what is left of the line is one
+   count of quantisation (0.13% FS). The parameters at each corner (model bench):
 
    ========================  =========  =========  =========
    parameter                 tt         ss_cold    ff_hot
@@ -627,6 +777,8 @@ Trim and counts
    ``phi1_rise_ns``          72.6       122.4      49.4
    ``phi1_fall_ns``          40.5       69.6       26.7
    ``bit_delay_ns``          11.1       18.9       7.8
+   ``q_rise_fc``             -2.54      -3.83      -1.88
+   ``q_fall_fc``             +2.75      +3.52      +3.05
    ========================  =========  =========  =========
 
 Balance level outside the swing
@@ -666,19 +818,35 @@ Planted OTA output fault not caught (R7)
    vth (0.914 V), so the integrator no longer works at all, and the model stops on its gain check.
    A bench that stops is no catch.
 
-   Under the patch itself, ``signoff run signoff/sugrel.toml --only faults`` ran the model bench at
-   each corner on the patched copy (schematic cells, extracted buffer). ``inl_pct`` read 0.138,
-   0.122 and 0.074% FS and ``count_diff`` 0, -1 and -1 at tt, ss_cold and ff_hot, with the top of
-   the swing at 1.409, 1.265 and 1.527 V, so ``channel_inl`` holds and the fault is not caught. The
-   three corners ran one after another and took 1835 s. The sweep under the W=0.7 cells at ss_cold
-   (block decks of the model bench on the copy's netlists with signoff's ngspice settings, run
-   outside signoff, no transistor window) gives 0.153% FS. A fault that is to move ``inl_pct`` has to act
-   through a path that is not linear in the input, such as the counter's saturation at 1023.
+   Under the patch itself, the model bench on a patched copy (``signoff sim signoff/sugrel.toml model
+   --corner tt,ss_cold,ff_hot -j 1``, schematic cells, extracted buffer, 58 s for the three corners)
+   reads ``inl_pct`` 0.160, 0.153 and 0.189% FS at tt, ss_cold and ff_hot against 0.154, 0.153 and
+   0.189% FS as drawn, with the top of the swing at 1.409, 1.265 and 1.527 V and vint at most 1.078,
+   1.104 and 1.041 V over the sweep, so ``channel_inl`` holds and the fault is not caught. The sweep
+   under the W=0.7 cells at ss_cold (block decks of the earlier model bench on the copy's netlists with
+   signoff's ngspice settings, run outside signoff, no transistor window) gave 0.153% FS. A fault
+   that is to move ``inl_pct`` has to act through a path that is not linear in the input, such as the
+   charge at each change of bit (the planted steering slip above) or the counter's saturation at 1023.
 
-   The fault stays in ``signoff/sugrel.toml`` as a listed miss. Its run simulates only its row, but
-   that reruns the whole model bench, transistor window included, at the three corners one after
-   another, while the rest of CI took 1715 s on a clean clone of commit fbdcaf0. It therefore runs
-   only with ``signoff run --release``, which fails on it.
+   The fault stays in ``signoff/sugrel.toml`` as a listed miss. Since the model bench lost its
+   transistor window its row reruns in about a minute for the three corners, so it runs in every CI
+   run.
+
+Transition deck slowed by a 0 V source on vss
+   The first ``model_transition`` deck tied the top's vss to ground through a 0 V source. The
+   transient then needed about 50 Newton iterations a time point (2 us took 27 s, 2362 accepted and
+   785 rejected points), and a run of 28 clocks did not end in 11 minutes. With vss written as
+   ground in the lines taken from the top, the whole deck takes about 11 s.
+
+Figure line split by a note
+   A model bench run at tt failed with "missing from the log: raised_na": ngspice wrote a note on
+   stderr into the middle of the line ``raised_na = -2.0019...``, because its stdout was block-buffered
+   into the log file. ``scripts/spice.py`` now runs ngspice under ``stdbuf -oL``.
+
+Element currents off at ±1%
+   The first model inputs took the zero-strain drop at every strain, and ``element_error_na`` read
+   0.373 at tt against the DC deck's element currents at ±1%. The pins move with the element's
+   current, so the drops are now read at each strain, and the figure is 0.074.
 
 Benches and tools
 -----------------
