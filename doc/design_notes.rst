@@ -722,7 +722,13 @@ Planted steering slip (R22)
    ff_hot   0.189% FS       1.318% FS
    =======  ==============  ===================
 
-   The transistors under the slip were not run over a 1024-clock sweep.
+   The channel bench on the same patched copy at tt (``signoff sim signoff/sugrel.toml channel
+   --corner tt --at vdd=1.5 -j 1``, 12 min 21 s) counts 134, 225 and 33 at zero, +1% and -1% on
+   transistors, and the model beside it counts 134, 226 and 33 with the slip's own q_rise and q_fall,
+   against 128, 224 and 30 as drawn. The zero count moves up by six on both, the most at mid-scale as
+   the pair charge predicts. That run fails the channel bench's own checks, because vint takes 45
+   clocks to come back from the operating point, so its rows read no value. The transistors under the
+   slip were not run over a 1024-clock sweep.
 
 Trim and counts
    The model is trimmed as the transistors are: at the zero-strain element currents it takes the
