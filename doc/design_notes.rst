@@ -644,19 +644,19 @@ Transition charge (R19, R22)
    =======  ==========  ==========  ====================  =====================  =====================
 
    Each window's figure lies within 0.1 fC of the mean without the slip and within 0.75 fC with it.
-   Without the slip q_rise and q_fall are about equal and opposite. Such a pair is what a bit that
-   rises about 13 ns earlier than it falls gives against the 400 nA between the two held currents
-   (6 ns at ±200 nA for each edge), and it moves each change in time without moving the count. Only
-   the sum of a pair bends the transfer, and it stays near 1 fC at every corner.
+   Without the slip q_rise and q_fall are a few fC of opposite sign, and their sum, the part that bends
+   the transfer, stays within 1.2 fC at every corner. Bit's mean rise and fall delays from clk's fall
+   differ by only 0.5 ns at tt and ff_hot and 1.3 ns at ss_cold (read from the same waveforms), which
+   is at most 0.5 fC of the pair.
 
 Loop pattern and the size of a slip
    The plan sized a slip with min(d, 1 - d) pairs of changes a clock, which holds for a bitstream that
    alternates at mid-scale. In this loop bit acts half a clock after the decision that sets it, and
-   near mid-scale the bitstream runs in pairs (0110...). In the model at tt without transition charge
-   (a scratch bench of 2000 clocks at 15 inputs from -150 to +150 nA), the pairs a clock follow
-   d up to d = 0.25 and then stay between 0.22 and 0.25 up to d = 0.75. The deviation of that
-   flat-topped curve from its best-fit line over ±150 nA is about 0.1 (q_rise + q_fall) / T, half of
-   the 0.196 in the plan (R19).
+   near mid-scale the bitstream runs in pairs (0110...). In the model with the parameter file of the
+   unit tests (``tests/cases/model_parameters_good.txt``) and no transition charge (a scratch bench of
+   2000 clocks at 15 inputs from -150 to +150 nA), the pairs a clock follow d up to d = 0.25 and then
+   stay between 0.22 and 0.25 up to d = 0.75. The deviation of that flat-topped curve from its best-fit
+   line over ±150 nA is about 0.1 (q_rise + q_fall) / T, half of the 0.196 in the plan (R19).
 
    The model's 1024-clock sweep with the tt parameters of the model bench, the pair charge added to
    q_fall alone (scratch runs of the model's sweep in Icarus):

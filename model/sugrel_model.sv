@@ -21,8 +21,8 @@ module sugrel_model (
 );
 
   // PARAMETERS
-  // Defaults are the plan's nominal values, with no clock-phase delay, a 20 ns flop delay and no charge
-  // at a change of bit, which the plan leaves open. A file named by +params=PATH must give every one of them.
+  // Defaults are the plan's nominal values, with no clock-phase delay, a 20 ns flop delay and no charge at
+  // a change of bit, which the plan leaves open. A file named by +params=PATH must give every one of them.
   localparam int COUNT = 25;
   string names [COUNT] = '{
       "buffer_gain", "buffer_offset_na",
