@@ -589,7 +589,7 @@ Element currents and sensor conditions (R23, R24)
    150 mV drop. ``model_dc`` reads vdd - vhold, ina - vhold and inb - vhold at zero, +1% and -1%
    strain. Each element's current at a strain is its own drop at that strain over
    R (1 + baseline)(1 + strain)(1 + tc (T - 27)), and the model is trimmed at the zero-strain pair.
-   The pins move by about 3 uV for the 150 nA of a 1% step (about 21 Ohm), which is 0.35 nA at the
+   The pins move by about 3 uV for the 150 nA of a 1% step (about 21 Ohm), which is 0.3 nA at the
    element, so each strain keeps its own drop. The bench fails when these currents differ by more than
    0.5 nA from those that ``model_dc`` reads through the elements' 0 V sources
    (``element_error_na``).
@@ -688,9 +688,9 @@ Planted steering slip (R22)
    switch's bit from the comparator's decision             -1393 fC    +1676 fC    +283 fC
    ======================================================  ==========  ==========  ===============
 
-   A slip that only skews bitb against bit, such as bitb made by an inverter from bit, can move no more
-   than its skew times 400 nA, a few fC for a few ns, so no such slip reaches 130 fC. That is an
-   estimate, and such a slip was not simulated.
+   A slip that only skews bitb against bit, such as bitb made by an inverter from bit, acts for its skew
+   of a few ns against the half clock (5 us) of the slips above, so we expect it to stay far below
+   130 fC. Such a slip was not simulated.
 
    We planted the first (``tests/faults/bitb_from_comparator.patch``). decisionb and bitb are both
    complementary outputs with alike names, and the top is hand-written, so the slip is one word. The
