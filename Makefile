@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists rtl layout channel model trim crossings test unit clean pictures plots
+.PHONY: all netlists rtl layout channel model trim crossings test unit clean pictures plots linearity linearity-fault
 
 all: netlists rtl layout
 
@@ -74,6 +74,26 @@ trim: $(CORNERS:%=trim-%)
 # each corner in its own folder, because signoff sim empties the folder it writes
 trim-%: all
 	signoff sim signoff/sugrel.toml channel --corner $* --samples 0 --out build/trim/$*
+
+# LINEARITY
+# Outside CI: five 1024-clock windows on transistors at tt beside the model, on the design and on a copy
+# under the planted steering slip, each into its own folder
+LINEARITY_FAULT := tests/faults/bitb_from_comparator.patch
+REVISION = $(shell git rev-parse --short HEAD)
+
+linearity: all
+	LINEARITY_RUN="design at commit $(REVISION)" signoff sim signoff/sugrel.toml linearity --corner tt --samples 0 \
+		--out build/linearity/design
+	cp build/linearity/design/spec/linearity/tt/linearity.csv doc/linearity.csv
+
+linearity-fault: all
+	rm -rf build/linearity/copy
+	mkdir -p build/linearity/copy
+	rsync -a --exclude /build --exclude /.git ./ build/linearity/copy/
+	cd build/linearity/copy && patch -p1 < $(CURDIR)/$(LINEARITY_FAULT) && $(MAKE) all && \
+		LINEARITY_RUN="commit $(REVISION) under $(LINEARITY_FAULT)" signoff sim signoff/sugrel.toml linearity \
+		--corner tt --samples 0 --out $(CURDIR)/build/linearity/fault
+	cp build/linearity/fault/spec/linearity/tt/linearity.csv doc/linearity_fault.csv
 
 # CROSSINGS
 # Outside CI: each block's shortest bench at the corners of crossings/sugrel_crossings.toml

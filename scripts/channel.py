@@ -17,6 +17,7 @@ COUNTER = ROOT / "build/rtl/sugrel_counter.vvp"
 STEP_CLOCKS = 48
 SETTLE_CLOCKS = 64
 WINDOW_CLOCKS = 256
+LONG_CLOCKS = 1024
 WINDOWS = sensor.WINDOWS
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 BIT_LATE_LIMIT = 100e-9
@@ -29,7 +30,7 @@ WINDOW_LOW = -0.27
 WINDOW_HIGH = 0.32
 
 
-def timeline(period):
+def timeline(period, clocks=WINDOW_CLOCKS):
     """Event times in seconds of one window's transient: strain step, start pulse, opening, reading and stop.
 
     Every run leaves its operating point with the integrator railed and recovers at zero strain, where the
@@ -39,7 +40,7 @@ def timeline(period):
     """
     start = SETTLE_CLOCKS - 0.75
     opening = SETTLE_CLOCKS + 0.5
-    reading = opening + WINDOW_CLOCKS - 0.25
+    reading = opening + clocks - 0.25
     events = dict(step=STEP_CLOCKS * period, start=start * period, open=opening * period, read=reading * period)
     return events, (reading + 0.25) * period
 
@@ -49,8 +50,8 @@ def strain_points(events, strain):
     return [(0.0, 0.0), (events["step"], 0.0), (events["step"] + 1e-6, strain)]
 
 
-def deck(code, supply, period, name, strain):
-    events, stop = timeline(period)
+def deck(code, supply, period, name, strain, clocks=WINDOW_CLOCKS):
+    events, stop = timeline(period, clocks)
     trims = " ".join(f"t{bit}" for bit in range(6, -1, -1))
     pins = "\n".join(
         f"vt{bit} t{bit}_source 0 {supply if code >> bit & 1 else 0}\nrt{bit} t{bit}_source t{bit} 1k" for bit in range(7)
@@ -62,6 +63,8 @@ def deck(code, supply, period, name, strain):
         f"meas tran vint_low min v(xchannel.vint) from={opening - 4 * period} to={opening}",
         f"meas tran vth avg v(xchannel.vth) from={opening - 4 * period} to={opening}",
         f"meas tran supply_current avg i(vsupply) from={opening} to={reading}",
+        f"meas tran active_current avg i(vmeas_active) from={opening} to={reading}",
+        f"meas tran reference_current avg i(vmeas_reference) from={opening} to={reading}",
     ]
     measures += [f"meas tran {bit} find v(a_{bit}) at={reading}" for bit in CODE_BITS + ["ready"]]
     echo = [f'echo "{figure} = $&{figure}"' for figure in figure_names()]
@@ -89,7 +92,7 @@ cbit_pin bit 0 2p
 * reset and start change a quarter period from the clock edges
 vreset reset 0 pwl(0 0 {2.25 * period} 0 {2.25 * period + 5e-9} {supply})
 vstart start 0 pwl(0 0 {start} 0 {start + 5e-9} {supply} {start + period} {supply} {start + period + 5e-9} 0)
-vlong long 0 0
+vlong long 0 {supply if clocks == LONG_CLOCKS else 0}
 * One threshold, so that no edge reaches the counter through the unknown state. d_cosim cannot take
 * back an event that a rejected step sent to Icarus.
 .model to_digital adc_bridge(in_low={0.5 * supply} in_high={0.5 * supply})
@@ -118,7 +121,7 @@ wrdata {name}.wave {" ".join(WAVES)}
 
 
 def figure_names():
-    return CODE_BITS + ["ready", "vint_high", "vint_low", "vth", "power_w"]
+    return CODE_BITS + ["ready", "vint_high", "vint_low", "vth", "power_w", "active_current", "reference_current"]
 
 
 def window_count(figures, window, supply):
@@ -127,13 +130,13 @@ def window_count(figures, window, supply):
     return measure.read_code([figures[name] for name in CODE_BITS], supply)
 
 
-def bitstream(path, period, supply):
+def bitstream(path, period, supply, clocks=WINDOW_CLOCKS):
     """Ones of bit at the window's sampling edges, the largest distance of a change of bit from the nearest
     fall of phi1, and the time of vint's last excursion from its modulating range before the strain step."""
-    events, _ = timeline(period)
+    events, _ = timeline(period, clocks)
     times, (clock, bit, phi1, vint, threshold) = measure.read_waveforms(path, len(WAVES))
     half = 0.5 * supply
-    edges = measure.window_edges(measure.crossings(times, clock, half, 1), events["open"], WINDOW_CLOCKS, period)
+    edges = measure.window_edges(measure.crossings(times, clock, half, 1), events["open"], clocks, period)
     ones = measure.sampled_ones(times, bit, edges, supply)
 
     falls = measure.crossings(times, phi1, half, -1)
@@ -145,9 +148,9 @@ def bitstream(path, period, supply):
     return ones, late, excursion
 
 
-def run_window(code, supply, period, name, strain):
-    figures = spice.run(deck(code, supply, period, name, strain), f"channel_{name}", figure_names())
-    ones, late, excursion = bitstream(spice.run_folder() / f"{name}.wave", period, supply)
+def run_window(code, supply, period, name, strain, clocks=WINDOW_CLOCKS):
+    figures = spice.run(deck(code, supply, period, name, strain, clocks), f"channel_{name}", figure_names())
+    ones, late, excursion = bitstream(spice.run_folder() / f"{name}.wave", period, supply, clocks)
     return figures, ones, late, excursion
 
 
