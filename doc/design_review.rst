@@ -4,9 +4,11 @@ Design review
 The architecture was reviewed before any circuit was drawn, by readers who had only the specification
 and the plan and who worked concrete cases through it. A second reading of the plan and the
 specification later added two cases (R8 and R9), and a review of the first landing, which read and
-simulated the built channel again, added R10 to R16. The review of the signed-off release found three
-faults in the buffer's layout (R25 to R27). Each fault is kept here with the run or test that covers it
-now, or the part it lands with.
+simulated the built channel again, added R10 to R16. The review of the signed-off release found six
+faults (R22 to R27): the uncaught model fault, two in the model's inputs and three in the buffer's
+layout. The plan of the next release (power-down, incremental conversion, the two-element sensor) was
+reviewed against the built cells and gave R17 to R21, which guard parts that are not built yet. Each
+fault is kept here with the run or test that covers it now, or the part it lands with.
 
 .. list-table::
    :header-rows: 1
@@ -74,9 +76,9 @@ now, or the part it lands with.
        1.38 to 1.26 V at ss_cold while vint peaks near 1.07 V, and when a still smaller M5 does clip,
        the charge that C_INT cannot take waits on the summing node, whose cells are all current
        sources, so no count moves on the transistors or on the model.
-     - ``tests/faults/ota_output_tenth.patch`` on ``channel_inl``, not caught, run with ``--release``
-       only because it reruns the model bench's transistor window at three corners in series (about
-       30 minutes); listed in ``signoff/pending`` with the transistor runs in the design notes
+     - ``tests/faults/ota_output_tenth.patch`` on ``channel_inl``, not caught, run in every CI run
+       since the model bench lost its transistor window (R22); listed in ``signoff/pending`` with the
+       transistor runs in the design notes
    * - R8
      - The DAC budget lets a step differ from 15.7 nA by 0.5 LSB, so a 1.5 LSB step at the 63 to 64
        change leaves 11.8 nA (3.9% FS) untrimmed, and one count takes the zero error past 4%. All 127
@@ -148,9 +150,11 @@ now, or the part it lands with.
      - KLU, and the three windows as three transients in parallel processes, each with 48 clocks of
        recovery before the strain step and 16 more before the window (the worst recovery read 20
        clocks at ss_cold before the buffer's recovery path, and 13 at ff_hot in the CI run of commit
-       7662f02). The DAC's binary groups are drawn as devices of eight
-       units, which keeps their current and mismatch and takes 164 devices out of every channel
-       run, and the channel bench is listed first so its runs start first.
+       7662f02). The channel bench is listed first so its runs start first. The model bench has no
+       transistor window of its own, since the channel bench runs the model beside its windows. The
+       drawn DAC's unit array is 29 columns of 320 um of gate width, so the extracted DAC is 98
+       devices against 81 in the former schematic, and its units keep their current and mismatch
+       without one device each.
      - ``.ci/run`` prints the time of ``make test`` (1715 s on 8 cores on a clean clone of commit
        fbdcaf0, with the model bench and the counter's flow); the counts with KLU and the sparse
        solver at tt are within one count (design notes)
@@ -169,6 +173,85 @@ now, or the part it lands with.
      - The ideal count follows the active element's current with its baseline.
      - the known-answer test ``test_ideal_count_follows_the_baseline`` in
        ``tests/test_measure.py``, at baselines of -0.7% and +0.7%
+   * - R17
+     - In power-down with vhold left on, M1R pulls r to vhold and MFR drives vg into RG (about
+       3.5 uA), pa has no sink and MFP drives RFP and RP (about 1.5 uA), and the reference switch's
+       cascode stack is not switched. With vhold at 0 V, RG pulls vg to vss and each element carries
+       about 30 uA. Either way the channel draws over 5 uA against 100 nA.
+     - high
+     - vg and pg are pulled to vdd and the ground ends of RG and RP are opened in power-down, and the
+       cascode stack is gated from pd.
+     - guards the power-down of the next release, which lands with the power-down current rows, run
+       with vhold held and at 0 V at every corner; not built yet
+   * - R18
+     - The front end's restart puts the summing-node current 8 to 12 uA off its level for about 25 us
+       at ff_hot (240 pC against the 12 pC that vint's range holds), so a released integrator rails
+       and needs 19 or more clocks, and a 100 us wake-up fails every count row at ff_hot. A plain
+       short across C_INT starts vint at vsum, 0.47 V above vth at ff_hot.
+     - high
+     - Incremental conversion: the integrator is held with vint at vth and sum at vsum, both
+       references to dump, until the counter opens the window, and the counter holds start off for
+       8 clocks after pd falls.
+     - guards the wake-up of the next release, which lands with the channel bench's windows started
+       from power-down and the front-end settling row at every corner; not built yet
+   * - R19
+     - The plan sized the transition slip with a tent of height (q_r + q_f)/T, whose peak is half
+       that, so 40 fC a pair gives 0.26% FS and not 0.5%. In this loop bit acts half a clock after
+       its decision and the bitstream runs in pairs near mid-scale, so the deviation is about
+       0.1 (q_r + q_f)/T and 0.5% FS needs about 130 fC a pair.
+     - medium
+     - The slip's charge was worked out on the built reference switch before it was chosen, and the
+       model's sweep was run at 77, 150 and 261 fC a pair.
+     - ``model_transition``'s q_rise and q_fall at tt, ss_cold and ff_hot, with and without the
+       slip, in the design notes ("Transition charge", "Loop pattern and the size of a slip")
+   * - R20
+     - With two elements and 400 nA of reference, vint moves by 0.347 V in a bit = 0 clock at +1%,
+       twice today's, and its trough passes the channel bench's -0.27 V bound, so a healthy loop
+       fails the window check. The irefp cascode keeps only about 99 mV at ss_cold.
+     - medium
+     - A second C_INT switched in with the mode, or the OTA's range shown at vth ± 0.45 V with the
+       bench's bounds scaled by iref T / C_INT; MCP widened.
+     - guards the two-element mode of the next release, which lands with its own count row at tt and
+       the reference switch's margin at 400 nA at every corner; not built yet
+   * - R21
+     - The steering pairs are gated by bit and bitb alone, so both currents cannot be sent to dump in
+       power-down, and gating added there sits where a skew between bit and bitb makes transition
+       charge.
+     - low
+     - Four gate lines with pd gating and matched delays, with q_rise and q_fall measured with the
+       gating in place.
+     - guards the power-down of the next release; ``model_transition`` already measures q_rise and
+       q_fall of the drive as drawn at every corner, and will measure the gated drive
+   * - R22
+     - The planted fault meant to move a model figure (the OTA output at a tenth, R7) is not caught,
+       and it ran only at a release because its row reran the model bench's transistor window at
+       three corners.
+     - high
+     - The model carries the charge of each change of bit, and the planted slip takes the reference
+       switch's bitb from the comparator's decisionb (about 260 fC a pair). The model bench lost its
+       transistor window, so every fault on ``channel_inl`` runs in every CI run. The OTA fault stays
+       as a listed miss.
+     - ``tests/faults/bitb_from_comparator.patch`` on ``channel_inl`` at every corner in every CI
+       run; ``make linearity`` and ``make linearity-fault`` show the transistors' INL moving with the
+       model's under the slip (``doc/linearity.csv``, ``doc/linearity_fault.csv``); the OTA fault
+       listed in ``signoff/pending``
+   * - R23
+     - The model was fed element currents for exactly 150 mV, while the pins sit about 1.2 mV below
+       vhold at tt, so it read up to 3 counts low at +1%.
+     - medium
+     - The model's DC deck reads ina - vhold and inb - vhold at each strain, and the model's element
+       currents use them. The bench fails when they differ from the measured element currents by
+       more than 0.5 nA.
+     - ``channel.model_diff`` at every corner (``model_agreement``); ``element_error_na`` printed
+   * - R24
+     - The active element's baseline was set in the channel bench and in the sensor include, and the
+       trim read only the include, so a change in one place trimmed at one baseline and counted at
+       another. The model was trimmed with equal element currents.
+     - medium
+     - The baselines are set once in the sensor include, which the trim deck, the window decks and
+       ``scripts/sensor.py`` read, and the model is trimmed at the measured zero-strain currents.
+     - ``tests/test_sensor.py``, which sets other baselines in one place and finds them in the trim
+       deck, every window deck and the model's inputs
    * - R25
      - M1A and M1B, whose V_SG mismatch is the hold offset (100 nA a millivolt), sat 29.8 um apart in
        separate wells, and the replica M1R 22.8 um from M1A, so a process gradient appeared as offset
