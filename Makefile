@@ -60,6 +60,7 @@ PLOT_RUNS ?= build/signoff/sugrel
 plots:
 	signoff sim signoff/sugrel.toml noise --corner tt,ss_cold,ff_hot -j 3 --out build/plots/noise
 	python3 scripts/datasheet_plots.py $(PLOT_RUNS) build/plots/noise doc
+	python3 scripts/datasheet_plots.py --linearity doc/linearity.csv doc/linearity_fault.csv doc
 
 # CHANNEL AND TRIM
 channel: all

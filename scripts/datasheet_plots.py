@@ -157,6 +157,30 @@ def read_noise_density(path):
     return frequencies, [1e12 * row[1] for row in rows]
 
 
+LINEARITY_COLUMNS = ["strain", "difference_na", "transistor_count", "model_count", "transistor_residual",
+                     "model_residual"]
+LINEARITY_SPAN = 768.0
+
+
+def read_linearity(path):
+    """The comment lines of a linearity table, and its columns as numbers in input order."""
+    lines = read_text(path).splitlines()
+    notes = [line[1:].strip() for line in lines if line.startswith("#")]
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    if not rows or any(name not in rows[0] for name in LINEARITY_COLUMNS):
+        raise measure.MeasurementError(f"{path} lacks the columns {', '.join(LINEARITY_COLUMNS)}")
+    if len(rows) < 3:
+        raise measure.MeasurementError(f"{path} holds fewer than three inputs")
+    table = {name: [number(row[name], path) for row in rows] for name in LINEARITY_COLUMNS}
+    order = sorted(range(len(rows)), key=lambda index: table["difference_na"][index])
+    return notes, {name: [values[index] for index in order] for name, values in table.items()}
+
+
+def linearity_pct(residuals):
+    """Largest residual of a 1024-clock table in percent of its 768-count span."""
+    return 100.0 * max(abs(value) for value in residuals) / LINEARITY_SPAN
+
+
 def read_waves(path):
     return measure.read_waveforms(path, len(WAVES))
 
@@ -398,10 +422,37 @@ def plot_noise(runs, folder):
     save(figure, Path(folder, "datasheet_noise.png"))
 
 
+def plot_linearity(design, fault, folder):
+    """Residuals of the transistors and the model as drawn and under the planted slip, from their tables."""
+    cases = [("as drawn", *read_linearity(design)), ("steering slip", *read_linearity(fault))]
+    figure, (axis,) = new_figure("Residual of 1024-clock counts from their best-fit line, tt",
+                                 "; ".join(notes[0] for _, notes, _ in cases if notes))
+    for (name, _, table), color in zip(cases, ["#1f5fa8", "#c0392b"]):
+        axis.plot(table["difference_na"], table["transistor_residual"], "o", color=color,
+                  label=f"transistors, {name}: INL {linearity_pct(table['transistor_residual']):.3f}% FS")
+        axis.plot(table["difference_na"], table["model_residual"], "--", color=color,
+                  label=f"model, {name}: INL {linearity_pct(table['model_residual']):.3f}% FS")
+    for level in (0.005 * LINEARITY_SPAN, -0.005 * LINEARITY_SPAN):
+        axis.axhline(level, linestyle=":", color="#888888", label="0.5% FS" if level > 0 else None)
+    axis.set_xlabel("measured difference current I_ref - I_active (nA)")
+    axis.set_ylabel("count - best-fit line (counts of 1024 clocks)")
+    axis.legend(fontsize=8)
+    save(figure, Path(folder, "datasheet_linearity.png"))
+
 PLOTS = [plot_counts, plot_buffer, plot_nulls, plot_drift, plot_dac, plot_waves, plot_noise]
 
 
 def main(arguments):
+    if arguments[:1] == ["--linearity"]:
+        if len(arguments) != 4:
+            raise SystemExit("usage: datasheet_plots.py --linearity DESIGN_TABLE FAULT_TABLE OUTPUT_FOLDER")
+        Path(arguments[3]).mkdir(parents=True, exist_ok=True)
+        try:
+            plot_linearity(arguments[1], arguments[2], arguments[3])
+        except measure.MeasurementError as error:
+            print(f"plot_linearity: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(arguments) < 2:
         raise SystemExit("usage: datasheet_plots.py RUN_FOLDER [RUN_FOLDER ...] OUTPUT_FOLDER")
     runs, folder = arguments[:-1], Path(arguments[-1])
@@ -415,7 +466,6 @@ def main(arguments):
     for failure in failures:
         print(failure, file=sys.stderr)
     return 1 if failures else 0
-
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -153,6 +153,27 @@ class DacCodes(unittest.TestCase):
                 measure.dac_step_sizes(currents)
 
 
+class Linearity(unittest.TestCase):
+    def test_table_in_input_order_with_its_notes(self):
+        notes, table = plots.read_linearity(CASES / "plots_linearity_good.csv")
+        self.assertEqual(len(notes), 2)
+        self.assertIn("a test table", notes[0])
+        self.assertEqual(table["difference_na"], [-151.2, 0.4, 149.1])
+        self.assertEqual(table["transistor_count"], [124, 512, 894])
+        self.assertEqual(table["model_residual"], [-0.25, -0.125, 0.25])
+
+    def test_inl_of_the_largest_residual_either_sign(self):
+        # 3.072 counts of the 768-count span are 0.4%, and the sign of the residual does not matter
+        self.assertAlmostEqual(plots.linearity_pct([-1.5, 0.5, 3.072]), 0.4, places=9)
+        self.assertAlmostEqual(plots.linearity_pct([-3.072, 0.5, 1.5]), 0.4, places=9)
+
+    def test_garbled_short_or_missing_fails(self):
+        for name in ["plots_linearity_garbled.csv", "plots_linearity_no_model.csv", "plots_absent.csv",
+                     "plots_trim_good.csv"]:
+            with self.assertRaises(measure.MeasurementError, msg=name):
+                plots.read_linearity(CASES / name)
+
+
 class LastClocks(unittest.TestCase):
     def test_stretch_and_time_origin(self):
         period = 1e-5
