@@ -38,3 +38,15 @@ proc place {name generator x y args} {
     move to [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]]
     select clear
 }
+
+# checks the top cell in Magic's rules, then writes it and its GDS and leaves Magic
+proc finish {cell} {
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    puts "DRC errors: [drc list count total]"
+    save $cell
+    gds write $cell.gds
+    quit -noprompt
+}

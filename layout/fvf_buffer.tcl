@@ -464,11 +464,4 @@ foreach net $spine_nets {
     }
 }
 
-select top cell
-drc on
-drc check
-drc catchup
-puts "DRC errors: [drc list count total]"
-save fvf_buffer
-gds write fvf_buffer.gds
-quit -noprompt
+finish fvf_buffer

@@ -357,11 +357,4 @@ foreach net $nets {
     }
 }
 
-select top cell
-drc on
-drc check
-drc catchup
-puts "DRC errors: [drc list count total]"
-save trim_dac
-gds write trim_dac.gds
-quit -noprompt
+finish trim_dac
