@@ -109,7 +109,7 @@ aoutput [{digital}] [{analog}] to_analog
 
 .control
 set num_threads=1
-save {" ".join(WAVES)} i(vsupply) {analog}
+save {" ".join(WAVES)} i(vsupply) i(vmeas_active) i(vmeas_reference) {analog}
 tran 20n {stop} 0 {period / 40}
 {chr(10).join(measures)}
 let power_w = -supply_current * {supply}
