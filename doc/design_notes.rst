@@ -1,9 +1,11 @@
 Design notes
 ============
 
-These notes keep each design failure met while the first cut of the channel was built, with its cause
-and the fix. Every figure here comes from the schematic with estimated wire loads, run with
-``signoff sim signoff/sugrel.toml BENCH --corner CORNER --samples 0`` unless a note says otherwise.
+These notes keep each design failure met while the channel was built, with its cause and the fix.
+Every figure here comes from ``signoff sim signoff/sugrel.toml BENCH --corner CORNER --samples 0``
+unless a note says otherwise. The early notes ran every cell as its schematic with estimated wire
+loads. Once a block was drawn, its benches simulated its extracted layout, and each note says which
+blocks were extracted when that matters.
 
 Buffer and bias
 ---------------

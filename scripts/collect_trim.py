@@ -26,7 +26,7 @@ def main():
     folder, output, corners = sys.argv[1], sys.argv[2], sys.argv[3:]
     header, rows = collect(folder, corners)
     with open(output, "w", newline="") as target:
-        target.write("# written by scripts/collect_trim.py (make trim) from channel runs on the extracted fvf_buffer and the other cells' schematics\n")
+        target.write("# written by scripts/collect_trim.py (make trim) from channel runs on the extracted fvf_buffer and trim_dac and the other cells' schematics\n")
         writer = csv.writer(target)
         writer.writerow(header)
         writer.writerows(rows)

@@ -33,7 +33,7 @@ BENCHES = [
 
 FIELDS = ["crossing", "conditions", "block", "bench", "row", "verdict", "value", "unit", "limit", "reason"]
 NOTE = [
-    "# Written by scripts/crossings.py (make crossings) from signoff sim runs, on the extracted fvf_buffer and the other cells' schematics.",
+    "# Written by scripts/crossings.py (make crossings) from signoff sim runs, on the extracted fvf_buffer and trim_dac and the other cells' schematics.",
     "# The corners are stated in crossings/sugrel_crossings.toml. The channel transient (three windows,",
     "# about 10 minutes a corner) is left out.",
 ]

@@ -130,9 +130,7 @@ The buffer's subtractor drain is held at the summing node's level by a servo, an
 low-voltage cascodes from one self-biased gate level hold the units, their diode and the sink's mirrors
 at one drain level each, so the zero stays put after one trim over temperature and supply. A small
 recovery path in the buffer (MRS, MRB, MRD) pulls the servo's node down while the subtractor's drain sits
-far below its working level, so the channel comes back from a railed integrator at 1.3 V. The DAC's
-binary groups are drawn as devices of eight units, which keep each group's current and mismatch and
-shorten every channel run. The comparator ends in an SR latch that holds each decision through
+far below its working level, so the channel comes back from a railed integrator at 1.3 V. The comparator ends in an SR latch that holds each decision through
 the reset phase, and the flip-flop is a static master-slave flop of clocked inverters. The buffer's layout
 places M1A, M1B and M1R in five wells in A B R B A order about one centroid, the mirror quad in common
 centroid (A2 A3 B2 B3 B3 B2 A3 A2), MP1 and MP2 interdigitated, and the sinks as MSA MSB MSR MSB MSA,
@@ -156,10 +154,16 @@ count in the channel's transient. `make trim` runs it at each corner and writes 
 
 The real-number model holds the buffer's gain and offset, the DAC's current for each bit, the two
 reference currents, the integrator with C_INT, the OTA's gain and swing, the comparator's threshold and
-offset and the clock's and flop's delays, and counts its bitstream with the counter's RTL. The `model`
-bench (`scripts/model.py`) reads every parameter from short decks of the cells at its own corner, trims
-the model, sweeps it over ±150 nA in 1024-clock windows, and compares its 256-clock count at +1% with a
-transistor window of its own. The counter has a self-checking testbench around the RTL and the model
+offset, the clock's and flop's delays and the charge that each rise and fall of bit leaves in the
+summing node, and counts its bitstream with the counter's RTL. Its parameters come from short decks of
+the cells at the corner (`scripts/model.py`), and it is fed the element currents that the transistors
+carry, with the pins' measured hold error. The sensor's baselines are set once, in
+`benches/sensor.inc`, for the trim, the channel's windows and the model. The `model` bench derives the
+parameters, trims the model as the transistors are trimmed and sweeps it over ±150 nA in 1024-clock
+windows. The `channel` bench derives the same parameters beside its three window transients and runs
+the model at the same three windows, so the model's agreement is judged in the same run as the
+transistors' counts. `make linearity` runs 1024-clock windows on transistors at five inputs at tt with
+the model beside them, outside CI. The counter has a self-checking testbench around the RTL and the model
 (`benches/counter_bench.sv`), a reset test with every input unknown (`benches/counter_reset.sv`), and goes
 through the kit's stock OpenROAD flow for sky130hd (`flow/counter.sh`), timed at a slow and a fast corner
 with a 5% derate.
@@ -182,10 +186,12 @@ make            # netlists, the counter's image for d_cosim, and the buffer's an
 make channel    # the whole channel at typical: trim code, then the counts at zero, +1% and -1%
 make trim       # the trim procedure at each corner, into doc/trim_codes.csv
 make crossings  # each block's shortest bench at the crossing corners, into doc/crossings.csv (outside CI)
-make model      # the model bench at typical: parameters, INL sweep and the count against the transistors
+make model      # the model bench at typical: parameters and the 1024-clock INL sweep
+make linearity  # five 1024-clock windows on transistors at typical beside the model, into doc/linearity.csv (outside CI)
+make linearity-fault  # the same on a copy under the planted steering slip, into doc/linearity_fault.csv
 make counter    # the counter's testbench and reset test in Icarus
 make flow       # the counter through the OpenROAD flow, with timing at the slow and fast corners
-make pictures   # the schematic and layout pictures in doc/
+make pictures   # the buffer's schematic picture and the two layout pictures in doc/
 make plots      # the datasheet's plots from the folder of a whole signoff run (build/signoff/sugrel)
 make test       # signoff run on every configuration in signoff/, then the project's own tests
 ```
