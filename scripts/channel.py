@@ -21,6 +21,7 @@ LONG_CLOCKS = 1024
 WINDOWS = sensor.WINDOWS
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 BIT_LATE_LIMIT = 100e-9
+ELEMENT_FIGURES = ["active_current", "reference_current", "difference_current"]
 WAVES = ["v(clk)", "v(bit)", "v(xchannel.phi1)", "v(xchannel.vint)", "v(xchannel.vth)"]
 
 # vint must sit inside its modulating range when a window opens. At +1% a clock with bit = 0 ramps vint down by
@@ -65,9 +66,13 @@ def deck(code, supply, period, name, strain, clocks=WINDOW_CLOCKS):
         f"meas tran supply_current avg i(vsupply) from={opening} to={reading}",
         f"meas tran active_current avg i(vmeas_active) from={opening} to={reading}",
         f"meas tran reference_current avg i(vmeas_reference) from={opening} to={reading}",
+        "let element_difference = i(vmeas_reference) - i(vmeas_active)",
+        f"meas tran difference_current avg element_difference from={opening} to={reading}",
     ]
     measures += [f"meas tran {bit} find v(a_{bit}) at={reading}" for bit in CODE_BITS + ["ready"]]
-    echo = [f'echo "{figure} = $&{figure}"' for figure in figure_names()]
+    # echo keeps six digits, 0.1 nA of an element's 15 uA, so the element currents go through print
+    echo = [f'echo "{figure} = $&{figure}"' for figure in figure_names() if figure not in ELEMENT_FIGURES]
+    echo += [f"print {figure}" for figure in ELEMENT_FIGURES]
     digital = " ".join(f"d_{bit}" for bit in ["ready"] + CODE_BITS)
     analog = " ".join(f"a_{bit}" for bit in ["ready"] + CODE_BITS)
     return f"""* channel transient, window {name}
@@ -109,6 +114,7 @@ aoutput [{digital}] [{analog}] to_analog
 
 .control
 set num_threads=1
+set numdgt=12
 save {" ".join(WAVES)} i(vsupply) i(vmeas_active) i(vmeas_reference) {analog}
 tran 20n {stop} 0 {period / 40}
 {chr(10).join(measures)}
@@ -121,7 +127,7 @@ wrdata {name}.wave {" ".join(WAVES)}
 
 
 def figure_names():
-    return CODE_BITS + ["ready", "vint_high", "vint_low", "vth", "power_w", "active_current", "reference_current"]
+    return CODE_BITS + ["ready", "vint_high", "vint_low", "vth", "power_w"] + ELEMENT_FIGURES
 
 
 def window_count(figures, window, supply):

@@ -40,7 +40,7 @@ def transistor_window(code, supply, period, strain):
         raise measure.MeasurementError(f"window {name}: the counter read {count}, the bitstream holds {ones} ones")
     if late > channel.BIT_LATE_LIMIT:
         raise measure.MeasurementError(f"window {name}: bit changed {1e9 * late:.0f} ns away from a fall of phi1")
-    return count, figures["active_current"], figures["reference_current"]
+    return count, figures["active_current"], figures["reference_current"], figures["difference_current"]
 
 
 def main():
@@ -61,12 +61,12 @@ def main():
         windows = [job.result() for job in jobs]
 
     # MODEL ON THE MEASURED ELEMENT CURRENTS
-    inputs = [(active, other) for _, active, other in windows]
+    inputs = [(active, other) for _, active, other, _ in windows]
     figures, model_counts = model.run_sweep(parameters, "model_linearity", inputs, extras["trim_point"],
                                             condition.reference, model.LONG_CLOCKS)
 
-    differences = [1e9 * (other - active) for _, active, other in windows]
-    counts = [count for count, _, _ in windows]
+    differences = [1e9 * difference for _, _, _, difference in windows]
+    counts = [count for count, _, _, _ in windows]
     transistor_residuals = residuals(differences, counts)
     model_residuals = residuals(differences, model_counts)
     run = os.environ.get("LINEARITY_RUN", "signoff sim signoff/sugrel.toml linearity --corner tt")
