@@ -117,9 +117,17 @@ flow:
 unit:
 	python3 -m unittest discover -s tests
 
+# Every configuration at once, each printed whole when it ends: the drawn blocks' own runs take a core or
+# two while the channel's configuration extracts its layouts
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+.PHONY: $(SIGNOFF_RUNS)
+
 test: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	$(MAKE) unit
+	$(MAKE) --no-print-directory --output-sync=target -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
+	$(MAKE) --no-print-directory unit
+
+$(SIGNOFF_RUNS): signoff-%:
+	signoff run signoff/$*.toml
 
 clean:
 	rm -rf build
