@@ -11,6 +11,9 @@ cores=${FLOW_CORES:-3}
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
 # FLOW
+# The stock flow's make runs on its own: a caller's MAKEFLAGS (make test runs the configurations with -j) would
+# hand it a job server, and the stock Makefile's floorplan steps race under parallel jobs.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 # Every step is redone, so a stale database never stands in for this RTL. The stock DRC deck asks for
 # four threads: a run-time copy takes one.
 rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"

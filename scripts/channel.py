@@ -19,6 +19,11 @@ SETTLE_CLOCKS = 64
 WINDOW_CLOCKS = 256
 LONG_CLOCKS = 1024
 WINDOWS = sensor.WINDOWS
+# The specification's lowest supply. Below it the bench runs the stretch row's condition, which reads the +1%
+# count alone (fs_err_pct), so the window at +1% runs by itself and the model, which no row reads there,
+# stays out: CI runs two windows of about 10 CPU-minutes each fewer. The datasheet gives the zero and -1%
+# counts at 1.3 V from the last CI run that still made them.
+SUPPLY_LOW = 1.4
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 BIT_LATE_LIMIT = 100e-9
 ELEMENT_FIGURES = ["active_current", "reference_current", "difference_current"]
@@ -160,6 +165,14 @@ def run_window(code, supply, period, name, strain, clocks=WINDOW_CLOCKS):
     return figures, ones, late, excursion
 
 
+def windows_at(supply):
+    """The windows that the bench runs at a supply: all three within the specification's range, and the +1%
+    window alone below it."""
+    if supply < SUPPLY_LOW - 1e-9:
+        return [(name, strain) for name, strain in WINDOWS if name == "plus"]
+    return list(WINDOWS)
+
+
 def counter_image(path=COUNTER):
     """The counter's compiled image for d_cosim, which only warns when it is missing."""
     if not Path(path).is_file():
@@ -180,27 +193,27 @@ def main():
     supply = spice.corner_parameter("vdd")
     period = 1 / spice.corner_parameter("fclk")
     condition = sensor.conditions()
+    windows = windows_at(supply)
+    with_model = len(windows) == len(WINDOWS)
 
     # The model's decks run one at a time beside the trim and the transients, so at most four ngspice
     # processes run at once.
     with ThreadPoolExecutor(max_workers=1) as side:
-        derived = side.submit(model.prepare, supply, period, condition, 1)
+        derived = side.submit(model.prepare, supply, period, condition, 1) if with_model else None
 
         # TRIM
         code, residual, lsb = trim.procedure()
 
         # TRANSIENTS
         # one ngspice process for each window, each on one thread
-        with ThreadPoolExecutor(max_workers=len(WINDOWS)) as pool:
-            jobs = {name: pool.submit(run_window, code, supply, period, name, strain) for name, strain in WINDOWS}
+        with ThreadPoolExecutor(max_workers=len(windows)) as pool:
+            jobs = {name: pool.submit(run_window, code, supply, period, name, strain) for name, strain in windows}
             results = {name: job.result() for name, job in jobs.items()}
-        parameters, values, extras = derived.result()
-
-    # MODEL
-    model_counts, model_code = model_windows(parameters, extras, condition)
+        if with_model:
+            parameters, values, extras = derived.result()
 
     counts, ones, late, recovery, excursions = {}, {}, {}, {}, {}
-    for name, _ in WINDOWS:
+    for name, _ in windows:
         figures, ones[name], late[name], last_out = results[name]
         threshold = figures["vth"]
         samples = [figures["vint_high"], figures["vint_low"]]
@@ -210,39 +223,43 @@ def main():
     ideal = {
         name: measure.ideal_count(strain, condition.temperature, condition.hold_drop, condition.resistance,
                                   condition.tc, condition.reference, condition.baseline_a)
-        for name, strain in WINDOWS
+        for name, strain in windows
     }
-    mismatch = max(abs(counts[name] - ones[name]) for name, _ in WINDOWS)
+    mismatch = max(abs(counts[name] - ones[name]) for name, _ in windows)
 
     print(f"trim_code = {code}")
     print(f"residual_lsb = {residual:.4f}")
     print(f"lsb_na = {lsb:.4f}")
-    for name, _ in WINDOWS:
+    for name, _ in windows:
         print(f"{name}_count = {counts[name]}")
         print(f"{name}_ones = {ones[name]}")
-    print(f"zero_err_pct = {measure.count_error_pct(counts['zero'], ideal['zero']):.4f}")
-    print(f"fs_err_pct = {measure.count_error_pct(counts['plus'], ideal['plus']):.4f}")
-    print(f"minus_err_pct = {measure.count_error_pct(counts['minus'], ideal['minus']):.4f}")
+    errors = {"zero": "zero_err_pct", "plus": "fs_err_pct", "minus": "minus_err_pct"}
+    for name, _ in windows:
+        print(f"{errors[name]} = {measure.count_error_pct(counts[name], ideal[name]):.4f}")
     print(f"power_uw = {1e6 * results['plus'][0]['power_w']:.3f}")
     print(f"window_excursion_mv = {1e3 * max(excursions.values()):.3f}")
     print(f"count_mismatch = {mismatch}")
     print(f"bit_late_ns = {1e9 * max(late.values()):.2f}")
     print(f"recovery_clocks = {max(recovery.values())}")
-    print(f"model_diff = {model_counts['plus'] - counts['plus']}")
-    for name, _ in WINDOWS:
-        print(f"model_{name}_count = {model_counts[name]}")
-    print(f"model_trim_code = {model_code}")
-    model.print_parameters(values, extras)
+
+    # MODEL
+    if with_model:
+        model_counts, model_code = model_windows(parameters, extras, condition)
+        print(f"model_diff = {model_counts['plus'] - counts['plus']}")
+        for name, _ in WINDOWS:
+            print(f"model_{name}_count = {model_counts[name]}")
+        print(f"model_trim_code = {model_code}")
+        model.print_parameters(values, extras)
 
     record = spice.run_folder() / "trim.csv"
     with open(record, "w", newline="") as output:
         writer = csv.writer(output)
-        writer.writerow(["corner", "trim_code", "residual_lsb"] + [f"{name}_count" for name, _ in WINDOWS])
-        writer.writerow([spice.environment("SIGNOFF_CORNER"), code, f"{residual:.4f}"] + [counts[name] for name, _ in WINDOWS])
+        writer.writerow(["corner", "trim_code", "residual_lsb"] + [f"{name}_count" for name, _ in windows])
+        writer.writerow([spice.environment("SIGNOFF_CORNER"), code, f"{residual:.4f}"] + [counts[name] for name, _ in windows])
 
     # CHECKS
     problems = []
-    for name, _ in WINDOWS:
+    for name, _ in windows:
         if excursions[name] > 0:
             problems.append(f"vint is {1e3 * excursions[name]:.1f} mV outside its modulating range when window {name} opens")
         if counts[name] != ones[name]:
