@@ -1274,13 +1274,48 @@ Vector length in a control block
    ``echo`` of ``length()`` inside a control block gave an error in ngspice 45. ``buffer_dc`` reads the
    sweep length through a vector.
 
+CI over 30 minutes
+   The clean-clone CI run of commit 4e706cf took 2,208 s on 8 cores with the configurations one after
+   another, and a run of commit 3f84fa6, with the three configurations side by side, 2,033 s (the
+   project's CI: 2,013 s). Read from that run's folders:
+
+   - Start, 3.4 minutes: ``make all``, then Magic's extraction of the trim DAC, 35 s to read its
+     flattened GDS and 77 s to extract it. The array's full rows of diffusion contacts gave 84,000
+     licon and 63,000 mcon cuts, and a trial on the same GDS with four in five licon cuts taken out
+     read and extracted in 23 s.
+   - Spec, 27 minutes: the twelve window transients (three windows at tt, ss_cold, ff_hot and at
+     1.3 V) ran from 3.5 to 30.5 minutes at a load of 12 to 14. The three ff_hot decks, run again
+     alone with ``/usr/bin/time``, took 627 to 649 s each, so the windows alone are about 130
+     CPU-minutes, and every other bench (40-seed runs, the flow, the model's decks) shares the cores
+     with them.
+   - Faults, 3.4 minutes: each fault extracts the DAC again.
+
+   In a 256-clock window ngspice takes about 330 time points a clock. About 145 follow each clock
+   edge (the source's breakpoints, the clock generator, the latch and the flop switching, with steps
+   down to 13 ps), and only 36 come from the 250 ns step limit, so a looser step limit would gain
+   little. Gear integration of order 2 at most (``maxord=2``) made a 70-clock window slower, 155 s
+   against 145 s, and was dropped. Looser tolerances would move the charge that the counts and the
+   model's agreement rest on, and were not tried.
+
+   Two changes were made. The DAC's fingers now have diffusion contacts over the middle quarter of each
+   source and drain (``diffcov 25``), with local interconnect and metal1 along the whole of it; the
+   largest finger current is 1 uA, in a 32 um finger of length 0.5 (operating point at ff_hot, every
+   trim bit set), an estimated 1.5 mV at most along 12 um of uncontacted p+ diffusion 0.29 um wide at
+   about 190 ohm/sq, and the next largest carries 0.5 uA. ``signoff run signoff/trim_dac.toml``
+   then extracted the DAC in 39 s against 120 s, with DRC and LVS clean and ``dac_alone.step_max_lsb``
+   unchanged in every printed digit (1.02169, 1.02081 and 1.02305 LSB). Below the specification's 1.4 V
+   the channel bench runs the +1% window alone, which is all that the stretch row reads, and leaves out
+   the model's decks, which no row reads there; ``tests/test_channel.py`` covers the choice. The zero
+   and -1% counts at 1.3 V stay in the datasheet from the run of commit 3f84fa6.
+
 Counter
 -------
 
 The counter (``rtl/sugrel_counter.sv``) counts the ones of the bitstream over 256 clocks (long = 0) or
 1024 clocks (long = 1). Its behaviour as the channel uses it, and as ``counter_bench`` holds it:
 
-=============================  ============================================================case                           behaviour
+=============================  ===================================================================
+case                           behaviour
 =============================  ===================================================================
 window                         opens at the rising edge that samples start high, and counts the
                                bit at each of the next 256 or 1024 rising edges; the bit at the
@@ -1387,6 +1422,16 @@ Bench checked against slips
    - the saturation removed: 1 failure (the 1024 ones read 0),
    - the code left out of the reset (reset test): ``unknown_outputs`` 5,330.
 
+Flow under a caller's job server
+   The CI run of commit 3f84fa6 failed on ``counter_route``, ``counter_setup_slack`` and
+   ``counter_hold_slack``, which gave no value: the flow stopped at once with "No rule to make target
+   .../2_1_floorplan.sdc". ``make test`` had started running the three configurations with ``-j 3``, and
+   the stock flow's ``make``, started by ``flow/counter.sh`` under ``signoff run``, inherited MAKEFLAGS
+   with the job server and ran its floorplan steps side by side. ``flow/counter.sh`` now unsets
+   MAKEFLAGS, MFLAGS and MAKELEVEL before it starts the flow. Run from a two-target Makefile under
+   ``make -j 3 --output-sync=target``, the old script failed the same way and the new one finished in
+   96 s with the slacks above.
+
 Timing report section broke the first flow run
    The first run of ``flow/counter.sh`` ended after the flow with "wrong # args" in ``flow/sta.tcl``,
    whose last report section passed an empty ``puts`` through ``uplevel``. The section was dropped.
@@ -1405,7 +1450,7 @@ Derate order in the written SDC
    OpenSTA writes a derate that covers only cells as ``set_timing_derate -cell_delay -early``, kind
    before edge. A trial ``write_sdc`` showed it before the parser first ran, and the parser now reads
    the flags in any order and refuses any flag that it does not know.
-=======
+
 Noise estimate
 --------------
 

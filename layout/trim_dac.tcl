@@ -32,10 +32,11 @@ proc terminal {channel side net x y} {
 # One generated finger with its channel centred on x yc; contact a is on the left, b on the right.
 # The generator's bounding box, which place centres, sits 0.155 um (n) or 0.095 um (p) above the
 # channel's centre because of the gate contact on top. The diffusion contacts cover the middle quarter of
-# each source and drain, with local interconnect and metal1 along the whole of it. No finger carries more
-# than 1 uA (an operating point at ff_hot with every trim bit set), which drops under 1 mV along the
-# uncontacted p+ diffusion, the same in every unit; a full row of contacts over the 11,000 um of fingers
-# made Magic's extraction of the array take two minutes, against 40 s now.
+# each source and drain, with local interconnect and metal1 along the whole of it. The largest finger
+# current is 1 uA, in a 32 um finger of length 0.5 (an operating point at ff_hot with every trim bit set):
+# an estimated 1.5 mV at most along 12 um of uncontacted p+ diffusion 0.29 um wide at about 190 ohm/sq.
+# The next largest carries 0.5 uA. A full row of contacts over the 11,000 um of
+# fingers made Magic's extraction of the array take two minutes, against 40 s now.
 proc device {kind name w l x yc} {
     if {abs($w * 100.0 - round($w * 100.0)) > 1e-6} { error "$name: width $w is off the 10 nm grid" }
     if {$kind eq "n"} {
