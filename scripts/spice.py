@@ -84,8 +84,12 @@ def check_log(text):
                 raise SimulationError(f"ngspice reported: {line.strip()}")
 
 
-def run(deck, name, expected, folder=None, timeout=3600):
-    """Writes deck as NAME.sp in the run folder, runs ngspice in batch and returns the figures expected."""
+def run(deck, name, expected, folder=None):
+    """Writes deck as NAME.sp in the run folder, runs ngspice in batch and returns the figures expected.
+
+    No time limit of its own: the bench's time-out in its signoff configuration (``minutes``) stops a run
+    that hangs. A limit of one hour here stopped the 1024-clock windows of ``make linearity`` when two such
+    runs shared the machine."""
     folder = Path(folder) if folder else run_folder()
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -93,8 +97,7 @@ def run(deck, name, expected, folder=None, timeout=3600):
     # Line-buffered, because a block-buffered stdout let a note on stderr land inside a figure's line.
     with open(log, "w") as output:
         result = subprocess.run(
-            ["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-            timeout=timeout
+            ["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT
         )
     text = log.read_text(errors="replace")
     if result.returncode != 0:

@@ -143,8 +143,10 @@ The DAC's layout places its 127 units, their diode and the other PMOS devices on
 29 columns of eight units each. Every group of whole columns is mirrored about the centre column, which
 stacks MU0 at the array's centre between the halves of MU1 and MU2, and the halves of MU3 sit
 point-symmetric beside it. Dummy columns close the array at both ends, and the cascodes, switches and
-NMOS sink sit beside and below it. `signoff/trim_dac.toml` checks it alone (DRC, LVS, extraction and
-its largest step at every corner).
+NMOS sink sit beside and below it. Each finger's diffusion contacts cover the middle quarter of its source
+and drain: the largest finger current, 1 uA, drops an estimated 1.5 mV at most along the uncontacted
+diffusion, and Magic extracts the array in under a minute (design notes, "CI over 30 minutes"). `signoff/trim_dac.toml` checks it alone (DRC,
+LVS, extraction and its largest step at every corner).
 
 ![trim_dac layout](doc/trim_dac_layout.png)
 
@@ -162,7 +164,8 @@ carry, with the pins' measured hold error. The sensor's baselines are set once, 
 parameters, trims the model as the transistors are trimmed and sweeps it over ±150 nA in 1024-clock
 windows. The `channel` bench derives the same parameters beside its three window transients and runs
 the model at the same three windows, so the model's agreement is judged in the same run as the
-transistors' counts. `make linearity` runs 1024-clock windows on transistors at five inputs at tt with
+transistors' counts. Below the specified 1.4 V, where only the 1.3 V stretch row reads it, the channel
+bench runs the +1% window alone and no model. `make linearity` runs 1024-clock windows on transistors at five inputs at tt with
 the model beside them, outside CI. The counter has a self-checking testbench around the RTL and the model
 (`benches/counter_bench.sv`), a reset test with every input unknown (`benches/counter_reset.sv`), and goes
 through the kit's stock OpenROAD flow for sky130hd (`flow/counter.sh`), timed at a slow and a fast corner
@@ -171,13 +174,12 @@ with a 5% derate.
 ## Tools
 
 The project needs ngspice 45 with XSPICE and Icarus Verilog's `ivlng.so` for `d_cosim`, xschem, Magic,
-Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout, Python 3, the
-SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. KLayout also draws the layout
-picture (`make pictures`). The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The run above ended
-SIGNOFF PASS for both configurations. It did not run the planted model fault, which runs only with
-`--release` and is not caught, so a release run fails, and `signoff/pending` still lists that fault and
-the unmet zero-drift stretch row.
+Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout, Python 3 with
+matplotlib (from PyPI; `.ci/run` installs it where it is missing, for the plot script's tests), the SKY130
+PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. KLayout also draws the layout pictures
+and `rsvg-convert` (Debian's librsvg2-bin) turns the schematic's SVG into a PNG (`make pictures`, outside
+CI). The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failing item stands in `signoff/pending`.
 
 ## Commands
 
