@@ -117,14 +117,13 @@ flow:
 unit:
 	python3 -m unittest discover -s tests
 
-# Every configuration at once, each printed whole when it ends: the drawn blocks' own runs take a core or
-# two while the channel's configuration extracts its layouts
+# Every configuration and the project's own tests at once, each printed whole when it ends: the drawn
+# blocks' own runs take a core or two while the channel's configuration extracts its layouts
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 .PHONY: $(SIGNOFF_RUNS)
 
 test: all
-	$(MAKE) --no-print-directory --output-sync=target -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
-	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory --output-sync=target -j $(words $(SIGNOFF_RUNS) unit) $(SIGNOFF_RUNS) unit
 
 $(SIGNOFF_RUNS): signoff-%:
 	signoff run signoff/$*.toml

@@ -1274,6 +1274,15 @@ Vector length in a control block
    ``echo`` of ``length()`` inside a control block gave an error in ngspice 45. ``buffer_dc`` reads the
    sweep length through a vector.
 
+Linearity windows stopped at one hour
+   ``make linearity`` and ``make linearity-fault`` were started side by side, ten 1024-clock
+   window transients on 8 cores with a 320-clock channel run beside them. After 60 minutes
+   ``scripts/spice.py`` stopped a window of the design's run with Python's "timed out after 3600
+   seconds", a limit of its own that every ngspice run carried, and the run failed with no figure. The
+   run under the slip, started five minutes later, was ended before it reached the same limit. The bench's
+   own time-out in ``signoff/sugrel.toml`` is 120 minutes for ``linearity``. ngspice runs now carry no
+   time limit of their own, and the bench's ``minutes`` stops a run that hangs.
+
 CI over 30 minutes
    The clean-clone CI run of commit 4e706cf took 2,208 s on 8 cores with the configurations one after
    another, and a run of commit 3f84fa6, with the three configurations side by side, 2,033 s (the

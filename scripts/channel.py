@@ -14,8 +14,10 @@ import trim
 
 ROOT = Path(__file__).resolve().parent.parent
 COUNTER = ROOT / "build/rtl/sugrel_counter.vvp"
-STEP_CLOCKS = 48
-SETTLE_CLOCKS = 64
+# The strain steps at clock 40 and the window opens 16 clocks later. The recovery from the operating point
+# took 13 clocks at most in CI (ff_hot), and the bench fails one that takes over half of the 40.
+STEP_CLOCKS = 40
+SETTLE_CLOCKS = 56
 WINDOW_CLOCKS = 256
 LONG_CLOCKS = 1024
 WINDOWS = sensor.WINDOWS
@@ -114,14 +116,15 @@ acounter [d_bit d_long d_start d_reset d_clk] [{digital}] counter_model
 aoutput [{digital}] [{analog}] to_analog
 
 * Gear integration, because trapezoidal integration rings on the latch nodes. Device bypass is left
-* off because it changed a decision.
+* off because it changed a decision. The step limit of a twentieth of a period acts only on the linear
+* ramps between clock edges, where the edges' own steps are far finer.
 .option method=gear klu
 
 .control
 set num_threads=1
 set numdgt=12
 save {" ".join(WAVES)} i(vsupply) i(vmeas_active) i(vmeas_reference) {analog}
-tran 20n {stop} 0 {period / 40}
+tran 20n {stop} 0 {period / 20}
 {chr(10).join(measures)}
 let power_w = -supply_current * {supply}
 wrdata {name}.wave {" ".join(WAVES)}
