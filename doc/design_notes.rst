@@ -1283,6 +1283,15 @@ Linearity windows stopped at one hour
    own time-out in ``signoff/sugrel.toml`` is 120 minutes for ``linearity``. ngspice runs now carry no
    time limit of their own, and the bench's ``minutes`` stops a run that hangs.
 
+Linearity windows stopped at two hours
+   ``make linearity`` and ``make linearity-fault`` of commit 8f33be6 were started side by side, ten
+   window transients of 1080 clocks (56 to settle and 1024 counted) on 8 cores, one thread each. Both
+   runs were stopped by the bench's own limit of 120 minutes, with every window still running after
+   about 95 CPU-minutes, and gave no figure. A probe of the same tt deck cut to its first 120 clocks,
+   run beside them, took 534 CPU-seconds, 4.5 s a clock, and the later clocks ran slower than that.
+   Ten processes on eight cores gave each about 0.8 of a core. The bench's limit is now 240 minutes,
+   and the two runs are made one after the other, not side by side.
+
 CI over 30 minutes
    The clean-clone CI run of commit 4e706cf took 2,208 s on 8 cores with the configurations one after
    another, and a run of commit 3f84fa6, with the three configurations side by side, 2,033 s (the
