@@ -1323,8 +1323,20 @@ CI over 30 minutes
    then extracted the DAC in 39 s against 120 s, with DRC and LVS clean and ``dac_alone.step_max_lsb``
    unchanged in every printed digit (1.02169, 1.02081 and 1.02305 LSB). Below the specification's 1.4 V
    the channel bench runs the +1% window alone, which is all that the stretch row reads, and leaves out
-   the model's decks, which no row reads there; ``tests/test_channel.py`` covers the choice. The zero
-   and -1% counts at 1.3 V stay in the datasheet from the run of commit 3f84fa6.
+   the model's decks, which no row reads there; ``tests/test_channel.py`` covers the choice. The
+   datasheet now gives only the +1% count at 1.3 V.
+
+   With these changes the clean-clone CI run of commit 589707a took 1,817 s, still just over 30
+   minutes. Commit 8f33be6 then stepped the strain at clock 40 and opened each window at clock 56, 8
+   clocks earlier than before (the recovery from the operating point took 13 clocks at most, at
+   ff_hot), and set the step limit to a twentieth of a period. In the clean-clone CI run of commit
+   829d057 the windows (-1%, zero, +1%) gave 30, 127 and 223 at tt, 25, 127 and 228 at ss_cold and 37,
+   127 and 217 at ff_hot. In the run of commit 589707a they gave the same but for 128 at zero at
+   ss_cold, so the zero count now reads 127 at every corner, -0.52% FS against the ±2.2% FS budget at
+   tt: the one count that a window opened at another phase of the loop can read. ``model_diff`` read
+   0, 0 and -1, as before. That run took 4,005
+   s because a ``make linearity-fault`` run shared the 8 cores with it for most of its time, so the
+   time of the shorter windows alone was not measured.
 
 Counter
 -------

@@ -29,77 +29,83 @@ moved to SKY130 and a lower supply.
 ## Results
 
 Every figure below comes from the `signoff run signoff/sugrel.toml` that `.ci/run` made on a clean clone
-of commit fbdcaf0, with an empty HOME, which ended SIGNOFF PASS. In every bench the buffer is its extracted
-layout (capacitance only) and every other cell is its schematic with junction areas. The model's figures
-come from parameters that its bench reads from the same cells, and the counter's from its RTL in Icarus and
-its routed layout. The datasheet (`doc/datasheet.md`) holds the same figures with their curves. Corners are tt (1.5 V, 27 C), ss_cold
-(ss, 1.4 V, 0 C) and ff_hot (ff, 1.6 V, 70 C). The worst corner is given where a row holds at every
-corner.
+of commit 829d057, with an empty HOME, which ended SIGNOFF OPEN: both items that failed stand in
+`signoff/pending` (the two open items below). In every bench the buffer and the trim DAC are their
+extracted layouts (capacitance only) and every other cell is its schematic with junction areas. The
+model's figures come from parameters that the same run derived from those cells at each corner, and the
+counter's from its RTL in Icarus and its routed layout. The datasheet (`doc/datasheet.md`) holds the same
+figures with their curves. Corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, 0 C) and ff_hot (ff, 1.6 V,
+70 C). The worst corner is given where a row holds at every corner.
 
 | figure | value | limit | corner | source |
 |---|---|---|---|---|
-| buffer difference-current gain (`buffer_dc.gain`) | 0.99906 | 0.98 to 1.02 | ss_cold | extracted buffer |
-| buffer gain, 20 seeds at tt (`buffer_dc.gain`) | 0.99317 | 0.98 to 1.02 | tt, sample 5 | extracted buffer |
-| buffer nonlinearity after trim (`buffer_dc.nl_pct`) | 0.0001% FS | 0.3% FS (stretch 0.15%) | every corner | extracted buffer |
-| follower loop phase margin (`fvf_loop.pm_deg`) | 63.4 deg | 60 deg or more | ss_cold | extracted buffer |
+| buffer difference-current gain (`buffer_dc.gain`) | 0.99906 | 0.98 to 1.02 | ss_cold | extracted buffer and DAC |
+| buffer gain, 20 seeds at tt (`buffer_dc.gain`) | 0.99414 | 0.98 to 1.02 | tt, sample 5 | extracted buffer and DAC |
+| buffer nonlinearity after trim (`buffer_dc.nl_pct`) | 0.0006% FS | 0.3% FS (stretch 0.15%) | ff_hot | extracted buffer and DAC |
+| follower loop phase margin (`fvf_loop.pm_deg`) | 64.3 deg | 60 deg or more | ss_cold | extracted buffer and DAC |
 | buffer alone, gain (`buffer_alone.gain`, `signoff/fvf_buffer.toml`) | 0.99903 to 0.99919 | 0.98 to 1.02 | every corner | extracted buffer |
-| untrimmed null, 40 seeds at 1.4 V, 0 and 70 C (`trim_dc.use_pct`) | 50.8% of the trim range | 80% | tt, sample 7 at 0 C | schematic, extracted buffer |
-| zero-pressure count error after trim (`channel.zero_err_pct`) | 0% FS | ±4% FS | every corner | schematic, extracted buffer |
-| count error at +1%, typical (`channel.fs_err_pct`) | 0.50% FS | ±3% FS | tt | schematic, extracted buffer |
-| count error at +1%, every corner (`channel.fs_err_pct`) | 0.50% FS | ±5% FS | tt | schematic, extracted buffer |
-| count error at +1% and 1.3 V (stretch) | -0.55% FS | ±3% FS | tt | schematic, extracted buffer |
-| counter against the bitstream (`channel.count_mismatch`) | 0 counts | 0 | every corner and 1.3 V | schematic, extracted buffer |
-| change of bit from the fall of phi1 (`channel.bit_late_ns`) | 19.3 ns | 100 ns | ss_cold | schematic, extracted buffer |
-| power over a conversion (`channel.power_uw`) | 131.9 uW | 220 uW | tt | schematic, extracted buffer |
-| zero drift after one trim at 27 C and 1.5 V (`zero_drift.drift_na`) | -0.74 nA | ±12 nA | ff_hot | schematic, extracted buffer |
-| zero drift, 40 seeds at tt (stretch, unmet) | +80.7 nA | ±12 nA | tt, sample 6 | schematic, extracted buffer |
+| DAC alone, largest step (`dac_alone.step_max_lsb`, `signoff/trim_dac.toml`) | 1.023 LSB | 1.2 LSB | ff_hot | extracted DAC |
+| untrimmed null, 40 seeds at 1.4 V, 0 and 70 C (`trim_dc.use_pct`) | 52.0% of the trim range | 80% | tt, sample 23 at 0 C | schematic, extracted buffer and DAC |
+| zero-pressure count error after trim (`channel.zero_err_pct`) | −0.52% FS | ±4% FS | every corner | schematic, extracted buffer and DAC |
+| count error at +1%, typical (`channel.fs_err_pct`) | −0.03% FS | ±3% FS | tt | schematic, extracted buffer and DAC |
+| count error at +1%, every corner (`channel.fs_err_pct`) | 0.77% FS | ±5% FS | ff_hot | schematic, extracted buffer and DAC |
+| count error at +1% and 1.3 V (stretch) | −0.55% FS | ±3% FS | tt | schematic, extracted buffer and DAC |
+| counter against the bitstream (`channel.count_mismatch`) | 0 counts | 0 | every corner and 1.3 V | schematic, extracted buffer and DAC |
+| change of bit from the fall of phi1 (`channel.bit_late_ns`) | 19.3 ns | 100 ns | ss_cold | schematic, extracted buffer and DAC |
+| power over a conversion (`channel.power_uw`) | 131.9 uW | 220 uW | tt | schematic, extracted buffer and DAC |
+| model against transistors, 256 clocks at +1% (`channel.model_diff`) | −1 count | ±4 counts | ff_hot | model and transistors in the same run |
+| channel INL over 1024 clocks (`model.inl_pct`) | 0.180% FS | 0.5% FS | ff_hot | model, parameters from the cells above |
+| zero drift after one trim at 27 C and 1.5 V (`zero_drift.drift_na`) | −1.85 nA | ±12 nA | ff_hot | schematic, extracted buffer and DAC |
+| zero drift, 40 seeds at tt (stretch, unmet) | +49.1 nA | ±12 nA | tt, sample 10 | schematic, extracted buffer and DAC |
 | integrator phase margin (`ota_loop.pm_deg`) | 94.9 deg | 60 deg or more | ff_hot | schematic |
-| start-up with the DAC as load (`startup.settle_us`) | 47.9 us | 100 us | ss_cold | schematic, extracted buffer |
-| channel INL over 1024 clocks (`model.inl_pct`) | 0.138% FS | 0.5% FS | tt | model |
-| model against transistors, 256 clocks at +1% (`model.count_diff`) | -1 count | ±4 counts | tt | model, schematic and extracted buffer |
+| start-up with the DAC as load (`startup.settle_us`) | 47.2 us | 100 us | ss_cold | schematic, extracted buffer and DAC |
 | counter's self-checking bench (`counter_bench.failures`) | 0 of 58,332 checks | 0 | no corner | RTL and model |
 | counter's reset test (`counter_reset.unknown_outputs`) | 0 | 0 | no corner | RTL |
 | counter's routing (`counter_flow.drc_violations`) | 0 | 0 | sky130hd | routed layout |
 | counter's setup slack, 5% derate (`counter_flow.setup_slack_ns`) | 2495.6 ns | 0 ns or more | ss, 1.40 V, -40 C | routed layout |
 | counter's hold slack, 5% derate (`counter_flow.hold_slack_ns`) | 0.328 ns | 0 ns or more | ff, 1.65 V, -40 C | routed layout |
-| largest DAC step, 40 seeds (`trim_dc.dac_step_max_lsb`) | 1.134 LSB | 1.2 LSB | tt, sample 12 at 0 C | schematic, extracted buffer |
-| largest DAC step, nominal (`dac_steps.step_max_lsb`) | 1.024 LSB | 1.2 LSB | ff_hot | schematic |
-| untrimmed offset (`trim_dc.offset_na`) | -0.34 nA | ±650 nA | ss_cold | schematic, extracted buffer |
-| reference balance (`ref_switch.balance_na`) | -0.020 nA | ±0.5 nA | ff_hot | schematic |
+| largest DAC step, 40 seeds (`trim_dc.dac_step_max_lsb`) | 1.045 LSB | 1.2 LSB | tt, sample 25 at 0 C | schematic, extracted buffer and DAC |
+| largest DAC step, nominal (`dac_steps.step_max_lsb`) | 1.023 LSB | 1.2 LSB | ff_hot | extracted DAC |
+| untrimmed offset (`trim_dc.offset_na`) | −1.17 nA | ±650 nA | ss_cold | schematic, extracted buffer and DAC |
+| reference balance (`ref_switch.balance_na`) | −0.020 nA | ±0.5 nA | ff_hot | schematic |
 | OTA DC gain (`ota_loop.dc_gain_db`) | 90.5 dB | 60 dB or more | ss_cold | schematic |
 | OTA input pair margin (`ota_loop.pair_margin_v`) | 0.362 V | 0.1 V or more | ff_hot | schematic |
 | wrong decisions of the clocked cells (`clocked_check.decision_errors`) | 0 | 0 | every corner | schematic |
 | bit delay after phi1 falls (`clocked_check.bit_delay_ns`) | 35.4 ns | 1000 ns | ss_cold | schematic |
 
-`signoff run signoff/fvf_buffer.toml` ended SIGNOFF PASS in the same run: zero DRC errors in the kit's
-KLayout deck and in Magic's rules, an LVS match, the extraction, and the planted layout fault caught by
-LVS (44,373 um2). In `signoff/sugrel.toml` the planted buffer fault (M3A 5% wider, in the schematic and the
-layout) failed `buffer_gain`, and the planted logic fault (a counter window one clock long) failed
-`counter_bench`.
+`signoff run signoff/fvf_buffer.toml` and `signoff run signoff/trim_dac.toml` ended SIGNOFF PASS in the
+same run: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match and the
+extraction for each, the buffer's planted layout fault caught by LVS, and the buffer in 22,229 um2 and
+the DAC in 166,084 um2. In `signoff/sugrel.toml` the planted buffer fault (M3A 5% wider, in the schematic
+and the layout) failed `buffer_gain`, the planted logic fault (a counter window one clock long) failed
+`counter_bench`, and the planted steering slip (`tests/faults/bitb_from_comparator.patch`, the reference
+switch's bitb taken from the comparator's latch, about 260 fC a pair of changes of bit) failed
+`channel_inl` at 1.27 to 1.44% FS at the three corners.
 
 The trim procedure chose these codes, and the channel's 256-clock counts followed (the ideal counts are
-about 31, 128 and 223 at -1%, zero and +1%). `doc/trim_codes.csv` holds the same table, gathered by
-`scripts/collect_trim.py` from the channel runs of the clean-clone CI run of commit 7662f02, which chose
-the same codes and gave the same counts and power.
+about 31, 128 and 223 at -1%, zero and +1% at tt). `doc/trim_codes.csv` holds the same table, gathered by
+`scripts/collect_trim.py` from the channel folders of the same run. At 1.3 V the channel bench runs the
++1% window alone.
 
 | corner | trim code | residual (LSB) | count at -1% | count at zero | count at +1% | power (uW) |
 |---|---|---|---|---|---|---|
-| tt | 64 | -0.008 | 30 | 128 | 224 | 131.9 |
-| ss_cold | 64 | -0.023 | 25 | 128 | 228 | 122.7 |
-| ff_hot | 64 | 0.014 | 38 | 128 | 216 | 140.6 |
-| tt at 1.3 V | 64 | -0.030 | 31 | 128 | 222 | 110.1 |
+| tt | 64 | -0.068 | 30 | 127 | 223 | 131.9 |
+| ss_cold | 64 | -0.077 | 25 | 127 | 228 | 122.7 |
+| ff_hot | 64 | -0.053 | 37 | 127 | 217 | 140.6 |
+| tt at 1.3 V | 64 | -0.090 | not run | not run | 222 | 110.1 |
 
 Two items are open, each listed in `signoff/pending`:
 
-- The 40-seed zero-drift stretch row is unmet, at -48.5 to +80.7 nA against ±12 nA. It is the mismatch part
-  of the drift, and a stretch row gates nothing.
-- The planted model fault (`tests/faults/ota_output_tenth.patch`, the OTA's output device M5 drawn at a tenth
-  of its width) is not caught. It lowers the top of the OTA's swing, but the integrator does not clip within
-  ±150 nA, and even a clipping output moves no count, because the charge that C_INT cannot take waits on
-  the summing node, whose cells are all current sources (design notes, "Planted OTA output fault not
-  caught"). It reruns the model bench, with its transistor window, at three corners one after another,
-  about 30 minutes, so it runs only with `signoff run --release`, which therefore fails on it. The run
-  above did not include it.
+- The 40-seed zero-drift stretch row is unmet, at -43.7 to +49.1 nA against ±12 nA, with 30 of 40 seeds
+  outside. It is the mismatch part of the drift, mostly the buffer's, and a stretch row gates nothing.
+- The planted OTA output fault (`tests/faults/ota_output_tenth.patch`, the OTA's output device M5 drawn at
+  a tenth of its width) is not caught. It lowers the top of the OTA's swing, but the integrator does not
+  clip within ±150 nA, and even a clipping output moves no count, because the charge that C_INT cannot
+  take waits on the summing node, whose cells are all current sources (design notes, "Planted OTA
+  output fault not caught"). It runs in every CI run, and `model.inl_pct` read 0.121, 0.113 and 0.191%
+  FS under it against 0.121, 0.113 and 0.180% FS as drawn.
+
+⟦linearity paragraph⟧
 
 Each block's shortest bench also ran at the crossing corners (`make crossings`, outside CI), with the
 results in `doc/crossings.csv`.
@@ -195,14 +201,14 @@ make counter    # the counter's testbench and reset test in Icarus
 make flow       # the counter through the OpenROAD flow, with timing at the slow and fast corners
 make pictures   # the buffer's schematic picture and the two layout pictures in doc/
 make plots      # the datasheet's plots from the folder of a whole signoff run (build/signoff/sugrel)
-make test       # signoff run on every configuration in signoff/, then the project's own tests
+make test       # signoff run on every configuration in signoff/ and the project's own tests, side by side
 ```
 
-`.ci/run` installs what is missing, calls `make test` and prints its time. On a clean clone of commit fbdcaf0
-with an empty HOME, `make test` took 1715 s (28.6 min) on 8 cores, of which the spec rows of
-`signoff/sugrel.toml` took 1644 s. Three later clean-clone runs, of commits 915242e, 4b5c892 and 95a1c8e, which only
-share readers and step and corner functions among scripts, gave the same verdicts and the same figures in
-1754 s (29.2 min), 1583 s (26.4 min) and 1465 s (24.4 min), close to the 30-minute aim. The channel at four conditions (three corners and the 1.3 V stretch row),
-each as three window transients side by side, and the model bench's transistor window at three corners take
-most of it.
-
+`.ci/run` installs what is missing, calls `make test` and prints its time. `make test` runs the three
+configurations and the unit tests side by side and prints each whole when it ends. The clean-clone run of
+commit 589707a on 8 cores with an empty HOME took 1817 s (30.3 min); the channel at four
+conditions (three corners and the 1.3 V stretch row), each as three window transients side by side, takes
+most of it. Commit 8f33be6 then shortened each channel window by 8 clocks and loosened its step limit to a
+twentieth of a period. The run of commit 829d057 that gave the figures above took 4005 s, because it
+shared the 8 cores with a `make linearity-fault` run for most of its time (a timed run alone was not
+made of that commit), so whether the shorter windows bring CI under 30 minutes is not measured here.
