@@ -410,6 +410,21 @@ echo "swing_high_v = $&swing_high"
 """
 
 
+def waves_control(waves, wave_file, stop, period):
+    """Gear transient of a clocked deck, its waves written to wave_file."""
+    return f""".option method=gear klu
+
+.control
+set num_threads=1
+save {' '.join(waves)}
+tran 1n {stop} 0 {period / 200}
+wrdata {wave_file} {' '.join(waves)}
+echo "done = 1"
+.endc
+.end
+"""
+
+
 def clocked_deck(supply, period):
     points = ["0 0"]
     for index, step in enumerate(CLOCKED_STEPS):
@@ -436,17 +451,7 @@ xflop vdd 0 decision phi1b bit bitb dff
 cbit bit 0 20f
 cbit_pin bit 0 2p
 cbitb bitb 0 10f
-.option method=gear klu
-
-.control
-set num_threads=1
-save {' '.join(CLOCKED_WAVES)}
-tran 1n {stop} 0 {period / 200}
-wrdata clocked.wave {' '.join(CLOCKED_WAVES)}
-echo "done = 1"
-.endc
-.end
-"""
+{waves_control(CLOCKED_WAVES, "clocked.wave", stop, period)}"""
 
 
 def transition_deck(supply, period, top_text):
@@ -495,17 +500,7 @@ vmeas_sum sum held 0
 * CHANNEL TOP
 {parts}
 cbit_pin bit 0 2p
-.option method=gear klu
-
-.control
-set num_threads=1
-save {' '.join(TRANSITION_WAVES)}
-tran 1n {stop} 0 {period / 200}
-wrdata transition.wave {' '.join(TRANSITION_WAVES)}
-echo "done = 1"
-.endc
-.end
-"""
+{waves_control(TRANSITION_WAVES, "transition.wave", stop, period)}"""
 
 
 def capacitor_deck():
