@@ -1292,6 +1292,12 @@ Linearity windows stopped at two hours
    Ten processes on eight cores gave each about 0.8 of a core. The bench's limit is now 240 minutes,
    and the two runs are made one after the other, not side by side.
 
+   ``make linearity-fault`` of commit 829d057 then ran beside a CI run for its first hour, was paused
+   for 17 minutes so that the CI run's channel bench would end within its own limit, and ended 130
+   minutes after it started, each window taking about 95 CPU-minutes: under the slip the transistors' INL was 1.175% FS
+   and the model's 1.122% FS, with residuals that differ by at most 0.41 counts
+   (``doc/linearity_fault.csv``). ``make linearity`` on the design as drawn was not run again.
+
 CI over 30 minutes
    The clean-clone CI run of commit 4e706cf took 2,208 s on 8 cores with the configurations one after
    another, and a run of commit 3f84fa6, with the three configurations side by side, 2,033 s (the

@@ -232,8 +232,9 @@ fault is kept here with the run or test that covers it now, or the part it lands
        transistor window, so every fault on ``channel_inl`` runs in every CI run. The OTA fault stays
        as a listed miss.
      - ``tests/faults/bitb_from_comparator.patch`` on ``channel_inl`` at every corner in every CI
-       run; ``make linearity`` and ``make linearity-fault`` show the transistors' INL moving with the
-       model's under the slip (``doc/linearity.csv``, ``doc/linearity_fault.csv``); the OTA fault
+       run; ``make linearity-fault`` (``doc/linearity_fault.csv``) gave the transistors' INL under the
+       slip at 1.175% FS beside the model's 1.122% FS; ``make linearity`` on the design as drawn has not
+       been run to its end, so the transistors' INL as drawn is not measured; the OTA fault
        listed in ``signoff/pending``
    * - R23
      - The model was fed element currents for exactly 150 mV, while the pins sit about 1.2 mV below

@@ -105,7 +105,12 @@ Two items are open, each listed in `signoff/pending`:
   output fault not caught"). It runs in every CI run, and `model.inl_pct` read 0.121, 0.113 and 0.191%
   FS under it against 0.121, 0.113 and 0.180% FS as drawn.
 
-⟦linearity paragraph⟧
+Outside CI, `make linearity-fault` ran five 1024-clock windows on transistors at tt under the planted
+steering slip, with the model beside them (commit 829d057, `doc/linearity_fault.csv`): the transistors'
+INL was 1.175% FS and the model's 1.122% FS, against the model's 0.121% FS as drawn, and their residuals
+differ by at most 0.41 counts. `make linearity` on the design as drawn has not been run to its end: two
+runs side by side were stopped by the bench's 120-minute limit, which is now 240 minutes, so the
+transistors' 1024-clock INL as drawn is not measured and `doc/linearity.csv` does not exist yet.
 
 Each block's shortest bench also ran at the crossing corners (`make crossings`, outside CI), with the
 results in `doc/crossings.csv`.

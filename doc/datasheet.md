@@ -159,8 +159,7 @@ ff_hot, and at zero it is 128. The 1.3 V row is the stretch point at tt, where t
 
 ![Count against input](datasheet_counts.png)
 
-Every count lies within 1.7 counts of the ideal line (lower panel), about the one count of quantisation
-and the one count that a 256-clock window can lose at its edges. The zero count reads 127 at every
+Every count lies within 1.7 counts of the ideal line (lower panel). The zero count reads 127 at every
 corner, one below the ideal 128, which is −0.52% FS against ±2.2% FS at tt and ±4% FS at every corner.
 The input current of a given strain falls with temperature with the elements' coefficient, so the +1%
 count is lower at ff_hot (70 C) than at ss_cold (0 C). The lines are the model's 1024-clock counts of
@@ -384,9 +383,28 @@ linearity-fault` does the same on a copy under the planted steering slip
 (`tests/faults/bitb_from_comparator.patch`). Both write their tables into `doc/` with the generator and
 run in their first lines, and `scripts/datasheet_plots.py --linearity` draws them.
 
-⟦table and text⟧
+Under the slip (`make linearity-fault` on commit 829d057, `doc/linearity_fault.csv`, 5 window
+transients of 1080 clocks, about 95 CPU-minutes each):
 
-![Linearity on transistors](datasheet_linearity.png)
+| strain | difference current (nA) | transistors' count | model's count | transistors' residual | model's residual |
+|---|---|---|---|---|---|
+| −1% | −152.38 | 129 | 128 | −9.02 | −8.62 |
+| −0.5% | −75.81 | 339 | 338 | +6.16 | +5.76 |
+| 0 | −0.00 | 533 | 533 | +7.29 | +7.08 |
+| +0.5% | +75.05 | 720 | 721 | +3.33 | +3.32 |
+| +1% | +149.37 | 898 | 900 | −7.75 | −7.54 |
+
+The transistors' INL under the slip is 1.175% FS and the model's 1.122% FS. The two bend alike, with the
+counts 21 above the line's 512 at mid-scale, and their residuals differ by at most 0.41 counts. As
+drawn, the model's INL at tt is 0.121% FS over 21 inputs (CI run of commit 829d057), so the slip moves
+the transistors' INL with the model's, about ten times past it.
+
+The design as drawn has not been run through `make linearity`, so `doc/linearity.csv` and the plot
+of both tables do not exist yet, and the last line of `make plots`, which draws that plot, fails. The
+two runs of commit 8f33be6, side by side, were stopped by the bench's limit of 120 minutes with every
+window still running (design notes, "Linearity windows stopped at two hours"). On the design as drawn,
+the transistors' 256-clock counts at −1%, zero and +1% agree with the model's within one count at every
+corner (Real-number model, above); the 1024-clock INL of the transistors as drawn is not measured.
 
 ## Counter
 
