@@ -22,6 +22,8 @@ NULL_ROW = "trim_range_mismatch"
 DRIFT_ROW = "zero_drift_mismatch"
 DRIFT_LIMIT_NA = 12.0
 DAC_CODES = 128
+# the views that signoff/sugrel.toml gives the channel's benches, named in each plot's subtitle
+VIEWS = "schematic cells, buffer and DAC extracted"
 
 
 # READERS
@@ -280,7 +282,7 @@ def plot_counts(runs, folder):
     errors.set_xlim(*span)
     errors.set_xlabel("input current, change of the active element's current (nA)")
     errors.set_ylabel("count - ideal")
-    figure.subtitle.set_text("transistors, buffer and DAC extracted; runs " + ", ".join(sources))
+    figure.subtitle.set_text(f"{VIEWS}; runs " + ", ".join(sources))
     save(figure, Path(folder, "datasheet_counts.png"))
 
 
@@ -303,7 +305,7 @@ def plot_buffer(runs, folder):
         curves[corner] = (xs, [1e3 * value for value in buffer_residual(xs, [point[1] for point in inside])])
         sources.append(run_name(path))
     figure, (axis,) = new_figure("Buffer residual after trim, ±150 nA (0.3% FS = 900 pA)",
-                                 "extracted buffer and DAC; runs " + ", ".join(sources))
+                                 f"{VIEWS}; runs " + ", ".join(sources))
     for corner, (xs, residual) in curves.items():
         axis.plot(xs, residual, color=COLORS[corner], label=corner)
     axis.set_xlim(-160, 160)
@@ -318,7 +320,7 @@ def plot_nulls(runs, folder):
     _, worst = largest([value for _, value in samples])
     figure, (axis,) = new_figure(
         f"Untrimmed null over {len({sample_of(where) for where, _ in samples})} seeds (worst {worst:.1f}%)",
-        f"trim_dc mismatch run at tt, baseline +1%, schematic with extracted buffer and DAC; run {path.parent.parent}")
+        f"trim_dc mismatch run at tt, baseline +1%, {VIEWS}; run {path.parent.parent}")
     axis.axhline(80, linestyle="--", color="#c0392b", label="limit 80%")
     temperatures = sorted({temperature_of(where) for where, _ in samples})
     for index, temperature in enumerate(temperatures):
@@ -352,7 +354,7 @@ def plot_drift(runs, folder):
     outside = sum(1 for value in values if abs(value) > DRIFT_LIMIT_NA)
     figure, (axis,) = new_figure(
         f"Zero drift over {len(samples)} seeds, trimmed at 27 C and 1.5 V ({outside} outside, {'unmet' if outside else 'met'})",
-        f"zero_drift mismatch run at tt, schematic with extracted buffer and DAC; run {path.parent.parent}")
+        f"zero_drift mismatch run at tt, {VIEWS}; run {path.parent.parent}")
     for level in (DRIFT_LIMIT_NA, -DRIFT_LIMIT_NA):
         axis.axhline(level, linestyle="--", color="#c0392b", label=f"stretch limit ±{DRIFT_LIMIT_NA:g} nA" if level > 0 else None)
     axis.plot(numbers, values, "o", color="#1f5fa8", label="worse of 0 C, 1.4 V and 70 C, 1.6 V")
@@ -389,7 +391,7 @@ def plot_waves(runs, folder):
     times, waves = read_waves(path)
     times, (clock, bit, phi1, vint, threshold) = last_clocks(times, waves, 1 / settings["fclk"])
     figure, (levels, logic) = new_figure("Last ten clocks of the +1% window at tt",
-                                         f"transistors, buffer and DAC extracted; run {run_name(path)}", 2, [1, 1], size=(9.0, 6.2))
+                                         f"{VIEWS}; run {run_name(path)}", 2, [1, 1], size=(9.0, 6.2))
     levels.plot(times, vint, color="#1f5fa8", label="vint")
     levels.plot(times, threshold, "--", color="#888888", label="vth")
     levels.set_ylabel("vint, vth (V)")
@@ -412,7 +414,7 @@ def plot_noise(runs, folder):
         curves[corner] = read_noise_density(path)
         sources.append(run_name(path))
     figure, (axis,) = new_figure("Noise at the summing node, worse bit state (.noise estimate)",
-                                 "schematic with extracted buffer and DAC; runs " + ", ".join(sources))
+                                 f"{VIEWS}; runs " + ", ".join(sources))
     for corner, (frequencies, density) in curves.items():
         axis.loglog(frequencies, density, color=COLORS[corner], label=corner)
     axis.axvline(1e5 / 512, linestyle="--", color="#888888", linewidth=1, label="fclk/512, a 256-clock count")
