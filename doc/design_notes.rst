@@ -1298,6 +1298,21 @@ Linearity windows stopped at two hours
    and the model's 1.122% FS, with residuals that differ by at most 0.41 counts
    (``doc/linearity_fault.csv``). ``make linearity`` on the design as drawn was not run again.
 
+Two linearity runs started in one checkout
+   ``make linearity`` and ``make linearity-fault`` were started within seconds of each other in one
+   checkout. Both depend on ``make all``, whose layout step always redraws ``build/layout``, so the two
+   redrew it at once and the first stopped with "no build/layout/trim_dac.gds". ``make all`` now runs
+   once first, and only then are the two targets started.
+
+A low priority that did not hold
+   The run under the slip was started with ``nice -n 19`` beside a clean-clone CI run, so that CI would
+   keep the cores. On this machine the kernel groups each session's processes (autogroup scheduling), and
+   nice acts only within a group, so the five linearity windows took about 0.8 of a core each while the
+   CI run's ten channel windows, in another group, took about 0.3. The group's own nice
+   (``/proc/PID/autogroup``) set to 19 gave the CI run the cores, and the linearity processes were
+   paused for the CI run's last 17 minutes so that its channel bench would end within its 60-minute
+   limit; it ended after about 56 minutes. A run whose time is to be read is made alone.
+
 CI over 30 minutes
    The clean-clone CI run of commit 4e706cf took 2,208 s on 8 cores with the configurations one after
    another, and a run of commit 3f84fa6, with the three configurations side by side, 2,033 s (the

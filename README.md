@@ -37,41 +37,41 @@ counter's from its RTL in Icarus and its routed layout. The datasheet (`doc/data
 figures with their curves. Corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, 0 C) and ff_hot (ff, 1.6 V,
 70 C). The worst corner is given where a row holds at every corner.
 
-| figure | value | limit | corner | source |
-|---|---|---|---|---|
-| buffer difference-current gain (`buffer_dc.gain`) | 0.99906 | 0.98 to 1.02 | ss_cold | extracted buffer and DAC |
-| buffer gain, 20 seeds at tt (`buffer_dc.gain`) | 0.99414 | 0.98 to 1.02 | tt, sample 5 | extracted buffer and DAC |
-| buffer nonlinearity after trim (`buffer_dc.nl_pct`) | 0.0006% FS | 0.3% FS (stretch 0.15%) | ff_hot | extracted buffer and DAC |
-| follower loop phase margin (`fvf_loop.pm_deg`) | 64.3 deg | 60 deg or more | ss_cold | extracted buffer and DAC |
-| buffer alone, gain (`buffer_alone.gain`, `signoff/fvf_buffer.toml`) | 0.99903 to 0.99919 | 0.98 to 1.02 | every corner | extracted buffer |
-| DAC alone, largest step (`dac_alone.step_max_lsb`, `signoff/trim_dac.toml`) | 1.023 LSB | 1.2 LSB | ff_hot | extracted DAC |
-| untrimmed null, 40 seeds at 1.4 V, 0 and 70 C (`trim_dc.use_pct`) | 52.0% of the trim range | 80% | tt, sample 23 at 0 C | schematic, extracted buffer and DAC |
-| zero-pressure count error after trim (`channel.zero_err_pct`) | −0.52% FS | ±4% FS | every corner | schematic, extracted buffer and DAC |
-| count error at +1%, typical (`channel.fs_err_pct`) | −0.03% FS | ±3% FS | tt | schematic, extracted buffer and DAC |
-| count error at +1%, every corner (`channel.fs_err_pct`) | 0.77% FS | ±5% FS | ff_hot | schematic, extracted buffer and DAC |
-| count error at +1% and 1.3 V (stretch) | −0.55% FS | ±3% FS | tt | schematic, extracted buffer and DAC |
-| counter against the bitstream (`channel.count_mismatch`) | 0 counts | 0 | every corner and 1.3 V | schematic, extracted buffer and DAC |
-| change of bit from the fall of phi1 (`channel.bit_late_ns`) | 19.3 ns | 100 ns | ss_cold | schematic, extracted buffer and DAC |
-| power over a conversion (`channel.power_uw`) | 131.9 uW | 220 uW | tt | schematic, extracted buffer and DAC |
-| model against transistors, 256 clocks at +1% (`channel.model_diff`) | −1 count | ±4 counts | ff_hot | model and transistors in the same run |
-| channel INL over 1024 clocks (`model.inl_pct`) | 0.180% FS | 0.5% FS | ff_hot | model, parameters from the cells above |
-| zero drift after one trim at 27 C and 1.5 V (`zero_drift.drift_na`) | −1.85 nA | ±12 nA | ff_hot | schematic, extracted buffer and DAC |
-| zero drift, 40 seeds at tt (stretch, unmet) | +49.1 nA | ±12 nA | tt, sample 10 | schematic, extracted buffer and DAC |
-| integrator phase margin (`ota_loop.pm_deg`) | 94.9 deg | 60 deg or more | ff_hot | schematic |
-| start-up with the DAC as load (`startup.settle_us`) | 47.2 us | 100 us | ss_cold | schematic, extracted buffer and DAC |
-| counter's self-checking bench (`counter_bench.failures`) | 0 of 58,332 checks | 0 | no corner | RTL and model |
-| counter's reset test (`counter_reset.unknown_outputs`) | 0 | 0 | no corner | RTL |
-| counter's routing (`counter_flow.drc_violations`) | 0 | 0 | sky130hd | routed layout |
-| counter's setup slack, 5% derate (`counter_flow.setup_slack_ns`) | 2495.6 ns | 0 ns or more | ss, 1.40 V, -40 C | routed layout |
-| counter's hold slack, 5% derate (`counter_flow.hold_slack_ns`) | 0.328 ns | 0 ns or more | ff, 1.65 V, -40 C | routed layout |
-| largest DAC step, 40 seeds (`trim_dc.dac_step_max_lsb`) | 1.045 LSB | 1.2 LSB | tt, sample 25 at 0 C | schematic, extracted buffer and DAC |
-| largest DAC step, nominal (`dac_steps.step_max_lsb`) | 1.023 LSB | 1.2 LSB | ff_hot | extracted DAC |
-| untrimmed offset (`trim_dc.offset_na`) | −1.17 nA | ±650 nA | ss_cold | schematic, extracted buffer and DAC |
-| reference balance (`ref_switch.balance_na`) | −0.020 nA | ±0.5 nA | ff_hot | schematic |
-| OTA DC gain (`ota_loop.dc_gain_db`) | 90.5 dB | 60 dB or more | ss_cold | schematic |
-| OTA input pair margin (`ota_loop.pair_margin_v`) | 0.362 V | 0.1 V or more | ff_hot | schematic |
-| wrong decisions of the clocked cells (`clocked_check.decision_errors`) | 0 | 0 | every corner | schematic |
-| bit delay after phi1 falls (`clocked_check.bit_delay_ns`) | 35.4 ns | 1000 ns | ss_cold | schematic |
+| figure | value | limit | corner | source | run |
+|---|---|---|---|---|---|
+| buffer difference-current gain (`buffer_dc.gain`) | 0.99906 | 0.98 to 1.02 | ss_cold | schematic, extracted buffer and DAC | CI 829d057 |
+| buffer gain, 20 seeds at tt (`buffer_dc.gain`) | 0.99414 | 0.98 to 1.02 | tt, sample 5 | schematic, extracted buffer and DAC | CI 829d057 |
+| buffer nonlinearity after trim (`buffer_dc.nl_pct`) | 0.0006% FS | 0.3% FS (stretch 0.15%) | ff_hot | schematic, extracted buffer and DAC | CI 829d057 |
+| follower loop phase margin (`fvf_loop.pm_deg`) | 64.3 deg | 60 deg or more | ss_cold | schematic, extracted buffer and DAC | CI 829d057 |
+| buffer alone, gain (`buffer_alone.gain`, `signoff/fvf_buffer.toml`) | 0.99903 to 0.99919 | 0.98 to 1.02 | every corner | extracted buffer | CI 829d057 |
+| DAC alone, largest step (`dac_alone.step_max_lsb`, `signoff/trim_dac.toml`) | 1.023 LSB | 1.2 LSB | ff_hot | extracted DAC | CI 829d057 |
+| untrimmed null, 40 seeds at 1.4 V, 0 and 70 C (`trim_dc.use_pct`) | 52.0% of the trim range | 80% | tt, sample 23 at 0 C | schematic, extracted buffer and DAC | CI 829d057 |
+| zero-pressure count error after trim (`channel.zero_err_pct`) | −0.52% FS | ±4% FS | every corner | schematic, extracted buffer and DAC | CI 829d057 |
+| count error at +1%, typical (`channel.fs_err_pct`) | −0.03% FS | ±3% FS | tt | schematic, extracted buffer and DAC | CI 829d057 |
+| count error at +1%, every corner (`channel.fs_err_pct`) | 0.77% FS | ±5% FS | ff_hot | schematic, extracted buffer and DAC | CI 829d057 |
+| count error at +1% and 1.3 V (stretch) | −0.55% FS | ±3% FS | tt | schematic, extracted buffer and DAC | CI 829d057 |
+| counter against the bitstream (`channel.count_mismatch`) | 0 counts | 0 | every corner and 1.3 V | schematic, extracted buffer and DAC | CI 829d057 |
+| change of bit from the fall of phi1 (`channel.bit_late_ns`) | 19.3 ns | 100 ns | ss_cold | schematic, extracted buffer and DAC | CI 829d057 |
+| power over a conversion (`channel.power_uw`) | 131.9 uW | 220 uW | tt | schematic, extracted buffer and DAC | CI 829d057 |
+| model against transistors, 256 clocks at +1% (`channel.model_diff`) | −1 count | ±4 counts | ff_hot | model and transistors in the same run | CI 829d057 |
+| channel INL over 1024 clocks (`model.inl_pct`) | 0.180% FS | 0.5% FS | ff_hot | model, parameters from the cells above | CI 829d057 |
+| zero drift after one trim at 27 C and 1.5 V (`zero_drift.drift_na`) | −1.85 nA | ±12 nA | ff_hot | schematic, extracted buffer and DAC | CI 829d057 |
+| zero drift, 40 seeds at tt (stretch, unmet) | +49.1 nA | ±12 nA | tt, sample 10 | schematic, extracted buffer and DAC | CI 829d057 |
+| integrator phase margin (`ota_loop.pm_deg`) | 94.9 deg | 60 deg or more | ff_hot | schematic | CI 829d057 |
+| start-up with the DAC as load (`startup.settle_us`) | 47.2 us | 100 us | ss_cold | schematic, extracted buffer and DAC | CI 829d057 |
+| counter's self-checking bench (`counter_bench.failures`) | 0 of 58,332 checks | 0 | no corner | RTL and model | CI 829d057 |
+| counter's reset test (`counter_reset.unknown_outputs`) | 0 | 0 | no corner | RTL | CI 829d057 |
+| counter's routing (`counter_flow.drc_violations`) | 0 | 0 | sky130hd | routed layout | CI 829d057 |
+| counter's setup slack, 5% derate (`counter_flow.setup_slack_ns`) | 2495.6 ns | 0 ns or more | ss, 1.40 V, -40 C | routed layout | CI 829d057 |
+| counter's hold slack, 5% derate (`counter_flow.hold_slack_ns`) | 0.328 ns | 0 ns or more | ff, 1.65 V, -40 C | routed layout | CI 829d057 |
+| largest DAC step, 40 seeds (`trim_dc.dac_step_max_lsb`) | 1.045 LSB | 1.2 LSB | tt, sample 25 at 0 C | schematic, extracted buffer and DAC | CI 829d057 |
+| largest DAC step, nominal (`dac_steps.step_max_lsb`) | 1.023 LSB | 1.2 LSB | ff_hot | schematic bias, extracted DAC | CI 829d057 |
+| untrimmed offset (`trim_dc.offset_na`) | −1.17 nA | ±650 nA | ss_cold | schematic, extracted buffer and DAC | CI 829d057 |
+| reference balance (`ref_switch.balance_na`) | −0.020 nA | ±0.5 nA | ff_hot | schematic | CI 829d057 |
+| OTA DC gain (`ota_loop.dc_gain_db`) | 90.5 dB | 60 dB or more | ss_cold | schematic | CI 829d057 |
+| OTA input pair margin (`ota_loop.pair_margin_v`) | 0.362 V | 0.1 V or more | ff_hot | schematic | CI 829d057 |
+| wrong decisions of the clocked cells (`clocked_check.decision_errors`) | 0 | 0 | every corner | schematic | CI 829d057 |
+| bit delay after phi1 falls (`clocked_check.bit_delay_ns`) | 35.4 ns | 1000 ns | ss_cold | schematic | CI 829d057 |
 
 `signoff run signoff/fvf_buffer.toml` and `signoff run signoff/trim_dac.toml` ended SIGNOFF PASS in the
 same run: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match and the

@@ -83,11 +83,11 @@ the specification's, and rows marked "own" are the project's own.
 
 | figure | value | limit | corner | source | run |
 |---|---|---|---|---|---|
-| buffer difference-current gain (`buffer_dc.gain`) | 0.99906 | 0.98 to 1.02 | ss_cold | extracted buffer and DAC | CI 829d057 |
-| buffer gain, 20 seeds (own, `buffer_dc.gain`) | 0.99414 | 0.98 to 1.02 | tt, sample 5 | extracted buffer and DAC | CI 829d057 |
-| buffer nonlinearity after trim (`buffer_dc.nl_pct`) | 0.0006% FS | 0.3% FS | ff_hot | extracted buffer and DAC | CI 829d057 |
-| buffer nonlinearity, stretch | 0.0006% FS | 0.15% FS | ff_hot | extracted buffer and DAC | CI 829d057 |
-| follower loop phase margin (`fvf_loop.pm_deg`) | 64.3 deg | 60 deg or more | ss_cold | extracted buffer and DAC | CI 829d057 |
+| buffer difference-current gain (`buffer_dc.gain`) | 0.99906 | 0.98 to 1.02 | ss_cold | schematic, extracted buffer and DAC | CI 829d057 |
+| buffer gain, 20 seeds (own, `buffer_dc.gain`) | 0.99414 | 0.98 to 1.02 | tt, sample 5 | schematic, extracted buffer and DAC | CI 829d057 |
+| buffer nonlinearity after trim (`buffer_dc.nl_pct`) | 0.0006% FS | 0.3% FS | ff_hot | schematic, extracted buffer and DAC | CI 829d057 |
+| buffer nonlinearity, stretch | 0.0006% FS | 0.15% FS | ff_hot | schematic, extracted buffer and DAC | CI 829d057 |
+| follower loop phase margin (`fvf_loop.pm_deg`) | 64.3 deg | 60 deg or more | ss_cold | schematic, extracted buffer and DAC | CI 829d057 |
 | buffer alone, gain (`buffer_alone.gain`, `signoff/fvf_buffer.toml`) | 0.99903 to 0.99919 | 0.98 to 1.02 | every corner | extracted buffer | CI 829d057 |
 | DAC alone, largest step (`dac_alone.step_max_lsb`, `signoff/trim_dac.toml`) | 1.023 LSB | 1.2 LSB | ff_hot | extracted DAC | CI 829d057 |
 | untrimmed null, 40 seeds at 1.4 V, 0 and 70 C (`trim_dc.use_pct`) | 52.0% of the trim range | 80% | tt, sample 23 at 0 C | schematic, extracted buffer and DAC | CI 829d057 |
@@ -106,7 +106,7 @@ the specification's, and rows marked "own" are the project's own.
 | OTA DC gain (own, `ota_loop.dc_gain_db`) | 90.5 dB | 60 dB or more | ss_cold | schematic | CI 829d057 |
 | OTA input pair margin (own, `ota_loop.pair_margin_v`) | 0.362 V | 0.1 V or more | ff_hot | schematic | CI 829d057 |
 | start-up with the DAC as load (`startup.settle_us`) | 47.2 us | 100 us | ss_cold | schematic, extracted buffer and DAC | CI 829d057 |
-| largest DAC step, nominal (own, `dac_steps.step_max_lsb`) | 1.023 LSB | 1.2 LSB | ff_hot | extracted DAC | CI 829d057 |
+| largest DAC step, nominal (own, `dac_steps.step_max_lsb`) | 1.023 LSB | 1.2 LSB | ff_hot | schematic bias, extracted DAC | CI 829d057 |
 | largest DAC step, 40 seeds (own, `trim_dc.dac_step_max_lsb`) | 1.045 LSB | 1.2 LSB | tt, sample 25 at 0 C | schematic, extracted buffer and DAC | CI 829d057 |
 | reference balance (own, `ref_switch.balance_na`) | −0.020 nA | ±0.5 nA | ff_hot | schematic | CI 829d057 |
 | wrong decisions of the clocked cells (own, `clocked_check.decision_errors`) | 0 | 0 | every corner | schematic | CI 829d057 |
