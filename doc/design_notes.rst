@@ -1311,7 +1311,7 @@ A low priority that did not hold
    CI run's ten channel windows, in another group, took about 0.3. The group's own nice
    (``/proc/PID/autogroup``) set to 19 gave the CI run the cores, and the linearity processes were
    paused for the CI run's last 17 minutes so that its channel bench would end within its 60-minute
-   limit; it ended after about 56 minutes. A run whose time is to be read is made alone.
+   limit, which it met with about two minutes to spare. A run whose time is to be read is made alone.
 
 CI over 30 minutes
    The clean-clone CI run of commit 4e706cf took 2,208 s on 8 cores with the configurations one after

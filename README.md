@@ -29,8 +29,8 @@ moved to SKY130 and a lower supply.
 ## Results
 
 Every figure below comes from the `signoff run signoff/sugrel.toml` that `.ci/run` made on a clean clone
-of commit 829d057, with an empty HOME, which ended SIGNOFF OPEN: both items that failed stand in
-`signoff/pending` (the two open items below). In every bench the buffer and the trim DAC are their
+of commit 829d057, with an empty HOME, which ended SIGNOFF OPEN: the one item that failed, the OTA output
+fault, stands in `signoff/pending` beside the unmet zero-drift stretch row (the two open items below). In every bench the buffer and the trim DAC are their
 extracted layouts (capacitance only) and every other cell is its schematic with junction areas. The
 model's figures come from parameters that the same run derived from those cells at each corner, and the
 counter's from its RTL in Icarus and its routed layout. The datasheet (`doc/datasheet.md`) holds the same
