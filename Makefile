@@ -87,7 +87,8 @@ linearity: all
 		--out build/linearity/design
 	cp build/linearity/design/spec/linearity/tt/linearity.csv doc/linearity.csv
 
-linearity-fault: all
+# the copy builds its own tree, so this target needs nothing built here and may run beside make linearity
+linearity-fault:
 	rm -rf build/linearity/copy
 	mkdir -p build/linearity/copy
 	rsync -a --exclude /build --exclude /.git ./ build/linearity/copy/

@@ -1294,15 +1294,16 @@ Linearity windows stopped at two hours
 
    ``make linearity-fault`` of commit 829d057 then ran beside a CI run for its first hour, was paused
    for 17 minutes so that the CI run's channel bench would end within its own limit, and ended 130
-   minutes after it started, each window taking about 95 CPU-minutes: under the slip the transistors' INL was 1.175% FS
-   and the model's 1.122% FS, with residuals that differ by at most 0.41 counts
+   minutes after it started, each window taking about 95 CPU-minutes. Under the slip the transistors'
+   INL was 1.175% FS and the model's 1.122% FS, with residuals that differ by at most 0.41 counts
    (``doc/linearity_fault.csv``). ``make linearity`` on the design as drawn was not run again.
 
 Two linearity runs started in one checkout
    ``make linearity`` and ``make linearity-fault`` were started within seconds of each other in one
    checkout. Both depend on ``make all``, whose layout step always redraws ``build/layout``, so the two
-   redrew it at once and the first stopped with "no build/layout/trim_dac.gds". ``make all`` now runs
-   once first, and only then are the two targets started.
+   redrew it at once and the first stopped with "no build/layout/trim_dac.gds". The run under the slip
+   builds its own tree in its copy, so ``make linearity-fault`` no longer depends on ``make all`` in the
+   checkout, and the two may start together.
 
 A low priority that did not hold
    The run under the slip was started with ``nice -n 19`` beside a clean-clone CI run, so that CI would
@@ -1354,9 +1355,8 @@ CI over 30 minutes
    829d057 the windows (-1%, zero, +1%) gave 30, 127 and 223 at tt, 25, 127 and 228 at ss_cold and 37,
    127 and 217 at ff_hot. In the run of commit 589707a they gave the same but for 128 at zero at
    ss_cold, so the zero count now reads 127 at every corner, -0.52% FS against the ±2.2% FS budget at
-   tt: the one count that a window opened at another phase of the loop can read. ``model_diff`` read
-   0, 0 and -1, as before. That run took 4,005
-   s because a ``make linearity-fault`` run shared the 8 cores with it for most of its time, so the
+   tt, one count from the ideal 128. ``model_diff`` read 0, 0 and -1, as before. That run took 4,005 s
+   because a ``make linearity-fault`` run shared the 8 cores with it for most of its time, so the
    time of the shorter windows alone was not measured.
 
 Counter
