@@ -183,8 +183,8 @@ at tt and 1.4 V, schematic with the extracted buffer and DAC). The untrimmed off
 ![DAC steps](datasheet_dac_steps.png)
 
 On nominal devices the extracted trim DAC's steps lie between 0.869 and 1.022 LSB at tt, with an LSB of
-15.60 nA (`dac_steps`). The pattern repeats every eight codes, and the smallest steps are the carries
-into bit 3 and above. At ss_cold and ff_hot the largest step is 1.021 and 1.023 LSB, and the LSB is
+15.60 nA (`dac_steps`). The pattern repeats every 16 codes: the carries into bit 2 and bit 3 give
+about 0.97 and 0.92 LSB, and the carries into bit 4 and above 0.87 LSB, the smallest. At ss_cold and ff_hot the largest step is 1.021 and 1.023 LSB, and the LSB is
 15.30 and 15.90 nA. The DAC alone, fed from a bench reference (`signoff/trim_dac.toml`), gives largest
 steps of 1.022, 1.021 and 1.023 LSB.
 
@@ -240,7 +240,8 @@ Under mismatch it does not. Over 40 seeds at tt the drift spreads from −43.7 t
 `zero_drift_mismatch`, and it is unmet. Most of it is the buffer's part (sigma 20.5 nA at 70 C against
 3.1 nA for the DAC, from the bench's split of each shift). The random offset that the trim cancels
 (sigma 183 nA at 0 C in the `trim_dc` run above) scales with absolute temperature in weak inversion, so
-about 12% of it is left between 27 and 70 C (design notes, "Drift from mismatch"). A part that must hold its zero over temperature to a count should be trimmed at its
+about 12% of it is left between 27 and 70 C (design notes, "Drift from mismatch"). A part that must
+hold its zero over temperature to a count should be trimmed at its
 working temperature.
 
 ![Zero drift over 40 seeds](datasheet_drift.png)
@@ -394,10 +395,11 @@ transients of 1080 clocks, about 95 CPU-minutes each):
 | +0.5% | +75.05 | 720 | 721 | +3.33 | +3.32 |
 | +1% | +149.37 | 898 | 900 | −7.75 | −7.54 |
 
-The transistors' INL under the slip is 1.175% FS and the model's 1.122% FS. The two bend alike, with the
-counts 21 above the line's 512 at mid-scale, and their residuals differ by at most 0.41 counts. As
-drawn, the model's INL at tt is 0.121% FS over 21 inputs (CI run of commit 829d057), so the slip moves
-the transistors' INL with the model's, about ten times past it.
+The transistors' INL under the slip is 1.175% FS and the model's 1.122% FS. The two bend alike, with
+533 counts at mid-scale on both against the ideal 512, and their residuals differ by at most 0.41
+counts. As drawn, the model's INL at tt is 0.121% FS over 21 inputs (CI run of commit 829d057), so the
+slip moves the model's INL about ten times, and the transistors under the slip read what the model
+reads.
 
 The design as drawn has not been run through `make linearity`, so `doc/linearity.csv` and the plot
 of both tables do not exist yet, and the last line of `make plots`, which draws that plot, fails. The
