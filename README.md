@@ -58,7 +58,7 @@ figures with their curves. Corners are tt (1.5 V, 27 C), ss_cold (ss, 1.4 V, 0 C
 | zero drift after one trim at 27 C and 1.5 V (`zero_drift.drift_na`) | −1.85 nA | ±12 nA | ff_hot | schematic, extracted buffer and DAC | CI 829d057 |
 | zero drift, 40 seeds at tt (stretch, unmet) | +49.1 nA | ±12 nA | tt, sample 10 | schematic, extracted buffer and DAC | CI 829d057 |
 | integrator phase margin (`ota_loop.pm_deg`) | 94.9 deg | 60 deg or more | ff_hot | schematic | CI 829d057 |
-| start-up with the DAC as load (`startup.settle_us`) | 47.2 us | 100 us | ss_cold | schematic, extracted buffer and DAC | CI 829d057 |
+| front-end start-up (bias, buffer and DAC) (`startup.settle_us`) | 47.2 us | 100 us | ss_cold | schematic, extracted buffer and DAC | CI 829d057 |
 | counter's self-checking bench (`counter_bench.failures`) | 0 of 58,332 checks | 0 | no corner | RTL and model | CI 829d057 |
 | counter's reset test (`counter_reset.unknown_outputs`) | 0 | 0 | no corner | RTL | CI 829d057 |
 | counter's routing (`counter_flow.drc_violations`) | 0 | 0 | sky130hd | routed layout | CI 829d057 |
@@ -139,7 +139,8 @@ device, and repeated units as vector instances. The buffer and the trim DAC are 
 
 The buffer's subtractor drain is held at the summing node's level by a servo, and in the trim DAC
 low-voltage cascodes from one self-biased gate level hold the units, their diode and the sink's mirrors
-at one drain level each, so the zero stays put after one trim over temperature and supply. A small
+at one drain level each, so, with nominal devices and elements, the zero stays put after one trim over
+temperature and supply. A small
 recovery path in the buffer (MRS, MRB, MRD) pulls the servo's node down while the subtractor's drain sits
 far below its working level, so the channel comes back from a railed integrator at 1.3 V. The comparator ends in an SR latch that holds each decision through
 the reset phase, and the flip-flop is a static master-slave flop of clocked inverters. The buffer's layout

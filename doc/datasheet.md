@@ -231,12 +231,15 @@ calibration.
 
 The `zero_drift` bench trims at 27 C and 1.5 V, keeps that code, and reads the summing-node current,
 averaged over the two bit states, at 0 C and 1.4 V and at 70 C and 1.6 V. The figure is the worse of
-the two. On nominal devices it is −1.42 nA at tt, −1.17 nA at ss_cold and −1.85 nA at ff_hot, against
-±12 nA, so one trim serves the whole range (CI run of commit 829d057, schematic with the extracted
-buffer and DAC).
+the two. On nominal devices, with both elements at their nominal baseline, it is −1.42 nA at tt,
+−1.17 nA at ss_cold and −1.85 nA at ff_hot, against ±12 nA (CI run of commit 829d057, schematic with
+the extracted buffer and DAC). One trim does not hold the offset that a baseline error of the elements
+makes, because that offset falls with the elements' temperature coefficient and the trim current does
+not. At a baseline error of 1% one trim fails ±12 nA at 70 C, so a part whose elements are off their
+nominal baseline is trimmed at its working temperature.
 
-Under mismatch it does not. Over 40 seeds at tt the drift spreads from −43.7 to +49.1 nA (sigma
-24.2 nA), and 30 seeds lie outside ±12 nA (the same CI run). This is the stretch row
+Under mismatch one trim does not hold the zero either. Over 40 seeds at tt the drift spreads from
+−43.7 to +49.1 nA (sigma 24.2 nA), and 30 seeds lie outside ±12 nA (the same CI run). This is the stretch row
 `zero_drift_mismatch`, and it is unmet. Most of it is the buffer's part (sigma 20.5 nA at 70 C against
 3.1 nA for the DAC, from the bench's split of each shift). The random offset that the trim cancels
 (sigma 183 nA at 0 C in the `trim_dc` run above) scales with absolute temperature in weak inversion, so
@@ -416,6 +419,10 @@ next 256 or 1024 rising edges. `code` and `ready` change at the last of them, an
 the next window ends. A count above 1023 reads 1023. `start` is ignored while a window is open, and
 `rst_n` low clears `code` and `ready` at once and leaves no window open. Reset is asynchronous, so
 `rst_n` must be released away from a rising edge of `clk`.
+
+The start-up figure covers the bias, buffer and DAC. The integrator can rail while the supply rises,
+and at ff_hot it comes back later than that, so a count that starts at the start-up time fails the
+zero-error limit there. Discard the first count after power-up.
 
 The counter is checked by a self-checking testbench around the RTL and the model (`counter_bench`),
 by a reset test from power-up with every input unknown (`counter_reset`), and by the stock OpenROAD flow
